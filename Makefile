@@ -2,9 +2,9 @@ CELLS := flotac_tia flotac_sf flotac_baseline flotac_disc flotac_dac flotac_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists clean
+.PHONY: all netlists logic clean
 
-all: netlists
+all: netlists logic
 
 netlists: $(NETLISTS)
 
@@ -12,6 +12,16 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# vlnggen builds in its working folder and exits 0 on failure, so the library is removed first
+# and checked after
+logic: build/flotac_cal_cosim.so
+
+build/flotac_cal_cosim.so: rtl/flotac_cal_cosim.v rtl/flotac_cal.sv
+	@mkdir -p build
+	rm -rf $@ build/flotac_cal_cosim_obj_dir
+	cd build && ngspice vlnggen ../rtl/flotac_cal_cosim.v ../rtl/flotac_cal.sv
+	@test -f $@ || { echo "vlnggen wrote no library for flotac_cal"; exit 1; }
 
 clean:
 	rm -rf build
