@@ -58,7 +58,7 @@ let cal_cycles = ceil((t_done - t_release)/25n)
 print cal_cycles
 
 meas tran v_err find v(err) at=4.39u
-let err = v_err > half
+let err = v_err gt half
 print err
 meas tran v_d6 find v(d6) at=3.9u
 meas tran v_d5 find v(d5) at=3.9u
@@ -67,7 +67,7 @@ meas tran v_d3 find v(d3) at=3.9u
 meas tran v_d2 find v(d2) at=3.9u
 meas tran v_d1 find v(d1) at=3.9u
 meas tran v_d0 find v(d0) at=3.9u
-let dac_code = 64*(v_d6 > half) + 32*(v_d5 > half) + 16*(v_d4 > half) + 8*(v_d3 > half) + 4*(v_d2 > half) + 2*(v_d1 > half) + (v_d0 > half)
+let dac_code = 64*(v_d6 gt half) + 32*(v_d5 gt half) + 16*(v_d4 gt half) + 8*(v_d3 gt half) + 4*(v_d2 gt half) + 2*(v_d1 gt half) + (v_d0 gt half)
 * the threshold pins hold 40 (2 fC)
 let code = dac_code - 40
 print dac_code code
