@@ -43,7 +43,7 @@ Xlogic dvdd 0 clk rst_n comp thr5 thr4 thr3 thr2 thr1 thr0 d6 d5 d4 d3 d2 d1 d0 
 Xchannel avdd 0 dvdd 0 in ibias d6 d5 d4 d3 d2 d1 d0 cal done comp hit_out flotac_channel
 Cpad hit_out 0 5p
 
-.tran 50p 4.4u
+.tran 200p 4.4u
 .save v(dvdd) v(rst_n) v(done) v(err) v(hit_out) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i(Vavdd) i(Vdvdd) v(mark)
 + v(xchannel.fe_out) v(xchannel.bl) v(xchannel.rs_bot) v(xchannel.rr_bot) v(cal) v(comp) v(in)
 

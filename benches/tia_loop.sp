@@ -10,7 +10,13 @@ xbias avdd avss ibias vbp_tia vcas vbn_sf vbp_disc vbn_disc vbn_dac flotac_bias
 xtia avdd avss in out fb vbp_tia vcas flotac_tia
 xsf avdd avss out fe_out vbn_sf flotac_sf
 xbl fe_out bl avss flotac_baseline
-cw_disc fe_out avss 20f
+cw_fe_out fe_out avss 25f
+cw_bl bl avss 15f
+
+* discriminator and dac as the follower's load, code 72, cal low
+xdisc avdd avss fe_out bl avss vbp_disc vbn_disc rs_top rs_bot rr_top rr_bot dout flotac_disc
+xdac avdd avss vbn_dac avdd avss avss avdd avss avss avss rs_top rs_bot rr_top rr_bot flotac_dac
+cw_dout dout avss 15f
 cdet in avss {cdet}
 
 * loop broken between the follower output and rf (tian's method)
