@@ -1,8 +1,9 @@
 CELLS := flotac_tia flotac_sf flotac_baseline flotac_disc flotac_dac flotac_bias flotac_drv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists logic clean
+.PHONY: all netlists logic deps test sim clean
 
 all: netlists logic
 
@@ -22,6 +23,17 @@ build/flotac_cal_cosim.so: rtl/flotac_cal_cosim.v rtl/flotac_cal.sv
 	rm -rf $@ build/flotac_cal_cosim_obj_dir
 	cd build && ngspice vlnggen ../rtl/flotac_cal_cosim.v ../rtl/flotac_cal.sv
 	@test -f $@ || { echo "vlnggen wrote no library for flotac_cal"; exit 1; }
+
+deps:
+	python3 -m pip install -q -r requirements.txt
+
+test: deps all
+	python3 -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+sim: deps all
+	signoff sim signoff/flotac.toml channel --corner tt
+	python3 -m flotac.plot build/signoff/flotac.sim.channel/spec/channel/tt/wave.txt build/channel_tt.png
 
 clean:
 	rm -rf build

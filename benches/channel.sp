@@ -81,8 +81,7 @@ print power_mw
 * output pulses and time of arrival, counted by the post script
 wrdata pulses.txt v(hit_out) v(mark)
 
-* trip level referred to fe_out, for the plot
-let trip_at_fe_out = v(xchannel.fe_out) - v(xchannel.rs_bot) + v(xchannel.rr_bot)
-wrdata wave.txt v(xchannel.fe_out) trip_at_fe_out v(hit_out)
+* waveforms for the plot
+wrdata wave.txt v(xchannel.fe_out) v(xchannel.bl) v(xchannel.rs_bot) v(xchannel.rr_bot) v(hit_out)
 .endc
 .end

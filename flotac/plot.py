@@ -1,4 +1,4 @@
-"""Plot of fe_out, its trip level and hit_out around the hit, from the channel bench."""
+"""Plot of the channel bench around the hit: front-end output, comparator inputs and hit_out."""
 
 import sys
 
@@ -7,7 +7,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from flotac.pulses import read_wrdata
+from flotac.wrdata import read_wrdata
+
+HIT_S = 4.0e-6
 
 
 def main(argv=None):
@@ -15,20 +17,27 @@ def main(argv=None):
     source, target = argv
     vectors = read_wrdata(source)
     time = vectors["time"]
-    window = (time > 3.98e-6) & (time < 4.03e-6)
-    nanoseconds = (time[window] - 4.0e-6) * 1e9
+    window = (time > HIT_S - 10e-9) & (time < HIT_S + 30e-9)
+    nanoseconds = (time[window] - HIT_S) * 1e9
 
-    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
-    upper.plot(nanoseconds, 1e3 * vectors["v(xchannel.fe_out)"][window], label="fe_out")
-    upper.plot(nanoseconds, 1e3 * vectors["trip_at_fe_out"][window], label="trip level at fe_out")
-    upper.set_ylabel("mV")
-    upper.legend(loc="upper right")
-    lower.plot(nanoseconds, vectors["v(hit_out)"][window], color="black")
-    lower.set_ylabel("hit_out (V)")
-    lower.set_xlabel("time after the 8 fC hit (ns)")
-    figure.suptitle("flotac channel, tt, 6 pF (schematic)")
+    def trace(name):
+        return 1e3 * vectors[f"v(xchannel.{name})"][window]
+
+    figure, (front, comparator, output) = plt.subplots(3, 1, sharex=True, figsize=(6, 6))
+    front.plot(nanoseconds, trace("fe_out"), label="fe_out")
+    front.plot(nanoseconds, trace("bl"), label="bl (baseline)")
+    front.set_ylabel("mV")
+    front.legend(loc="upper right")
+    comparator.plot(nanoseconds, trace("rs_bot"), label="rs_bot (signal)")
+    comparator.plot(nanoseconds, trace("rr_bot"), label="rr_bot (reference)")
+    comparator.set_ylabel("mV")
+    comparator.legend(loc="upper right")
+    output.plot(nanoseconds, vectors["v(hit_out)"][window], color="black")
+    output.set_ylabel("hit_out (V)")
+    output.set_xlabel("time after the 8 fC hit (ns)")
+    figure.suptitle("flotac channel after calibration, tt, 6 pF, threshold 2 fC (schematic)")
     figure.tight_layout()
-    figure.savefig(target, dpi=100)
+    figure.savefig(target, dpi=90)
     return 0
 
 

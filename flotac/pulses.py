@@ -10,22 +10,10 @@ import sys
 
 import numpy as np
 
+from flotac.wrdata import read_wrdata
+
 LOW = 0.3
 HIGH = 0.7
-
-
-def read_wrdata(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-        if not names or names[0] != "time":
-            raise ValueError(f"{path}: no vector names on the first line")
-        rows = [line.split() for line in handle if line.strip()]
-    if not rows:
-        raise ValueError(f"{path}: no data")
-    data = np.array(rows, dtype=float)
-    if data.shape[1] != len(names):
-        raise ValueError(f"{path}: {data.shape[1]} columns for {len(names)} names")
-    return {name: data[:, index] for index, name in enumerate(names)}
 
 
 def rising_edges(time, volts, supply):

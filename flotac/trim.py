@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from flotac import search as rule
+from flotac.wrdata import read_wrdata
 
 BITS = 7
 CELLS = ("flotac_bias", "flotac_tia", "flotac_sf", "flotac_baseline", "flotac_disc", "flotac_dac",
@@ -55,23 +56,16 @@ def parse_value(text, name):
 
 def read_table(path, names):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no data file {path}")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise BenchError(f"data file {path} is too short")
-    header = lines[0].split()
-    missing = [n for n in names if n not in header]
+    try:
+        vectors = read_wrdata(path)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"data file {path}: {error}") from None
+    missing = [name for name in names if name not in vectors]
     if missing:
         raise BenchError(f"data file {path} lacks {missing}")
-    try:
-        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError:
-        raise BenchError(f"data file {path} holds a non-number") from None
-    if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+    if len(vectors["time"]) < 2 or not all(np.all(np.isfinite(vectors[name])) for name in names):
         raise BenchError(f"data file {path} is garbled")
-    return {n: data[:, header.index(n)] for n in names}
+    return {name: vectors[name] for name in names}
 
 
 def crossing(t, y, level, rising, start, stop):

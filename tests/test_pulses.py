@@ -39,12 +39,16 @@ def test_runt_and_falling_edges_are_not_pulses():
     assert len(pulses.rising_edges(time, falling, SUPPLY)) == 0
 
 
-def test_time_of_arrival_is_measured_from_the_marker(tmp_path, monkeypatch, capsys):
-    time, volts = pulse_train([50e-9])
-    marker = (time >= 45e-9).astype(float)
-    write(tmp_path / "pulses.txt", {"time": time, "v(hit_out)": volts, "v(mark)": marker})
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def bench_output(folder, monkeypatch, pulse_start, hit):
+    time, volts = pulse_train([pulse_start])
+    marker = (time >= hit).astype(float)
+    write(folder / "pulses.txt", {"time": time, "v(hit_out)": volts, "v(mark)": marker})
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
+
+
+def test_time_of_arrival_is_measured_from_the_marker(tmp_path, monkeypatch, capsys):
+    bench_output(tmp_path, monkeypatch, pulse_start=50e-9, hit=45e-9)
     assert pulses.main([]) == 0
     out = capsys.readouterr().out
     assert "pulses = 1" in out
@@ -53,11 +57,7 @@ def test_time_of_arrival_is_measured_from_the_marker(tmp_path, monkeypatch, caps
 
 
 def test_no_pulse_after_the_hit_fails(tmp_path, monkeypatch):
-    time, volts = pulse_train([20e-9])
-    marker = (time >= 100e-9).astype(float)
-    write(tmp_path / "pulses.txt", {"time": time, "v(hit_out)": volts, "v(mark)": marker})
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
+    bench_output(tmp_path, monkeypatch, pulse_start=20e-9, hit=100e-9)
     assert pulses.main([]) == 1
 
 
