@@ -35,5 +35,9 @@ sim: deps all
 	signoff sim signoff/flotac.toml channel --corner tt
 	python3 -m flotac.plot build/signoff/flotac.sim.channel/spec/channel/tt/wave.txt build/channel_tt.png
 
+# the committed plot is a copy of the main job's
+docs/channel_tt.png: build/channel_tt.png
+	cp $< $@
+
 clean:
 	rm -rf build
