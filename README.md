@@ -36,7 +36,65 @@ to 60 C; the 40 MHz clock and a 20 uA bias current come from outside.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic netlists with estimated wire loads, from the CI run of `make test`
+(`signoff run signoff/flotac.toml`, benches named in the last column) on 2026-12-20. The jitter
+figures are estimates: noise integrated by `.noise` at the comparator input divided by the slope
+there at the threshold crossing, with the threshold 40 LSB (2 fC) above the trip. Corners are the
+locked ones: tt 1.8 V 27 C; ss_cold ss 1.7 V -30 C; ss_hot ss 1.7 V 60 C; ff_cold ff 1.9 V -30 C.
+The extracted core, the model, the logic bench and the flow are not built yet (signoff/pending).
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | bench |
+|---|---|---|---|---|---|---|
+| jitter estimate, 8 fC, 6 pF (ps) | <= 45; stretch <= 30 at tt | 31.8 | 24.4 | 34.9 | 27.0 | frontend |
+| jitter estimate, 8 fC, 3.4 pF (ps) | stretch <= 25 | 19.6 | 15.5 | 21.2 | 17.3 | frontend |
+| rise time 10-90 %, 8 fC, 6 pF (ns) | <= 1.8 | 0.98 | 0.92 | 1.03 | 0.90 | frontend |
+| gain at fe_out, 6 pF (mV/fC) | near 10 | 10.7 | 10.4 | 10.0 | 11.0 | frontend |
+| noise at the comparator input, 1 kHz to 10 GHz (uV rms) | - | 1177 | 995 | 1167 | 1078 | frontend |
+| slope at the 2 fC crossing, comparator input (mV/ns) | - | 37.0 | 40.8 | 33.4 | 39.9 | frontend |
+| noise in cal mode, 1.6 to 10 MHz (uV rms) | - | 199 | 202 | 213 | 176 | frontend |
+| gain-node headroom at the 8 fC peak, 6 pF (mV) | - | 359 | 179 | 219 | 520 | frontend |
+| TIA loop phase margin at 6 / 3.4 pF (deg) | >= 45 | 62.0 / 63.3 | 67.6 / 67.1 | 65.0 / 65.0 | 60.1 / 62.0 | tia_loop |
+| offset after calibration, thr 0, 20 seeds (mV) | -1.5 to 1.5 | 0.01 to 0.55 | 0.05 to 0.49 | 0.03 to 0.51 | 0.03 to 0.41 | trim |
+| offset before calibration (code 32), 20 seeds, sigma (mV) | reported | 2.27 | 2.26 | 2.27 | 2.26 | trim |
+| measured DAC step at c0, 20 seeds (mV) | - | 0.42 to 0.62 | 0.46 to 0.64 | 0.50 to 0.66 | 0.38 to 0.54 | trim |
+| searches saturated or flagged, of 20 | - | 0 | 0 | 0 | 0 | trim |
+| calibration, reset release to done (cycles) | <= 64 | 47 | 47 | 47 | 47 | channel |
+| calibrated code c0, no mismatch | - | 32 | 32 | 32 | 31 | channel |
+| output pulses for one 8 fC hit after calibration | exactly 1 | 1 | 1 | 1 | 1 | channel |
+| quiescent power after calibration (mW) | <= 8 at tt | 3.68 | 3.35 | 3.40 | 3.95 | channel |
+| time of arrival, hit to hit_out at half supply (ns) | - | 3.80 | 3.97 | 4.40 | 3.26 | channel |
+| fe_out from its level 25 ns after a 60 fC peak (mV) | <= 3 | 0.26 | 0.38 | 0.29 | 0.25 | recovery |
+| output pulses for one 60 fC hit | exactly 1 | 1 | 1 | 1 | 1 | recovery |
+
+![channel at tt](docs/channel_tt.png)
+
+docs/channel_tt.png: the channel bench at tt after calibration (`make sim`, schematic).
+
+## Calibration
+
+Code c of the DAC raises the reference side by c steps of 0.5 mV; the signal side carries a fixed 95
+units against the reference side's 127 - c, so the untrimmed trip lies near code 32. After `rst_n`
+rises, with `cal` high (the comparator's first stage band-limited to about 10 MHz), flotac_cal waits
+4 cycles and runs a 6-bit search, most significant bit first, one trial every 5 cycles (3 to settle,
+2 through the synchroniser on `comp`), keeping a bit when the comparator fires. F, the highest code
+that fires, gives c0 = F + 1, the lowest code that does not fire on the baseline. Two verify trials
+follow: code c0 - 2 must fire and code c0 + 1 must not. They lie one code further out than the
+search's own last pair, because re-reading F and F + 1 would only sample decision noise again. Then
+the DAC takes min(c0 + thr, 127), `cal` falls, and `done` (the driver's enable) rises after the
+synchronised comparator has read low on two cycles in a row: 47 cycles from reset release in all.
+Calibration must run without beam or test pulses. flotac/search.py is the reference rule; the RTL is
+tested against it.
+
+| port | direction | meaning |
+|---|---|---|
+| clk | in | 40 MHz |
+| rst_n | in | asynchronous reset, released at least 2 us after the supplies and bias are up |
+| comp | in | comparator output, asynchronous |
+| thr[5:0] | in | threshold above the trip, in DAC steps (40 for 2 fC) |
+| d[6:0] | out | DAC code: 32 in reset, the trials, then min(c0 + thr, 127) |
+| cal | out | high from reset until the threshold is applied |
+| done | out | calibration finished and the comparator quiet; enables the pad driver |
+| err | out | a failed verify, c0 outside 1 to 63, or no quiet comparator by cycle 64 |
 
 ## Setting up and running
 
