@@ -45,7 +45,7 @@ Cpad hit_out 0 5p
 
 .tran 200p 4.4u
 .save v(dvdd) v(rst_n) v(done) v(err) v(hit_out) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i(Vavdd) i(Vdvdd) v(mark)
-+ v(xchannel.fe_out) v(xchannel.bl) v(xchannel.rs_bot) v(xchannel.rr_bot) v(cal) v(comp) v(in)
++ v(xchannel.xfrontend.fe_out) v(xchannel.bl) v(xchannel.xfrontend.rs_bot) v(xchannel.xfrontend.rr_bot) v(cal) v(comp) v(in)
 
 .control
 set wr_singlescale
@@ -82,6 +82,6 @@ print power_mw
 wrdata pulses.txt v(hit_out) v(mark)
 
 * waveforms for the plot
-wrdata wave.txt v(xchannel.fe_out) v(xchannel.bl) v(xchannel.rs_bot) v(xchannel.rr_bot) v(hit_out)
+wrdata wave.txt v(xchannel.xfrontend.fe_out) v(xchannel.bl) v(xchannel.xfrontend.rs_bot) v(xchannel.xfrontend.rr_bot) v(hit_out)
 .endc
 .end

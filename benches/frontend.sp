@@ -34,28 +34,28 @@ ccomp comp 0 5f
 .control
 set num_threads=1
 op
-let vout_op = v(xchannel.gain)
-let vs4_op = v(xchannel.xtia.s4)
-let vdsat_load = abs(@m.xchannel.xtia.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let vout_op = v(xchannel.xfrontend.gain)
+let vs4_op = v(xchannel.xfrontend.xtia.s4)
+let vdsat_load = abs(@m.xchannel.xfrontend.xtia.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let vsupply = v(avdd)
-echo "dc: in $&v(in) gain $&v(xchannel.gain) fe_out $&v(xchannel.fe_out) bl $&v(xchannel.bl)"
-echo "dc: rs_top $&v(xchannel.rs_top) rs_bot $&v(xchannel.rs_bot) rr_top $&v(xchannel.rr_top) rr_bot $&v(xchannel.rr_bot)"
+echo "dc: in $&v(in) gain $&v(xchannel.xfrontend.gain) fe_out $&v(xchannel.xfrontend.fe_out) bl $&v(xchannel.bl)"
+echo "dc: rs_top $&v(xchannel.xfrontend.rs_top) rs_bot $&v(xchannel.xfrontend.rs_bot) rr_top $&v(xchannel.xfrontend.rr_top) rr_bot $&v(xchannel.xfrontend.rr_bot)"
 echo "dc: supply current $&i(vavdd)"
 
 * noise at the comparator input, then in cal mode over the decision band
-noise v(xchannel.rs_bot, xchannel.rr_bot) isens dec 20 1k 10g
+noise v(xchannel.xfrontend.rs_bot, xchannel.xfrontend.rr_bot) isens dec 20 1k 10g
 setplot noise2
 let noise_v = onoise_total
 alter vcal dc = $&op1.vsupply
-noise v(xchannel.rs_bot, xchannel.rr_bot) isens lin 200 1.6meg 10meg
+noise v(xchannel.xfrontend.rs_bot, xchannel.xfrontend.rr_bot) isens lin 200 1.6meg 10meg
 setplot noise4
 let noise_cal_v = onoise_total
 alter vcal dc = 0
 
 * measurement windows follow thit
 tran 5p 60n
-let fe = v(xchannel.fe_out)
-let diff = v(xchannel.rs_bot) - v(xchannel.rr_bot)
+let fe = v(xchannel.xfrontend.fe_out)
+let diff = v(xchannel.xfrontend.rs_bot) - v(xchannel.xfrontend.rr_bot)
 meas tran hit_charge integ i(vsens) from=19n to=23n
 meas tran base find fe at=19n
 meas tran peak max fe from=20n to=40n
@@ -67,7 +67,7 @@ meas tran t90 when fe=l90 rise=1 from=20n
 meas tran threshold_time when diff=0 rise=1 from=20n
 let slopev = deriv(diff)
 meas tran slope find slopev at=threshold_time
-let vds_load = v(xchannel.xtia.s4) - v(xchannel.gain)
+let vds_load = v(xchannel.xfrontend.xtia.s4) - v(xchannel.xfrontend.gain)
 meas tran load_vds_min min vds_load from=20n to=40n
 let rise_ns = (t90 - t10) * 1e9
 let amp_mv = amp * 1e3

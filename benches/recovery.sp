@@ -33,16 +33,16 @@ Cpad hit_out 0 5p
 Ccomp comp 0 5f
 
 .tran 20p 600n
-.save v(xchannel.fe_out) v(hit_out) v(mark)
+.save v(xchannel.xfrontend.fe_out) v(hit_out) v(mark)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-meas tran fe_before find v(xchannel.fe_out) at=299n
-meas tran t_peak max_at v(xchannel.fe_out) from=300n to=400n
+meas tran fe_before find v(xchannel.xfrontend.fe_out) at=299n
+meas tran t_peak max_at v(xchannel.xfrontend.fe_out) from=300n to=400n
 let t_settle = t_peak + 25n
-meas tran fe_settle find v(xchannel.fe_out) at=$&t_settle
+meas tran fe_settle find v(xchannel.xfrontend.fe_out) at=$&t_settle
 let settle_mv = 1e3*abs(fe_settle - fe_before)
 print settle_mv
 wrdata pulses.txt v(hit_out) v(mark)

@@ -1,6 +1,7 @@
 flotac trim, front end at dc with discriminator and dac
 .include "@HEADER@"
 .include "@NETLIST@"
+.include "@FRONTEND@"
 .param cdet=@CDET@
 
 vdd avdd 0 {vdd}
@@ -10,19 +11,12 @@ vdvss dvss 0 0
 ib avdd ibias dc 20u
 cb avdd ibias 10p
 
-* front end, no hit
-xbias avdd avss ibias vbp_tia vcas vbn_sf vbp_disc vbn_disc vbn_dac flotac_bias
-xtia avdd avss in out fe_out vbp_tia vcas flotac_tia
-xsf avdd avss out fe_out vbn_sf flotac_sf
-xbaseline fe_out bl avss flotac_baseline
+* front end, discriminator and dac as in the channel, no hit
+xfrontend avdd avss dvdd dvss in ibias d6 d5 d4 d3 d2 d1 d0 cal bl dout flotac_frontend
 cdet in avss {cdet}
+xbuf_comp dout dvss dvss dvdd dvdd comp sky130_fd_sc_hd__buf_2
 
-* discriminator and dac
-xdisc avdd avss fe_out bl cal_buf vbp_disc vbn_disc rs_top rs_bot rr_top rr_bot dout flotac_disc
-xdac avdd avss vbn_dac d6_buf d5_buf d4_buf d3_buf d2_buf d1_buf d0_buf rs_top rs_bot rr_top rr_bot
-+ flotac_dac
-
-* code and cal from dc sources through kit buffers
+* code and cal from dc sources
 vd6 d6 0 0
 vd5 d5 0 0
 vd4 d4 0 0
@@ -31,34 +25,6 @@ vd2 d2 0 0
 vd1 d1 0 0
 vd0 d0 0 0
 vcal cal 0 0
-xbuf_d6 d6 dvss dvss dvdd dvdd d6_buf sky130_fd_sc_hd__buf_2
-xbuf_d5 d5 dvss dvss dvdd dvdd d5_buf sky130_fd_sc_hd__buf_2
-xbuf_d4 d4 dvss dvss dvdd dvdd d4_buf sky130_fd_sc_hd__buf_2
-xbuf_d3 d3 dvss dvss dvdd dvdd d3_buf sky130_fd_sc_hd__buf_2
-xbuf_d2 d2 dvss dvss dvdd dvdd d2_buf sky130_fd_sc_hd__buf_2
-xbuf_d1 d1 dvss dvss dvdd dvdd d1_buf sky130_fd_sc_hd__buf_2
-xbuf_d0 d0 dvss dvss dvdd dvdd d0_buf sky130_fd_sc_hd__buf_2
-xbuf_cal cal dvss dvss dvdd dvdd cal_buf sky130_fd_sc_hd__buf_2
-xbuf_comp dout dvss dvss dvdd dvdd comp sky130_fd_sc_hd__buf_2
-
-* wire loads as in the channel
-cw_fe_out fe_out avss 25f
-cw_bl bl avss 15f
-cw_rs_top rs_top avss 20f
-cw_rs_bot rs_bot avss 20f
-cw_rr_top rr_top avss 20f
-cw_rr_bot rr_bot avss 20f
-cw_dout dout avss 15f
-cw_cal cal_buf dvss 20f
-cw_d6 d6_buf dvss 20f
-cw_d5 d5_buf dvss 20f
-cw_d4 d4_buf dvss 20f
-cw_d3 d3_buf dvss 20f
-cw_d2 d2_buf dvss 20f
-cw_d1 d1_buf dvss 20f
-cw_d0 d0_buf dvss 20f
-cw_vbias_disc vbp_disc avss 30f
-cw_vbias_dac vbn_dac avss 30f
 
 * bench current drawn from bl, ramped up and back for a trip point
 ibl bl avss pwl(0 0 1u 0)

@@ -24,12 +24,12 @@ def main(argv=None):
         return 1e3 * vectors[f"v(xchannel.{name})"][window]
 
     figure, (front, comparator, output) = plt.subplots(3, 1, sharex=True, figsize=(6, 6))
-    front.plot(nanoseconds, trace("fe_out"), label="fe_out")
+    front.plot(nanoseconds, trace("xfrontend.fe_out"), label="fe_out")
     front.plot(nanoseconds, trace("bl"), label="bl (baseline)")
     front.set_ylabel("mV")
     front.legend(loc="upper right")
-    comparator.plot(nanoseconds, trace("rs_bot"), label="rs_bot (signal)")
-    comparator.plot(nanoseconds, trace("rr_bot"), label="rr_bot (reference)")
+    comparator.plot(nanoseconds, trace("xfrontend.rs_bot"), label="rs_bot (signal)")
+    comparator.plot(nanoseconds, trace("xfrontend.rr_bot"), label="rr_bot (reference)")
     comparator.set_ylabel("mV")
     comparator.legend(loc="upper right")
     output.plot(nanoseconds, vectors["v(hit_out)"][window], color="black")

@@ -19,7 +19,11 @@ BITS = 7
 CELLS = ("flotac_bias", "flotac_tia", "flotac_sf", "flotac_baseline", "flotac_disc", "flotac_dac",
          "sky130_fd_sc_hd__buf_2")
 CODE_UNTRIMMED = 32
-DECK = Path(__file__).resolve().parent.parent / "benches" / "trim.sp"
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "trim.sp"
+FRONTEND = ROOT / "spice" / "flotac_frontend.spice"
+FE_OUT = "v(xfrontend.fe_out)"
+LEVELS = [FE_OUT, "v(bl)"] + [f"v(xfrontend.{node})" for node in ("rs_top", "rs_bot", "rr_top", "rr_bot")]
 
 # trip point ramp: bench current from bl, up and back
 RAMP_SLOPE_MV_US = 2.0
@@ -168,10 +172,10 @@ class Trim:
 
     def bl_resistance(self):
         self.session.run([f"alter @ibl[pwl] = [ 0 {PROBE_CURRENT} 1 {PROBE_CURRENT} ]"])
-        shifted = self.op(["v(fe_out)", "v(bl)"])
+        shifted = self.op([FE_OUT, "v(bl)"])
         self.session.run(["alter @ibl[pwl] = [ 0 0 1 0 ]"])
-        quiet = self.op(["v(fe_out)", "v(bl)"])
-        shift = (shifted["v(fe_out)"] - shifted["v(bl)"]) - (quiet["v(fe_out)"] - quiet["v(bl)"])
+        quiet = self.op([FE_OUT, "v(bl)"])
+        shift = (shifted[FE_OUT] - shifted["v(bl)"]) - (quiet[FE_OUT] - quiet["v(bl)"])
         if shift <= 0:
             raise BenchError("bench current from bl does not lower bl")
         return shift / PROBE_CURRENT
@@ -190,11 +194,11 @@ class Trim:
             self.session.run([
                 f"alter @ibl[pwl] = [ 0 {low} {RAMP_HOLD_S} {low} {turn} {high} {stop} {low} ]",
                 f"tran 10n {stop} 0 20n",
-                f"wrdata {name} v(fe_out) v(bl) v(comp)"])
-            table = read_table(self.workdir / name, ["time", "v(fe_out)", "v(bl)", "v(comp)"])
+                f"wrdata {name} {FE_OUT} v(bl) v(comp)"])
+            table = read_table(self.workdir / name, ["time", FE_OUT, "v(bl)", "v(comp)"])
             t = table["time"]
             keep = t >= RAMP_HOLD_S
-            diff = (table["v(fe_out)"] - table["v(bl)"]) * 1e3
+            diff = (table[FE_OUT] - table["v(bl)"]) * 1e3
             result = trip_from_ramp(t[keep], diff[keep], table["v(comp)"][keep], 0.5 * self.vdd, turn)
             if result is not None:
                 return result
@@ -230,6 +234,7 @@ def main():
         raise BenchError(f"netlist lacks {', '.join(missing)}: list them in the bench's cell")
     deck = workdir / "trim.sp"
     text = DECK.read_text().replace("@HEADER@", header).replace("@NETLIST@", netlist)
+    text = text.replace("@FRONTEND@", str(FRONTEND))
     deck.write_text(text.replace("@CDET@", cdet))
 
     with open(workdir / "trim.log", "w") as log:
@@ -246,7 +251,7 @@ def main():
                     guess = (code - c0 + 0.5) * LSB_GUESS_MV
                     trips[code] = trim.trip(code, guess, resistance)
             session.run(["alter @ibl[pwl] = [ 0 0 1 0 ]"])
-            levels = trim.op(["v(fe_out)", "v(bl)", "v(rs_top)", "v(rs_bot)", "v(rr_top)", "v(rr_bot)"])
+            levels = trim.op(LEVELS)
         finally:
             session.close()
 

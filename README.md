@@ -31,7 +31,8 @@ to 60 C; the 40 MHz clock and a 20 uA bias current come from outside.
 | flotac_dac | xschem/flotac_dac.sch | 254 unit sinks of 0.25 uA steered between the ends of the shift resistors; LSB 0.5 mV |
 | flotac_bias | xschem/flotac_bias.sch | mirrors from the bench current |
 | flotac_drv | xschem/flotac_drv.sch | NAND and three inverters into a 5 pF pad |
-| flotac_channel | spice/flotac_channel.spice | the channel: the cells above, kit buffers for the code, cal, enable and comparator, decoupling, wire loads |
+| flotac_frontend | spice/flotac_frontend.spice | bias, TIA, follower, baseline, discriminator and DAC with the kit buffers for the code and cal, and the wire loads between them; the trim bench uses it alone |
+| flotac_channel | spice/flotac_channel.spice | the channel: flotac_frontend, the driver, kit buffers for the enable and the comparator, decoupling |
 | flotac_cal | rtl/flotac_cal.sv | the calibration sequencer; rtl/flotac_cal_cosim.v wraps it for ngspice's d_cosim |
 
 ## Results

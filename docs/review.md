@@ -2,7 +2,8 @@
 
 The plan was reviewed before any circuit existed, in two rounds, by reading and hand calculation.
 Each finding below names the failing case, how severe it is, the fix taken into the plan, and the
-test or run that covers it now. A state of "open" means the covering run exists but the figure misses
+test or run that covers it now. Figures in the state column are from the CI run of `make test`
+(`signoff run signoff/flotac.toml`) on schematic netlists. A state of "open" means the covering run exists but the figure misses
 the plan's budget; "not built" means the part that would carry the test does not exist yet and the case
 stands in signoff/pending.
 
