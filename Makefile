@@ -36,7 +36,7 @@ sim: deps all
 	python3 -m flotac.plot build/signoff/flotac.sim.channel/spec/channel/tt/wave.txt build/channel_tt.png
 
 # the committed plot is a copy of the main job's
-docs/channel_tt.png: build/channel_tt.png
+doc/channel_tt.png: build/channel_tt.png
 	cp $< $@
 
 clean:

@@ -38,9 +38,9 @@ Vthr2 thr2 0 {vdd*(floor(thr/4)-2*floor(thr/8))}
 Vthr1 thr1 0 {vdd*(floor(thr/2)-2*floor(thr/4))}
 Vthr0 thr0 0 {vdd*(thr-2*floor(thr/2))}
 
-Xlogic dvdd 0 clk rst_n comp thr5 thr4 thr3 thr2 thr1 thr0 d6 d5 d4 d3 d2 d1 d0 cal done err
+Xlogic dvdd 0 clk rst_n comp thr5 thr4 thr3 thr2 thr1 thr0 d6 d5 d4 d3 d2 d1 d0 cal eq done err
 + flotac_logic
-Xchannel avdd 0 dvdd 0 in ibias d6 d5 d4 d3 d2 d1 d0 cal done comp hit_out flotac_channel
+Xchannel avdd 0 dvdd 0 in ibias d6 d5 d4 d3 d2 d1 d0 cal eq done comp hit_out flotac_channel
 Cpad hit_out 0 5p
 
 .tran 200p 4.4u

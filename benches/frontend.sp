@@ -25,9 +25,10 @@ vd2 d2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vd1 d1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vd0 d0 0 {vdd*(code-2*floor(code/2))}
 vcal cal 0 0
+veq eq 0 0
 ven en 0 0
 
-xchannel avdd 0 dvdd 0 in ibias d6 d5 d4 d3 d2 d1 d0 cal en comp hit_out flotac_channel
+xchannel avdd 0 dvdd 0 in ibias d6 d5 d4 d3 d2 d1 d0 cal eq en comp hit_out flotac_channel
 cpad hit_out 0 5p
 ccomp comp 0 5f
 

@@ -26,9 +26,10 @@ Vd2 d2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vd1 d1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vd0 d0 0 {vdd*(code-2*floor(code/2))}
 Vcal cal 0 0
+Veq eq 0 0
 Ven en 0 {vdd}
 
-Xchannel avdd 0 dvdd 0 in ibias d6 d5 d4 d3 d2 d1 d0 cal en comp hit_out flotac_channel
+Xchannel avdd 0 dvdd 0 in ibias d6 d5 d4 d3 d2 d1 d0 cal eq en comp hit_out flotac_channel
 Cpad hit_out 0 5p
 Ccomp comp 0 5f
 

@@ -14,7 +14,7 @@ cw_fe_out fe_out avss 25f
 cw_bl bl avss 15f
 
 * discriminator and dac as the follower's load, code 72, cal low
-xdisc avdd avss fe_out bl avss vbp_disc vbn_disc rs_top rs_bot rr_top rr_bot dout flotac_disc
+xdisc avdd avss fe_out bl avss avss vbp_disc vbn_disc rs_top rs_bot rr_top rr_bot dout flotac_disc
 xdac avdd avss vbn_dac avdd avss avss avdd avss avss avss rs_top rs_bot rr_top rr_bot flotac_dac
 cw_dout dout avss 15f
 cdet in avss {cdet}

@@ -12,7 +12,7 @@ ib avdd ibias dc 20u
 cb avdd ibias 10p
 
 * front end, discriminator and dac as in the channel, no hit
-xfrontend avdd avss dvdd dvss in ibias d6 d5 d4 d3 d2 d1 d0 cal bl dout flotac_frontend
+xfrontend avdd avss dvdd dvss in ibias d6 d5 d4 d3 d2 d1 d0 cal eq bl dout flotac_frontend
 cdet in avss {cdet}
 xbuf_comp dout dvss dvss dvdd dvdd comp sky130_fd_sc_hd__buf_2
 
@@ -25,6 +25,7 @@ vd2 d2 0 0
 vd1 d1 0 0
 vd0 d0 0 0
 vcal cal 0 0
+veq eq 0 0
 
 * bench current drawn from bl, ramped up and back for a trip point
 ibl bl avss pwl(0 0 1u 0)

@@ -7,6 +7,7 @@ module flotac_cal (
     input  logic [5:0] thr,
     output logic [6:0] d,
     output logic       cal,
+    output logic       eq,
     output logic       done,
     output logic       err
 );
@@ -30,6 +31,8 @@ module flotac_cal (
         FINISH,
         READY
     } state_t;
+
+    assign eq = 1'b0;
 
     // reset release synchroniser
     logic [RESET_STAGES-1:0] reset_sync;

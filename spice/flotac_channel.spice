@@ -1,8 +1,8 @@
 .include flotac_frontend.spice
 
-.subckt flotac_channel avdd avss dvdd dvss in ibias d6 d5 d4 d3 d2 d1 d0 cal en comp hit_out
+.subckt flotac_channel avdd avss dvdd dvss in ibias d6 d5 d4 d3 d2 d1 d0 cal eq en comp hit_out
 
-Xfrontend avdd avss dvdd dvss in ibias d6 d5 d4 d3 d2 d1 d0 cal bl dout flotac_frontend
+Xfrontend avdd avss dvdd dvss in ibias d6 d5 d4 d3 d2 d1 d0 cal eq bl dout flotac_frontend
 
 * comparator to logic, and to the pad
 Xbuf_comp dout dvss dvss dvdd dvdd comp sky130_fd_sc_hd__buf_2

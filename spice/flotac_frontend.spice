@@ -1,4 +1,4 @@
-.subckt flotac_frontend avdd avss dvdd dvss in ibias d6 d5 d4 d3 d2 d1 d0 cal bl dout
+.subckt flotac_frontend avdd avss dvdd dvss in ibias d6 d5 d4 d3 d2 d1 d0 cal eq bl dout
 
 * front end
 Xbias avdd avss ibias vbp_tia vcas vbn_sf vbp_disc vbn_disc vbn_dac flotac_bias
@@ -7,7 +7,7 @@ Xsf avdd avss gain fe_out vbn_sf flotac_sf
 Xbaseline fe_out bl avss flotac_baseline
 
 * discriminator and threshold dac
-Xdisc avdd avss fe_out bl cal_buf vbp_disc vbn_disc rs_top rs_bot rr_top rr_bot dout flotac_disc
+Xdisc avdd avss fe_out bl cal_buf eq_buf vbp_disc vbn_disc rs_top rs_bot rr_top rr_bot dout flotac_disc
 Xdac avdd avss vbn_dac d6_buf d5_buf d4_buf d3_buf d2_buf d1_buf d0_buf rs_top rs_bot rr_top rr_bot
 + flotac_dac
 
@@ -20,6 +20,7 @@ Xbuf_d2 d2 dvss dvss dvdd dvdd d2_buf sky130_fd_sc_hd__buf_2
 Xbuf_d1 d1 dvss dvss dvdd dvdd d1_buf sky130_fd_sc_hd__buf_2
 Xbuf_d0 d0 dvss dvss dvdd dvdd d0_buf sky130_fd_sc_hd__buf_2
 Xbuf_cal cal dvss dvss dvdd dvdd cal_buf sky130_fd_sc_hd__buf_2
+Xbuf_eq eq dvss dvss dvdd dvdd eq_buf sky130_fd_sc_hd__buf_2
 
 * estimated wire loads between cells
 Cw_fe_out fe_out avss 25f
@@ -30,6 +31,7 @@ Cw_rr_top rr_top avss 20f
 Cw_rr_bot rr_bot avss 20f
 Cw_dout dout avss 15f
 Cw_cal cal_buf dvss 20f
+Cw_eq eq_buf dvss 20f
 Cw_d6 d6_buf dvss 20f
 Cw_d5 d5_buf dvss 20f
 Cw_d4 d4_buf dvss 20f

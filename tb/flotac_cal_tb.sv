@@ -13,6 +13,7 @@ module flotac_cal_tb;
     logic [5:0] thr = '0;
     logic [6:0] d;
     logic cal;
+    logic eq;
     logic done;
     logic err;
 
@@ -23,6 +24,7 @@ module flotac_cal_tb;
         .thr(thr),
         .d(d),
         .cal(cal),
+        .eq(eq),
         .done(done),
         .err(err)
     );

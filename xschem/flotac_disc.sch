@@ -9,6 +9,7 @@ C {iopin.sym} -400 -960 0 1 {name=p2 lab=avss}
 C {iopin.sym} -400 -920 0 1 {name=p3 lab=sig}
 C {iopin.sym} -400 -880 0 1 {name=p4 lab=bl}
 C {iopin.sym} -400 -840 0 1 {name=p5 lab=cal}
+C {iopin.sym} -400 -820 0 1 {name=p13 lab=eq}
 C {iopin.sym} -400 -800 0 1 {name=p6 lab=vbp}
 C {iopin.sym} -400 -760 0 1 {name=p7 lab=vbn}
 C {iopin.sym} -400 -720 0 1 {name=p8 lab=rs_top}
@@ -216,3 +217,21 @@ C {capa.sym} 1820 1000 0 0 {name=Cw_capp m=1 value=2f footprint=1206 device="cer
 C {lab_pin.sym} 1820 970 0 0 {name=l125 lab=capp}
 C {lab_pin.sym} 1820 1030 0 0 {name=l126 lab=avss}
 T {wire estimate} 1850 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=Meq W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 430 0 1 {name=l605 lab=capn}
+C {lab_pin.sym} 1280 400 0 0 {name=l602 lab=eq_b}
+C {lab_pin.sym} 1320 370 0 1 {name=l606 lab=capp}
+C {lab_pin.sym} 1320 400 0 1 {name=l604 lab=avdd}
+T {equaliser, shorts the cal capacitor} 1330 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 400 0 0 {name=Mie_n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 370 0 1 {name=l607 lab=eq_b}
+C {lab_pin.sym} 1540 400 0 0 {name=l608 lab=eq}
+C {lab_pin.sym} 1580 430 0 1 {name=l609 lab=avss}
+C {lab_pin.sym} 1580 400 0 1 {name=l610 lab=avss}
+T {eq inverter} 1590 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 400 0 0 {name=Mie_p W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1840 430 0 1 {name=l615 lab=eq_b}
+C {lab_pin.sym} 1800 400 0 0 {name=l612 lab=eq}
+C {lab_pin.sym} 1840 370 0 1 {name=l616 lab=avdd}
+C {lab_pin.sym} 1840 400 0 1 {name=l614 lab=avdd}
+T {eq inverter} 1850 440 0 0 0.2 0.2 {}

@@ -25,7 +25,7 @@ Rcomp fire comp 1k
 Ccomp comp 0 200f
 
 Xlogic dvdd 0 clk rst_n comp thr_low thr_low thr_low thr_high thr_low thr_high
-+ d6 d5 d4 d3 d2 d1 d0 cal done err flotac_logic
++ d6 d5 d4 d3 d2 d1 d0 cal eq done err flotac_logic
 
 .control
 set num_threads=1

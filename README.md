@@ -67,9 +67,9 @@ The extracted core, the model, the logic bench and the flow are not built yet (s
 | fe_out from its level 25 ns after a 60 fC peak (mV) | <= 3 | 0.26 | 0.38 | 0.29 | 0.25 | recovery |
 | output pulses for one 60 fC hit | exactly 1 | 1 | 1 | 1 | 1 | recovery |
 
-![channel at tt](docs/channel_tt.png)
+![channel at tt](doc/channel_tt.png)
 
-docs/channel_tt.png: the channel bench at tt after calibration (`make sim`, schematic).
+doc/channel_tt.png: the channel bench at tt after calibration (`make sim`, schematic).
 
 ## Calibration
 
@@ -106,7 +106,7 @@ On a fresh machine with the tools of this kit installed, two commands do all the
 
 `make sim` and `make test` install the Python packages of requirements.txt, netlist the xschem
 cells into build/xschem/ and build the logic's Verilator library (build/flotac_cal_cosim.so) first.
-docs/channel_tt.png is a copy of the main job's plot (`make docs/channel_tt.png`).
+doc/channel_tt.png is a copy of the main job's plot (`make doc/channel_tt.png`).
 
 The project needs **signoff**, its sign-off command, which runs the benches of signoff/flotac.toml
 at the four locked corners (with mismatch where a row asks for it) and holds each figure to the
@@ -125,4 +125,4 @@ built yet. CI (.ci/run) runs `make test`, prints signoff/pending and fails on an
 | flotac/ | Python: the reference search rule, the trim command bench, the pulse counter, the plot |
 | tests/ | pytest; tests/cases/ holds the project's own inputs |
 | signoff/ | the locked limits and corners, flotac.toml, pending |
-| docs/ | review table, design notes, plot |
+| doc/ | review table, design notes, plot |

@@ -66,7 +66,7 @@ so the kit buffer for the code bits must be listed too; the bench stops with a m
 missing cell.
 
 **Reference side moves with the signal.** The channel bench shows rr_bot, the reference input of the
-comparator, rising by about 8 mV while the signal side swings on an 8 fC hit (docs/channel_tt.png, made by `make sim` at tt). The
+comparator, rising by about 8 mV while the signal side swings on an 8 fC hit (doc/channel_tt.png, made by `make sim` at tt). The
 likely path is kickback through the input pair's common source into the 2 kohm shift resistor. It
 raises the effective threshold during the edge and lowers the slope at the crossing (36 mV/ns at the
 comparator input against 73 mV/ns at fe_out). Not yet mended.
