@@ -1,29 +1,28 @@
-flotac front end: 8 fC hit, noise at the comparator input, jitter estimate
+flotac front end: calibrated trip, threshold for 2 fC, 8 fC hit, jitter estimate at the comparator
 
 .include ../spice/flotac_channel.spice
 
-.param cdet=6e-12 charge=8e-15 thit=20e-9
-.param ipeak={2*charge/1.2e-9}
-.param code=72
+.param cdet=6e-12
+.param thit=4e-9
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
 ib avdd ibias dc 20u
 cb avdd ibias 10p
 
-* sensor: current drawn out of in
+* sensor: current drawn out of in, the pulse shape is set by the control section
 cdet in 0 {cdet}
 vsens in sensor dc 0
-isens sensor 0 dc 0 ac 1 pwl(0 0 {thit} 0 {thit+0.6e-9} {ipeak} {thit+1.2e-9} 0)
+isens sensor 0 dc 0 ac 1 pwl(0 0 1 0)
 
-* threshold for 2 fC: code 72 is the trip the search finds with no mismatch (32) plus 40 LSB
-vd6 d6 0 {vdd*floor(code/64)}
-vd5 d5 0 {vdd*(floor(code/32)-2*floor(code/64))}
-vd4 d4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vd3 d3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vd2 d2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vd1 d1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vd0 d0 0 {vdd*(code-2*floor(code/2))}
+* code bits, cal and eq from the control section
+vd6 d6 0 0
+vd5 d5 0 0
+vd4 d4 0 0
+vd3 d3 0 0
+vd2 d2 0 0
+vd1 d1 0 0
+vd0 d0 0 0
 vcal cal 0 0
 veq eq 0 0
 ven en 0 0
@@ -34,58 +33,208 @@ ccomp comp 0 5f
 
 .control
 set num_threads=1
-op
-let vout_op = v(xchannel.xfrontend.gain)
-let vs4_op = v(xchannel.xfrontend.xtia.s4)
-let vdsat_load = abs(@m.xchannel.xfrontend.xtia.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let vsupply = v(avdd)
-echo "dc: in $&v(in) gain $&v(xchannel.xfrontend.gain) fe_out $&v(xchannel.xfrontend.fe_out) bl $&v(xchannel.bl)"
-echo "dc: rs_top $&v(xchannel.xfrontend.rs_top) rs_bot $&v(xchannel.xfrontend.rs_bot) rr_top $&v(xchannel.xfrontend.rr_top) rr_bot $&v(xchannel.xfrontend.rr_bot)"
-echo "dc: supply current $&i(vavdd)"
+setplot const
+let vsupply = 0
+let half = 0
+let highest = 0
+let bit = 32
+let code = 0
+let rest = 0
+let weight = 0
+let level = 0
+let trip_code = 0
+let thr = 0
+let fires_low = -1
+let fails_high = 64
+let thr_2fc = 0
+let vdsat_load = 0
+let vdsat_tail = 0
+let gain_first = 0
+let noise_o1 = 0
+let noise_in = 0
+let noise_cal = 0
+let start = 4e-9
+let peak_2fc = 2 * 2e-15 / 1.2e-9
+let peak_8fc = 2 * 8e-15 / 1.2e-9
 
-* noise at the comparator input, then in cal mode over the decision band
-noise v(xchannel.xfrontend.rs_bot, xchannel.xfrontend.rr_bot) isens dec 20 1k 10g
-setplot noise2
-let noise_v = onoise_total
-alter vcal dc = $&op1.vsupply
-noise v(xchannel.xfrontend.rs_bot, xchannel.xfrontend.rr_bot) isens lin 200 1.6meg 10meg
-setplot noise4
-let noise_cal_v = onoise_total
+op
+let const.vsupply = v(avdd)
+let const.half = 0.5 * v(avdd)
+destroy all
+setplot const
+
+* noiseless search on dc points in cal mode, by the calibration rule
+alter vcal dc = $&vsupply
+while bit ge 1
+  let code = highest + bit
+  let rest = code
+  let weight = 64
+  foreach pin vd6 vd5 vd4 vd3 vd2 vd1 vd0
+    let level = vsupply * floor(rest / weight)
+    alter $pin dc = $&level
+    let rest = rest - weight * floor(rest / weight)
+    let weight = weight / 2
+  end
+  op
+  if v(comp) gt half
+    let const.highest = const.code
+  end
+  destroy all
+  setplot const
+  let bit = floor(bit / 2)
+end
+let trip_code = highest + 1
 alter vcal dc = 0
 
-* measurement windows follow thit
-tran 5p 60n
+* threshold for 2 fC: the largest step count above the trip at which a 2 fC hit still fires
+alter @isens[pwl] = [ 0 0 $&start 0 4.6e-9 $&peak_2fc 5.2e-9 0 ]
+while fails_high - fires_low gt 1
+  let thr = floor((fires_low + fails_high) / 2)
+  let rest = trip_code + thr
+  let weight = 64
+  foreach pin vd6 vd5 vd4 vd3 vd2 vd1 vd0
+    let level = vsupply * floor(rest / weight)
+    alter $pin dc = $&level
+    let rest = rest - weight * floor(rest / weight)
+    let weight = weight / 2
+  end
+  tran 20p 14n
+  if vecmax(v(comp)) gt half
+    let const.fires_low = const.thr
+  else
+    let const.fails_high = const.thr
+  end
+  destroy all
+  setplot const
+end
+let thr_2fc = fires_low
+if thr_2fc lt 0
+  echo "error: a 2 fC hit does not fire at the trip itself"
+  quit 1
+end
+
+* threshold for 2 fC above the calibrated trip
+let rest = trip_code + thr_2fc
+let weight = 64
+foreach pin vd6 vd5 vd4 vd3 vd2 vd1 vd0
+  let level = vsupply * floor(rest / weight)
+  alter $pin dc = $&level
+  let rest = rest - weight * floor(rest / weight)
+  let weight = weight / 2
+end
+alter @isens[pwl] = [ 0 0 1 0 ]
+op
+let const.vdsat_load = abs(@m.xchannel.xfrontend.xtia.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let const.vdsat_tail = @m.xchannel.xfrontend.xdisc.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "dc: in $&v(in) gain $&v(xchannel.xfrontend.gain) fe_out $&v(xchannel.xfrontend.fe_out) bl $&v(xchannel.bl)"
+echo "dc: rs_bot $&v(xchannel.xfrontend.rs_bot) rr_bot $&v(xchannel.xfrontend.rr_bot) tail1 $&v(xchannel.xfrontend.xdisc.tail1) o1p $&v(xchannel.xfrontend.xdisc.o1p)"
+destroy all
+
+* first-stage gain in its flat band
+ac lin 1 1meg 1meg
+let const.gain_first = abs(v(xchannel.xfrontend.xdisc.o1p) - v(xchannel.xfrontend.xdisc.o1n)) / abs(v(xchannel.xfrontend.rs_bot) - v(xchannel.xfrontend.rr_bot))
+destroy all
+
+* noise at the first stage's output and at the comparator input
+noise v(xchannel.xfrontend.xdisc.o1p, xchannel.xfrontend.xdisc.o1n) isens dec 20 1k 10g
+let const.noise_o1 = onoise_total
+destroy all
+noise v(xchannel.xfrontend.rs_bot, xchannel.xfrontend.rr_bot) isens dec 20 1k 10g
+let const.noise_in = onoise_total
+destroy all
+setplot const
+
+* decision noise in cal mode at the trip, whole band, referred to the comparator input
+let rest = trip_code
+let weight = 64
+foreach pin vd6 vd5 vd4 vd3 vd2 vd1 vd0
+  let level = vsupply * floor(rest / weight)
+  alter $pin dc = $&level
+  let rest = rest - weight * floor(rest / weight)
+  let weight = weight / 2
+end
+alter vcal dc = $&vsupply
+noise v(xchannel.xfrontend.xdisc.o1p, xchannel.xfrontend.xdisc.o1n) isens dec 20 1k 10g
+let const.noise_cal = onoise_total / const.gain_first
+destroy all
+setplot const
+alter vcal dc = 0
+
+* 8 fC hit at the threshold for 2 fC
+let rest = trip_code + thr_2fc
+let weight = 64
+foreach pin vd6 vd5 vd4 vd3 vd2 vd1 vd0
+  let level = vsupply * floor(rest / weight)
+  alter $pin dc = $&level
+  let rest = rest - weight * floor(rest / weight)
+  let weight = weight / 2
+end
+alter @isens[pwl] = [ 0 0 $&start 0 4.6e-9 $&peak_8fc 5.2e-9 0 ]
+tran 5p 24n
 let fe = v(xchannel.xfrontend.fe_out)
+let o1 = v(xchannel.xfrontend.xdisc.o1p) - v(xchannel.xfrontend.xdisc.o1n)
 let diff = v(xchannel.xfrontend.rs_bot) - v(xchannel.xfrontend.rr_bot)
-meas tran hit_charge integ i(vsens) from=19n to=23n
-meas tran base find fe at=19n
-meas tran peak max fe from=20n to=40n
+let ref = v(xchannel.xfrontend.rr_bot)
+meas tran hit_charge integ i(vsens) from=3n to=8n
+meas tran base find fe at=3.9n
+meas tran ref_base find ref at=3.9n
+meas tran peak max fe from=4n to=20n
+meas tran t_peak max_at fe from=4n to=20n
 let amp = peak - base
 let l10 = base + 0.1 * amp
 let l90 = base + 0.9 * amp
-meas tran t10 when fe=l10 rise=1 from=20n
-meas tran t90 when fe=l90 rise=1 from=20n
-meas tran threshold_time when diff=0 rise=1 from=20n
-let slopev = deriv(diff)
-meas tran slope find slopev at=threshold_time
+meas tran t10 when fe=l10 rise=1 from=4n
+meas tran t90 when fe=l90 rise=1 from=4n
+meas tran t_cross when o1=0 rise=1 from=4n
+meas tran t_cross_in when diff=0 rise=1 from=4n
+let slope_o1 = deriv(o1)
+let slope_diff = deriv(diff)
+meas tran slope find slope_o1 at=t_cross
+meas tran slope_in find slope_diff at=t_cross_in
+meas tran ref_high max ref from=4n to=20n
+meas tran ref_low min ref from=4n to=20n
 let vds_load = v(xchannel.xfrontend.xtia.s4) - v(xchannel.xfrontend.gain)
-meas tran load_vds_min min vds_load from=20n to=40n
+meas tran load_vds_min min vds_load from=4n to=20n
+meas tran tail_vds_min min v(xchannel.xfrontend.xdisc.tail1) from=4n to=20n
+
+* figures
+let code = const.trip_code
+let thr_2fc = const.thr_2fc
 let rise_ns = (t90 - t10) * 1e9
-let amp_mv = amp * 1e3
-let gain_mv_fc = amp_mv / (hit_charge * 1e15)
-let headroom_mv = (load_vds_min - op1.vdsat_load) * 1e3
-let noise_uv = noise2.noise_v * 1e6
-let noise_cal_uv = noise4.noise_cal_v * 1e6
+let gain_mv_fc = amp * 1e3 / (hit_charge * 1e15)
+let gain_first = const.gain_first
+let headroom_mv = (load_vds_min - const.vdsat_load) * 1e3
+let tail_margin_mv = (tail_vds_min - const.vdsat_tail) * 1e3
+let kick_up = ref_high - ref_base
+let kick_down = ref_base - ref_low
+let kick_mv = 1e3 * kick_up
+if kick_down gt kick_up
+  let kick_mv = 1e3 * kick_down
+end
+let lead_ns = (t_peak - t_cross) * 1e9
+let noise_uv = const.noise_o1 * 1e6
+let noise_in_uv = const.noise_in * 1e6
+let noise_cal_uv = const.noise_cal * 1e6
 let slope_mv_ns = slope * 1e-6
+let slope_in_mv_ns = slope_in * 1e-6
 * jitter is an estimate: .noise-integrated noise over the slope at the threshold crossing
-let jitter_ps = noise2.noise_v / slope * 1e12
+let jitter_ps = const.noise_o1 / slope * 1e12
+let jitter_in_ps = const.noise_in / slope_in * 1e12
+echo "code = $&code"
+echo "thr_2fc = $&thr_2fc"
 echo "rise_ns = $&rise_ns"
-echo "amp_mv = $&amp_mv"
 echo "gain_mv_fc = $&gain_mv_fc"
+echo "gain_first = $&gain_first"
 echo "headroom_mv = $&headroom_mv"
+echo "tail_margin_mv = $&tail_margin_mv"
+echo "kick_mv = $&kick_mv"
+echo "lead_ns = $&lead_ns"
 echo "noise_uv = $&noise_uv"
+echo "noise_in_uv = $&noise_in_uv"
 echo "noise_cal_uv = $&noise_cal_uv"
 echo "slope_mv_ns = $&slope_mv_ns"
+echo "slope_in_mv_ns = $&slope_in_mv_ns"
 echo "jitter_ps = $&jitter_ps"
+echo "jitter_in_ps = $&jitter_in_ps"
 .endc
 .end

@@ -189,7 +189,7 @@ C {lab_pin.sym} 620 -370 0 1 {name=l35 lab=avdd}
 C {lab_pin.sym} 620 -340 0 1 {name=l36 lab=avdd}
 T {unit source, 5 uA} 540 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -340 0 0 {name=M10
-W=2
+W=6
 L=1
 nf=1
 mult=1
@@ -207,7 +207,7 @@ C {lab_pin.sym} 920 -370 0 1 {name=l37 lab=vbn_disc}
 C {lab_pin.sym} 880 -340 0 0 {name=l38 lab=vbn_disc}
 C {lab_pin.sym} 920 -310 0 1 {name=l39 lab=avss}
 C {lab_pin.sym} 920 -340 0 1 {name=l40 lab=avss}
-T {disc nmos unit diode} 840 -290 0 0 0.2 0.2 {}
+T {disc nmos unit diode, wide for low vdsat in the tails} 840 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -340 0 0 {name=M11
 W=4
 L=1
@@ -664,7 +664,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 730 0 1 {name=l133 lab=vcas}
+C {lab_pin.sym} 920 730 0 1 {name=l133 lab=vcas_gen}
 C {lab_pin.sym} 880 700 0 0 {name=l134 lab=vbp_disc}
 C {lab_pin.sym} 920 670 0 1 {name=l135 lab=avdd}
 C {lab_pin.sym} 920 700 0 1 {name=l136 lab=avdd}
@@ -674,7 +674,7 @@ L=160
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1200 670 0 0 {name=l137 lab=vcas}
+C {lab_pin.sym} 1200 670 0 0 {name=l137 lab=vcas_gen}
 C {lab_pin.sym} 1200 730 0 0 {name=l138 lab=casd}
 C {lab_pin.sym} 1180 700 0 0 {name=l139 lab=avss}
 T {60 k, input drain 0.3 V} 1140 750 0 0 0.2 0.2 {}
@@ -698,10 +698,10 @@ C {lab_pin.sym} 1480 700 0 0 {name=l141 lab=casd}
 C {lab_pin.sym} 1520 730 0 1 {name=l142 lab=avss}
 C {lab_pin.sym} 1520 700 0 1 {name=l143 lab=avss}
 T {cascode vgs copy, 5 uA} 1440 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 960 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 960 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 930 0 0 {name=l144 lab=vcas}
 C {lab_pin.sym} 0 990 0 0 {name=l145 lab=avss}
-T {vcas decoupling, 0.5 p} -60 1010 0 0 0.2 0.2 {}
+T {vcas decoupling, 1.8 p} -60 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 960 0 0 {name=M36
 W=2
 L=1
@@ -717,7 +717,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 930 0 1 {name=l146 lab=vbp_tia}
+C {lab_pin.sym} 320 930 0 1 {name=l146 lab=vbp_rep}
 C {lab_pin.sym} 280 960 0 0 {name=l147 lab=ibias}
 C {lab_pin.sym} 320 990 0 1 {name=l148 lab=avss}
 C {lab_pin.sym} 320 960 0 1 {name=l149 lab=avss}
@@ -737,7 +737,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 930 0 1 {name=l150 lab=vbp_tia}
+C {lab_pin.sym} 620 930 0 1 {name=l150 lab=vbp_rep}
 C {lab_pin.sym} 580 960 0 0 {name=l151 lab=ibias}
 C {lab_pin.sym} 620 990 0 1 {name=l152 lab=avss}
 C {lab_pin.sym} 620 960 0 1 {name=l153 lab=avss}
@@ -756,7 +756,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 930 0 1 {name=l154 lab=vbp_tia}
+C {lab_pin.sym} 920 930 0 1 {name=l154 lab=vbp_rep}
 C {lab_pin.sym} 880 960 0 0 {name=l155 lab=ibias}
 C {lab_pin.sym} 920 990 0 1 {name=l156 lab=avss}
 C {lab_pin.sym} 920 960 0 1 {name=l157 lab=avss}
@@ -775,7 +775,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 930 0 1 {name=l158 lab=vbp_tia}
+C {lab_pin.sym} 1220 930 0 1 {name=l158 lab=vbp_rep}
 C {lab_pin.sym} 1180 960 0 0 {name=l159 lab=ibias}
 C {lab_pin.sym} 1220 990 0 1 {name=l160 lab=avss}
 C {lab_pin.sym} 1220 960 0 1 {name=l161 lab=avss}
@@ -794,8 +794,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 990 0 1 {name=l162 lab=vbp_tia}
-C {lab_pin.sym} 1480 960 0 0 {name=l163 lab=vbp_tia}
+C {lab_pin.sym} 1520 990 0 1 {name=l162 lab=vbp_rep}
+C {lab_pin.sym} 1480 960 0 0 {name=l163 lab=vbp_rep}
 C {lab_pin.sym} 1520 930 0 1 {name=l164 lab=rep}
 C {lab_pin.sym} 1520 960 0 1 {name=l165 lab=avdd}
 T {one tia source finger, 20 uA} 1440 1010 0 0 0.2 0.2 {}
@@ -808,7 +808,17 @@ C {lab_pin.sym} 0 1190 0 0 {name=l166 lab=avdd}
 C {lab_pin.sym} 0 1250 0 0 {name=l167 lab=rep}
 C {lab_pin.sym} -20 1220 0 0 {name=l168 lab=avss}
 T {68 times tia degeneration} -60 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1220 0 0 {name=C2 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1220 0 0 {name=C2 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 1190 0 0 {name=l169 lab=avdd}
 C {lab_pin.sym} 300 1250 0 0 {name=l170 lab=vbp_tia}
-T {vbp decoupling, 2 p} 240 1270 0 0 0.2 0.2 {}
+T {vbp decoupling, 3.9 p} 240 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1220 0 0 {name=Rfil_tia L=90 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1190 0 0 {name=l901 lab=vbp_rep}
+C {lab_pin.sym} 600 1250 0 0 {name=l902 lab=vbp_tia}
+C {lab_pin.sym} 580 1220 0 0 {name=l903 lab=avss}
+T {100 kohm, with c2 a 0.4 MHz filter for the replica noise} 630 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 1220 0 0 {name=Rfil_cas L=90 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 1190 0 0 {name=l904 lab=vcas_gen}
+C {lab_pin.sym} 900 1250 0 0 {name=l905 lab=vcas}
+C {lab_pin.sym} 880 1220 0 0 {name=l906 lab=avss}
+T {100 kohm, with c1 a 1 MHz filter} 930 1260 0 0 0.2 0.2 {}
