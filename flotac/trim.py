@@ -19,6 +19,7 @@ BITS = 7
 CELLS = ("flotac_bias", "flotac_tia", "flotac_sf", "flotac_baseline", "flotac_disc", "flotac_dac",
          "sky130_fd_sc_hd__buf_2")
 CODE_UNTRIMMED = 32
+CODE_BELOW_MIDDLE = 31
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "trim.sp"
 FRONTEND = ROOT / "spice" / "flotac_frontend.spice"
@@ -154,6 +155,7 @@ class Trim:
         self.vdd = vdd
         self.workdir = workdir
         self.ramps = 0
+        self.decisions = {}
 
     def set_code(self, code, cal):
         commands = [f"alter vd{bit} dc = {level * self.vdd}"
@@ -166,9 +168,12 @@ class Trim:
         return {n: parse_value(text, n) for n in names}
 
     def fires(self, code):
-        self.set_code(code, cal=True)
-        self.session.run(["alter @ibl[pwl] = [ 0 0 1 0 ]"])
-        return self.op(["v(comp)"])["v(comp)"] > 0.5 * self.vdd
+        # a dc point has no noise, so repeated reads of one code give the first answer
+        if code not in self.decisions:
+            self.set_code(code, cal=True)
+            self.session.run(["alter @ibl[pwl] = [ 0 0 1 0 ]"])
+            self.decisions[code] = self.op(["v(comp)"])["v(comp)"] > 0.5 * self.vdd
+        return self.decisions[code]
 
     def bl_resistance(self):
         self.session.run([f"alter @ibl[pwl] = [ 0 {PROBE_CURRENT} 1 {PROBE_CURRENT} ]"])
@@ -209,7 +214,7 @@ def figures(calibration, trips):
     """Printed figures from the search result and the trip points (mV) keyed by code."""
     c0 = min(calibration.trip, (1 << BITS) - 1)
     neighbour = c0 + 1 if c0 + 1 < 1 << BITS else c0 - 1
-    for code in (CODE_UNTRIMMED, c0, neighbour):
+    for code in (CODE_UNTRIMMED, CODE_BELOW_MIDDLE, c0, neighbour):
         if code not in trips:
             raise BenchError(f"no trip point at code {code}")
     step = (trips[neighbour] - trips[c0]) / (neighbour - c0)
@@ -218,6 +223,7 @@ def figures(calibration, trips):
         "offset_after_mv": trips[c0],
         "code": c0,
         "lsb_mv": step,
+        "step_mid_mv": trips[CODE_UNTRIMMED] - trips[CODE_BELOW_MIDDLE],
         "sat": 1 if calibration.err else 0,
     }
 
@@ -246,7 +252,7 @@ def main():
             resistance = trim.bl_resistance()
             neighbour = c0 + 1 if c0 + 1 < 1 << BITS else c0 - 1
             trips = {}
-            for code in (c0, neighbour, CODE_UNTRIMMED):
+            for code in (c0, neighbour, CODE_UNTRIMMED, CODE_BELOW_MIDDLE):
                 if code not in trips:
                     guess = (code - c0 + 0.5) * LSB_GUESS_MV
                     trips[code] = trim.trip(code, guess, resistance)

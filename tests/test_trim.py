@@ -102,13 +102,14 @@ def test_code_bits():
         trim.code_bits(128)
 
 
-def offsets_for(trip_at_32_mv, lsb_mv):
-    # ideal comparator: code c fires on the baseline when its trip lies below zero
+def offsets_for(trip_at_32_mv, lsb_mv, middle_error_mv=0.0):
+    # ideal comparator: code c fires on the baseline when its trip lies below zero; codes 31 and
+    # below carry an extra error, as a mismatched bit 5 would give
     def trip_mv(code):
-        return trip_at_32_mv + (code - 32) * lsb_mv
+        return trip_at_32_mv + (code - 32) * lsb_mv - (middle_error_mv if code < 32 else 0.0)
     calibration = search(lambda code: trip_mv(code) < 0)
     c0 = calibration.trip
-    codes = {32, c0, c0 + 1}
+    codes = {31, 32, c0, c0 + 1}
     return trim.figures(calibration, {code: trip_mv(code) for code in codes})
 
 
@@ -119,6 +120,12 @@ def test_figures_known_answer():
     assert result["offset_after_mv"] == pytest.approx(0.3)
     assert result["lsb_mv"] == pytest.approx(0.5)
     assert result["sat"] == 0
+
+
+def test_figures_middle_step():
+    assert offsets_for(-4.2, 0.5)["step_mid_mv"] == pytest.approx(0.5)
+    assert offsets_for(-4.2, 0.5, 0.12)["step_mid_mv"] == pytest.approx(0.62)
+    assert offsets_for(-4.2, 0.5, -0.2)["step_mid_mv"] == pytest.approx(0.3)
 
 
 def test_figures_other_sign():
@@ -138,3 +145,5 @@ def test_figures_missing_trip():
     calibration = search(lambda code: code < 20)
     with pytest.raises(trim.BenchError):
         trim.figures(calibration, {32: 1.0, 20: 0.2})
+    with pytest.raises(trim.BenchError):
+        trim.figures(calibration, {32: 1.0, 20: 0.2, 21: 0.7})

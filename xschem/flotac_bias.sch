@@ -230,7 +230,7 @@ C {lab_pin.sym} 1220 -340 0 1 {name=l44 lab=avdd}
 T {unit source, 5 uA} 1140 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -340 0 0 {name=M12
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -250,7 +250,7 @@ C {lab_pin.sym} 1520 -340 0 1 {name=l48 lab=avss}
 T {dac unit diode, 20 units, 0.25 uA each} 1440 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=M13
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -269,7 +269,7 @@ C {lab_pin.sym} 20 -50 0 1 {name=l51 lab=avss}
 C {lab_pin.sym} 20 -80 0 1 {name=l52 lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -80 0 0 {name=M14
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -288,7 +288,7 @@ C {lab_pin.sym} 320 -50 0 1 {name=l55 lab=avss}
 C {lab_pin.sym} 320 -80 0 1 {name=l56 lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -80 0 0 {name=M15
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -307,7 +307,7 @@ C {lab_pin.sym} 620 -50 0 1 {name=l59 lab=avss}
 C {lab_pin.sym} 620 -80 0 1 {name=l60 lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -80 0 0 {name=M16
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -326,7 +326,7 @@ C {lab_pin.sym} 920 -50 0 1 {name=l63 lab=avss}
 C {lab_pin.sym} 920 -80 0 1 {name=l64 lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -80 0 0 {name=M17
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -345,7 +345,7 @@ C {lab_pin.sym} 1220 -50 0 1 {name=l67 lab=avss}
 C {lab_pin.sym} 1220 -80 0 1 {name=l68 lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -80 0 0 {name=M18
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -364,7 +364,7 @@ C {lab_pin.sym} 1520 -50 0 1 {name=l71 lab=avss}
 C {lab_pin.sym} 1520 -80 0 1 {name=l72 lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 180 0 0 {name=M19
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -383,7 +383,7 @@ C {lab_pin.sym} 20 210 0 1 {name=l75 lab=avss}
 C {lab_pin.sym} 20 180 0 1 {name=l76 lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 180 0 0 {name=M20
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -402,7 +402,7 @@ C {lab_pin.sym} 320 210 0 1 {name=l79 lab=avss}
 C {lab_pin.sym} 320 180 0 1 {name=l80 lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 180 0 0 {name=M21
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -421,7 +421,7 @@ C {lab_pin.sym} 620 210 0 1 {name=l83 lab=avss}
 C {lab_pin.sym} 620 180 0 1 {name=l84 lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 180 0 0 {name=M22
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -440,7 +440,7 @@ C {lab_pin.sym} 920 210 0 1 {name=l87 lab=avss}
 C {lab_pin.sym} 920 180 0 1 {name=l88 lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 180 0 0 {name=M23
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -459,7 +459,7 @@ C {lab_pin.sym} 1220 210 0 1 {name=l91 lab=avss}
 C {lab_pin.sym} 1220 180 0 1 {name=l92 lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 180 0 0 {name=M24
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -478,7 +478,7 @@ C {lab_pin.sym} 1520 210 0 1 {name=l95 lab=avss}
 C {lab_pin.sym} 1520 180 0 1 {name=l96 lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M25
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -497,7 +497,7 @@ C {lab_pin.sym} 20 470 0 1 {name=l99 lab=avss}
 C {lab_pin.sym} 20 440 0 1 {name=l100 lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 440 0 0 {name=M26
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -516,7 +516,7 @@ C {lab_pin.sym} 320 470 0 1 {name=l103 lab=avss}
 C {lab_pin.sym} 320 440 0 1 {name=l104 lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 440 0 0 {name=M27
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -535,7 +535,7 @@ C {lab_pin.sym} 620 470 0 1 {name=l107 lab=avss}
 C {lab_pin.sym} 620 440 0 1 {name=l108 lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 440 0 0 {name=M28
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -554,7 +554,7 @@ C {lab_pin.sym} 920 470 0 1 {name=l111 lab=avss}
 C {lab_pin.sym} 920 440 0 1 {name=l112 lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 440 0 0 {name=M29
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -573,7 +573,7 @@ C {lab_pin.sym} 1220 470 0 1 {name=l115 lab=avss}
 C {lab_pin.sym} 1220 440 0 1 {name=l116 lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 440 0 0 {name=M30
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -592,7 +592,7 @@ C {lab_pin.sym} 1520 470 0 1 {name=l119 lab=avss}
 C {lab_pin.sym} 1520 440 0 1 {name=l120 lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M31
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -51,25 +51,25 @@ C {lab_pin.sym} 1300 -30 0 0 {name=l20 lab=rr_top}
 C {lab_pin.sym} 1300 30 0 0 {name=l21 lab=rr_bot}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=avss}
 T {matched shift} 1330 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M1a W=16 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M1a W=16 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l23 lab=o1n}
 C {lab_pin.sym} -20 200 0 0 {name=l24 lab=rs_bot}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=tail1}
 C {lab_pin.sym} 20 200 0 1 {name=l26 lab=avss}
 T {lvt pair, low cm, large for offset} 30 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 200 0 0 {name=M2a W=16 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 200 0 0 {name=M2a W=16 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 170 0 1 {name=l27 lab=o1p}
 C {lab_pin.sym} 240 200 0 0 {name=l28 lab=rr_bot}
 C {lab_pin.sym} 280 230 0 1 {name=l29 lab=tail1}
 C {lab_pin.sym} 280 200 0 1 {name=l30 lab=avss}
 T {pair half} 290 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 200 0 0 {name=M2b W=16 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 200 0 0 {name=M2b W=16 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l31 lab=o1p}
 C {lab_pin.sym} 500 200 0 0 {name=l32 lab=rr_bot}
 C {lab_pin.sym} 540 230 0 1 {name=l33 lab=tail1}
 C {lab_pin.sym} 540 200 0 1 {name=l34 lab=avss}
 T {pair half} 550 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 200 0 0 {name=M1b W=16 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 200 0 0 {name=M1b W=16 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 170 0 1 {name=l35 lab=o1n}
 C {lab_pin.sym} 760 200 0 0 {name=l36 lab=rs_bot}
 C {lab_pin.sym} 800 230 0 1 {name=l37 lab=tail1}
@@ -213,13 +213,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -200 0 0 {name=Cbr model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 1300 -230 0 0 {name=l703 lab=rr_bot}
 C {lab_pin.sym} 1300 -170 0 0 {name=l704 lab=rr_top}
 T {matched bypass, holds the reference} 1330 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M3 W=4 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l801 lab=o2n}
 C {lab_pin.sym} -20 600 0 0 {name=l802 lab=o1p}
 C {lab_pin.sym} 20 630 0 1 {name=l803 lab=tail2}
 C {lab_pin.sym} 20 600 0 1 {name=l804 lab=avss}
-T {second pair, small and fast} 30 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 600 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {second pair, sized for offset below a third of an lsb at the input} 30 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 600 0 0 {name=M4 W=4 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 570 0 1 {name=l805 lab=o2p}
 C {lab_pin.sym} 240 600 0 0 {name=l806 lab=o1n}
 C {lab_pin.sym} 280 630 0 1 {name=l807 lab=tail2}
