@@ -9,11 +9,21 @@ from dataclasses import dataclass, field
 
 SEARCH_BITS = 6
 CODE_MAX = 127
-WAIT_CYCLES = 4
-TRIAL_CYCLES = 5
-FINISH_CYCLES = 3
 CODE_LOW = 1
 CODE_HIGH = 63
+VERIFY_BELOW = 3
+VERIFY_ABOVE = 2
+
+WAIT_CYCLES = 4
+EQUALISE_CYCLES = 1
+SETTLE_CYCLES = 2
+SYNC_STAGES = 2
+SEARCH_READS = 3
+VERIFY_READS = 1
+SEARCH_TRIAL_CYCLES = EQUALISE_CYCLES + SETTLE_CYCLES + SEARCH_READS - 1 + SYNC_STAGES
+VERIFY_TRIAL_CYCLES = EQUALISE_CYCLES + SETTLE_CYCLES + VERIFY_READS - 1 + SYNC_STAGES
+FINISH_CYCLES = 3
+CYCLE_LIMIT = 64
 
 
 @dataclass
@@ -29,32 +39,60 @@ class Calibration:
 
 
 def verify_codes(trip):
-    # one code further out on each side than the search's own last pair, so that decision
-    # noise near the trip cannot fail a good calibration
-    return max(trip - 2, 0), min(trip + 1, CODE_MAX)
+    # three codes below and two above, so that decision noise next to the trip cannot fail a good
+    # calibration
+    return max(trip - VERIFY_BELOW, 0), min(trip + VERIFY_ABOVE, CODE_MAX)
+
+
+def majority(reads):
+    return sum(reads) * 2 > len(reads)
 
 
 def search(fires):
-    """Run the search against fires(code) -> bool, one call per trial, in the logic's order."""
+    """Run the search against fires(code) -> bool, one call per comparator read, in the logic's
+    order; trials holds (code, decision) for each trial."""
     trials = []
 
-    def trial(code):
-        result = bool(fires(code))
-        trials.append((code, result))
-        return result
+    def trial(code, reads):
+        decision = majority([bool(fires(code)) for _ in range(reads)])
+        trials.append((code, decision))
+        return decision
 
     highest = 0
     for bit in reversed(range(SEARCH_BITS)):
         candidate = highest | (1 << bit)
-        if trial(candidate):
+        if trial(candidate, SEARCH_READS):
             highest = candidate
     trip = highest + 1
 
     low, high = verify_codes(trip)
-    low_fires = trial(low)
-    high_fires = trial(high)
+    low_fires = trial(low, VERIFY_READS)
+    high_fires = trial(high, VERIFY_READS)
     in_range = CODE_LOW <= trip <= CODE_HIGH
     return Calibration(trip, low_fires and not high_fires, in_range, trials)
+
+
+def trial_edges():
+    """Edge at which each trial applies its code and raises eq, then the edge of the final code.
+
+    Edge 1 is the first rising clock edge after rst_n rises. A trial decides at the edge that
+    starts the next one, two edges after its last sample.
+    """
+    edges = [WAIT_CYCLES]
+    for index in range(SEARCH_BITS + 2):
+        length = SEARCH_TRIAL_CYCLES if index < SEARCH_BITS else VERIFY_TRIAL_CYCLES
+        edges.append(edges[-1] + length)
+    return edges
+
+
+def read_edges():
+    """Edge at which the synchroniser samples comp for each read, in the order of the calls."""
+    edges = []
+    for index, start in enumerate(trial_edges()[:-1]):
+        reads = SEARCH_READS if index < SEARCH_BITS else VERIFY_READS
+        first = start + EQUALISE_CYCLES + SETTLE_CYCLES
+        edges.extend(range(first, first + reads))
+    return edges
 
 
 def threshold_code(trip, thr):
@@ -64,5 +102,5 @@ def threshold_code(trip, thr):
 
 
 def calibration_cycles():
-    trials = SEARCH_BITS + 2
-    return WAIT_CYCLES + trials * TRIAL_CYCLES + FINISH_CYCLES
+    return (WAIT_CYCLES + SEARCH_BITS * SEARCH_TRIAL_CYCLES + 2 * VERIFY_TRIAL_CYCLES
+            + FINISH_CYCLES)

@@ -13,26 +13,29 @@ module flotac_cal (
 );
 
     localparam int SEARCH_BITS = 6;
-    localparam int TRIALS = SEARCH_BITS + 2;
-    localparam int TRIAL_CYCLES = 5;
     localparam int RESET_STAGES = 2;
     localparam int WAIT_CYCLES = 4;
+    localparam int SEARCH_TRIAL_CYCLES = 7;
+    localparam int VERIFY_TRIAL_CYCLES = 5;
     localparam int CYCLE_LIMIT = 64;
-    localparam int FINISH_START = WAIT_CYCLES + TRIALS * TRIAL_CYCLES;
+    localparam int FINISH_START = WAIT_CYCLES + SEARCH_BITS * SEARCH_TRIAL_CYCLES
+                                  + 2 * VERIFY_TRIAL_CYCLES;
     localparam int FINISH_LIMIT = CYCLE_LIMIT - FINISH_START;
     localparam logic [6:0] CODE_START = 7'd32;
     localparam logic [6:0] CODE_MAX = 7'd127;
     localparam logic [6:0] TRIP_LOW = 7'd1;
     localparam logic [6:0] TRIP_HIGH = 7'd63;
+    localparam logic [6:0] VERIFY_BELOW = 7'd3;
+    localparam logic [6:0] VERIFY_ABOVE = 7'd2;
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         WAIT,
-        TRIAL,
+        SEARCH,
+        VERIFY_LOW,
+        VERIFY_HIGH,
         FINISH,
-        READY
+        HOLD
     } state_t;
-
-    assign eq = 1'b0;
 
     // reset release synchroniser
     logic [RESET_STAGES-1:0] reset_sync;
@@ -62,30 +65,36 @@ module flotac_cal (
     logic [2:0] step;
     logic [5:0] highest;
     logic [6:0] trip;
+    logic first_read;
+    logic second_read;
     logic low_fired;
-    logic [4:0] waited;
+    logic [3:0] waited;
     logic quiet;
     logic blank;
 
+    logic majority;
     logic [5:0] highest_next;
     logic [6:0] trip_next;
     logic [6:0] candidate;
     logic [6:0] verify_low;
+    logic [7:0] verify_sum;
     logic [6:0] verify_high;
     logic [7:0] threshold_sum;
     logic [6:0] threshold;
-    logic verify_ok;
-    logic in_range;
+    logic failed;
+    logic settled;
 
-    assign highest_next = fired ? d[5:0] : highest;
+    assign majority = (first_read & second_read) | (first_read & fired) | (second_read & fired);
+    assign highest_next = majority ? d[5:0] : highest;
     assign trip_next = {1'b0, highest_next} + 7'd1;
     assign candidate = {1'b0, highest_next | (6'd16 >> step)};
-    assign verify_low = (trip_next > 7'd2) ? trip_next - 7'd2 : 7'd0;
-    assign verify_high = (trip == CODE_MAX) ? CODE_MAX : trip + 7'd1;
+    assign verify_low = (trip_next > VERIFY_BELOW) ? trip_next - VERIFY_BELOW : 7'd0;
+    assign verify_sum = {1'b0, trip} + {1'b0, VERIFY_ABOVE};
+    assign verify_high = verify_sum[7] ? CODE_MAX : verify_sum[6:0];
     assign threshold_sum = {1'b0, trip} + {2'b00, thr};
     assign threshold = threshold_sum[7] ? CODE_MAX : threshold_sum[6:0];
-    assign verify_ok = low_fired && !fired;
-    assign in_range = (trip >= TRIP_LOW) && (trip <= TRIP_HIGH);
+    assign failed = !(low_fired && !fired && trip >= TRIP_LOW && trip <= TRIP_HIGH);
+    assign settled = !blank && quiet && !fired;
 
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
@@ -94,52 +103,74 @@ module flotac_cal (
             step <= '0;
             highest <= '0;
             trip <= '0;
+            first_read <= 1'b0;
+            second_read <= 1'b0;
             low_fired <= 1'b0;
             waited <= '0;
             quiet <= 1'b0;
             blank <= 1'b0;
             d <= CODE_START;
             cal <= 1'b1;
+            eq <= 1'b0;
             done <= 1'b0;
             err <= 1'b0;
         end else begin
+            eq <= 1'b0;
+
+            // the count stops once the trials are over, to keep the logic quiet beside the front end
+            if (state != FINISH && state != HOLD) tick <= tick + 3'd1;
+
             case (state)
                 // the reset synchroniser takes 2 of the 4 wait cycles
                 WAIT: begin
                     if (tick == 3'(WAIT_CYCLES - RESET_STAGES - 1)) begin
-                        state <= TRIAL;
+                        state <= SEARCH;
                         tick <= '0;
                         d <= CODE_START;
-                    end else begin
-                        tick <= tick + 3'd1;
+                        eq <= 1'b1;
                     end
                 end
 
-                TRIAL: begin
-                    if (tick != 3'(TRIAL_CYCLES - 1)) begin
-                        tick <= tick + 3'd1;
-                    end else begin
+                // reads come out of the synchroniser on the last three edges of a trial
+                SEARCH: begin
+                    if (tick == 3'(SEARCH_TRIAL_CYCLES - 3)) first_read <= fired;
+                    if (tick == 3'(SEARCH_TRIAL_CYCLES - 2)) second_read <= fired;
+                    if (tick == 3'(SEARCH_TRIAL_CYCLES - 1)) begin
                         tick <= '0;
-                        step <= step + 3'd1;
-                        if (step < 3'(SEARCH_BITS - 1)) begin
-                            highest <= highest_next;
-                            d <= candidate;
-                        end else if (step == 3'(SEARCH_BITS - 1)) begin
-                            highest <= highest_next;
+                        eq <= 1'b1;
+                        highest <= highest_next;
+                        if (step == 3'(SEARCH_BITS - 1)) begin
                             trip <= trip_next;
                             d <= verify_low;
-                        end else if (step == 3'(SEARCH_BITS)) begin
-                            low_fired <= fired;
-                            d <= verify_high;
+                            state <= VERIFY_LOW;
                         end else begin
-                            err <= !(verify_ok && in_range);
-                            d <= threshold;
-                            cal <= 1'b0;
-                            state <= FINISH;
-                            waited <= '0;
-                            quiet <= 1'b0;
-                            blank <= 1'b1;
+                            step <= step + 3'd1;
+                            d <= candidate;
                         end
+                    end
+                end
+
+                VERIFY_LOW: begin
+                    if (tick == 3'(VERIFY_TRIAL_CYCLES - 1)) begin
+                        tick <= '0;
+                        eq <= 1'b1;
+                        low_fired <= fired;
+                        d <= verify_high;
+                        state <= VERIFY_HIGH;
+                    end
+                end
+
+                // a failed calibration keeps done low until the next reset
+                VERIFY_HIGH: begin
+                    if (tick == 3'(VERIFY_TRIAL_CYCLES - 1)) begin
+                        err <= failed;
+                        d <= threshold;
+                        cal <= 1'b0;
+                        waited <= '0;
+                        quiet <= 1'b0;
+                        blank <= 1'b1;
+                        if (failed) state <= HOLD;
+                        else state <= FINISH;
                     end
                 end
 
@@ -147,24 +178,19 @@ module flotac_cal (
                 // then waits for two low reads in a row, so that no pulse reaches the driver
                 FINISH: begin
                     d <= threshold;
-                    waited <= waited + 5'd1;
-                    if (blank) begin
-                        blank <= 1'b0;
-                    end else if (fired) begin
-                        quiet <= 1'b0;
-                    end else if (quiet) begin
+                    waited <= waited + 4'd1;
+                    blank <= 1'b0;
+                    quiet <= !blank && !fired;
+                    if (settled) begin
                         done <= 1'b1;
-                        state <= READY;
-                    end else begin
-                        quiet <= 1'b1;
-                    end
-                    // still not quiet at the 64th cycle: flag it, and keep waiting for done
-                    if (waited == 5'(FINISH_LIMIT - 1) && !(quiet && !fired && !blank)) begin
+                        state <= HOLD;
+                    end else if (waited == 4'(FINISH_LIMIT - 1)) begin
                         err <= 1'b1;
+                        state <= HOLD;
                     end
                 end
 
-                READY: begin
+                HOLD: begin
                     d <= threshold;
                 end
 

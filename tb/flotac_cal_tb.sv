@@ -3,9 +3,6 @@
 module flotac_cal_tb;
 
     localparam real PERIOD = 25.0;
-    localparam int START_EDGE = 4;
-    localparam int TRIAL_CYCLES = 5;
-    localparam int TRIAL_END_EDGE = 44;
 
     logic clk = 1'b0;
     logic rst_n;
@@ -33,7 +30,7 @@ module flotac_cal_tb;
 
     // case parameters
     int trip;
-    int mode;
+    logic [63:0] flips;
     int hold_start;
     int hold_end;
     int length;
@@ -43,7 +40,7 @@ module flotac_cal_tb;
     logic comp_sampled;
 
     // comparator model, driven on the falling edge: fires below the trip code, forced high
-    // inside the hold window; mode 1 shows the wrong answer except across the sample edge
+    // inside the hold window, and inverted where the flip mask has a bit for the coming edge
     always @(negedge clk) begin
         if (!running) begin
             comp <= 1'b0;
@@ -51,8 +48,7 @@ module flotac_cal_tb;
             truth = (int'(d) < trip);
             if (edge_count >= hold_start && edge_count < hold_end) begin
                 comp <= 1'b1;
-            end else if (mode == 1 && edge_count >= START_EDGE && edge_count < TRIAL_END_EDGE
-                         && (edge_count - START_EDGE) % TRIAL_CYCLES != 2) begin
+            end else if (edge_count < 64 && flips[edge_count]) begin
                 comp <= !truth;
             end else begin
                 comp <= truth;
@@ -65,7 +61,7 @@ module flotac_cal_tb;
             comp_sampled = comp;
             edge_count = edge_count + 1;
             #1;
-            $display("edge %0d %b %b %b %b %b", edge_count, comp_sampled, d, cal, done, err);
+            $display("edge %0d %b %b %b %b %b %b", edge_count, comp_sampled, d, cal, eq, done, err);
         end
     end
 
@@ -81,11 +77,11 @@ module flotac_cal_tb;
 
         rst_n = 1'b0;
         #1;
-        $display("reset %b %b %b %b", d, cal, done, err);
+        $display("reset %b %b %b %b %b", d, cal, eq, done, err);
 
         while (!$feof(cases_file)) begin
-            fields = $fscanf(cases_file, "%d %d %d %d %d %d\n", trip, thr_value, mode, hold_start,
-                             hold_end, length);
+            fields = $fscanf(cases_file, "%d %d %d %d %d %h\n", trip, thr_value, hold_start, hold_end,
+                             length, flips);
             if (fields != 6) begin
                 if ($feof(cases_file)) break;
                 $fatal(1, "bad case line");
@@ -96,8 +92,8 @@ module flotac_cal_tb;
             // release between edges, then run the case
             @(posedge clk);
             #10;
-            $display("case %0d %0d %0d %0d %0d %0d", trip, thr_value, mode, hold_start, hold_end,
-                     length);
+            $display("case %0d %0d %0d %0d %0d %h", trip, thr_value, hold_start, hold_end, length,
+                     flips);
             rst_n = 1'b1;
             running = 1'b1;
             repeat (length) @(posedge clk);
@@ -109,7 +105,7 @@ module flotac_cal_tb;
             rst_n = 1'b0;
             running = 1'b0;
             #1;
-            $display("reset %b %b %b %b", d, cal, done, err);
+            $display("reset %b %b %b %b %b", d, cal, eq, done, err);
             repeat (2) @(posedge clk);
         end
         $display("end");

@@ -24,36 +24,17 @@ Bfire fire 0 V = v(code) < {trip-0.5} ? {vdd} : 0
 Rcomp fire comp 1k
 Ccomp comp 0 200f
 
+* eq is an operator in ngspice expressions, so its node is named equalise
 Xlogic dvdd 0 clk rst_n comp thr_low thr_low thr_low thr_high thr_low thr_high
-+ d6 d5 d4 d3 d2 d1 d0 cal eq done err flotac_logic
++ d6 d5 d4 d3 d2 d1 d0 cal equalise done err flotac_logic
+
+.save v(dvdd) v(clk) v(rst_n) v(comp) v(code) v(cal) v(equalise) v(done) v(err)
 
 .control
 set num_threads=1
-tran 20p 1.8u
-let half = v(dvdd)[1] / 2
-meas tran t_release when v(rst_n)=$&half rise=1
-meas tran t_first when v(clk)=$&half rise=1 from=$&t_release
-meas tran t_done when v(done)=$&half rise=1
-meas tran t_cal when v(cal)=$&half fall=1
-meas tran code_reset find v(code) at=100n
-meas tran code_final find v(code) at=1.75u
-meas tran err_final find v(err) at=1.75u
-meas tran trial1 find v(code) at=375n
-meas tran trial2 find v(code) at=500n
-meas tran trial3 find v(code) at=625n
-meas tran trial4 find v(code) at=750n
-meas tran trial5 find v(code) at=875n
-meas tran trial6 find v(code) at=1000n
-meas tran trial7 find v(code) at=1125n
-meas tran trial8 find v(code) at=1250n
-let done_ns = t_done * 1e9
-let cal_cycles = floor((t_done - t_first) / 25n) + 1
-let cal_edges = floor((t_cal - t_first) / 25n) + 1
-echo "done_ns = $&done_ns"
-echo "cal_cycles = $&cal_cycles"
-echo "cal_edges = $&cal_edges"
-echo "code_reset = $&code_reset"
-echo "code_final = $&code_final"
-echo "err = $&err_final"
+set wr_singlescale
+set wr_vecnames
+tran 20p 2u
+wrdata logic_cosim.txt v(dvdd) v(clk) v(rst_n) v(comp) v(code) v(cal) v(equalise) v(done) v(err)
 .endc
 .end
