@@ -117,7 +117,7 @@ module flotac_cal (
         end else begin
             eq <= 1'b0;
 
-            // the count stops once the trials are over, to keep the logic quiet beside the front end
+            // the count stops after the trials, to keep the logic quiet beside the front end
             if (state != FINISH && state != HOLD) tick <= tick + 3'd1;
 
             case (state)

@@ -80,8 +80,8 @@ module flotac_cal_tb;
         $display("reset %b %b %b %b %b", d, cal, eq, done, err);
 
         while (!$feof(cases_file)) begin
-            fields = $fscanf(cases_file, "%d %d %d %d %d %h\n", trip, thr_value, hold_start, hold_end,
-                             length, flips);
+            fields = $fscanf(cases_file, "%d %d %d %d %d %h\n", trip, thr_value, hold_start,
+                             hold_end, length, flips);
             if (fields != 6) begin
                 if ($feof(cases_file)) break;
                 $fatal(1, "bad case line");

@@ -212,7 +212,8 @@ def check(case, run):
 
 def one_flip_a_trial(trip):
     """One read of every search trial inverted, its position turning with the trial and the trip."""
-    return frozenset(READ_EDGES[3 * index + (index + trip) % 3] for index in range(search.SEARCH_BITS))
+    return frozenset(READ_EDGES[3 * index + (index + trip) % 3]
+                     for index in range(search.SEARCH_BITS))
 
 
 def test_search_matches_reference_over_trip_codes(bench):
@@ -239,7 +240,8 @@ def test_out_of_range_sides_keep_done_low(bench):
 
 
 def test_threshold_added_and_saturated(bench):
-    cases = [Case(trip, thr) for trip in (1, 17, 32, 40, 63, 64, 70) for thr in (0, 1, 5, 31, 32, 63)]
+    cases = [Case(trip, thr) for trip in (1, 17, 32, 40, 63, 64, 70)
+             for thr in (0, 1, 5, 31, 32, 63)]
     runs = bench(cases)
     for case, run in zip(cases, runs):
         check(case, run)

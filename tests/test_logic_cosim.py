@@ -10,17 +10,19 @@ from flotac.wrdata import read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "logic_cosim.sp"
 LIBRARY = ROOT / "build" / "flotac_cal_cosim.so"
-TRIP = 37
 THR = 5
 PERIOD = 25e-9
 FLAGS = ("cal", "equalise", "done", "err")
 
 
-def run_deck(folder):
+def run_deck(folder, trip):
     logic = (ROOT / "spice" / "flotac_logic.spice").read_text().replace("$ROOT", str(ROOT))
     (folder / "flotac_logic.spice").write_text(logic)
     text = DECK.read_text().replace(".include spice/flotac_logic.spice",
                                     ".param vdd=1.8\n.include flotac_logic.spice")
+    if ".param trip=37 " not in text:
+        raise ValueError("the deck sets no trip code")
+    text = text.replace(".param trip=37 ", f".param trip={trip} ")
     deck = folder / "logic_cosim.sp"
     deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
@@ -39,7 +41,8 @@ def level(value, half):
 
 def cycles(vectors):
     """Outputs in the middle of each cycle, keyed by edge number from reset release."""
-    for name in ("time", "v(dvdd)", "v(clk)", "v(rst_n)", "v(code)", *(f"v({flag})" for flag in FLAGS)):
+    names = ("time", "v(dvdd)", "v(clk)", "v(rst_n)", "v(code)", *(f"v({flag})" for flag in FLAGS))
+    for name in names:
         if name not in vectors:
             raise ValueError(f"no vector {name}")
     time = vectors["time"]
@@ -63,9 +66,9 @@ def cycles(vectors):
     return table
 
 
-def schedule(edges):
+def schedule(edges, trip):
     """The rule's outputs after each edge: code, cal, eq, done, err."""
-    calibration = search.search(lambda code: code < TRIP)
+    calibration = search.search(lambda code: code < trip)
     starts = search.trial_edges()
     final = search.threshold_code(calibration.trip, THR)
     table = {}
@@ -74,21 +77,31 @@ def schedule(edges):
         for (trial_code, _), start, stop in zip(calibration.trials, starts, starts[1:]):
             if start <= number < stop:
                 code = trial_code
-        table[number] = (code, int(number < starts[-1]), int(number in starts[:-1]),
-                         int(number >= search.calibration_cycles()), 0)
+        finished = number >= starts[-1]
+        table[number] = (code, int(not finished), int(number in starts[:-1]),
+                         int(number >= search.calibration_cycles() and not calibration.err),
+                         int(finished and calibration.err))
     return table
 
 
 @pytest.fixture(scope="module")
-def table(tmp_path_factory):
+def runs(tmp_path_factory):
     assert LIBRARY.is_file(), "build the logic library first (make logic)"
-    return cycles(run_deck(tmp_path_factory.mktemp("cosim")))
+    return {trip: cycles(run_deck(tmp_path_factory.mktemp("cosim"), trip)) for trip in (37, 0)}
 
 
-def test_cosim_follows_the_reference_rule_every_cycle(table):
+@pytest.fixture
+def table(runs):
+    return runs[37]
+
+
+@pytest.mark.parametrize("trip", [37, 0])
+def test_cosim_follows_the_reference_rule_every_cycle(runs, trip):
+    table = runs[trip]
     assert len(table) >= 70
-    expected = schedule(len(table))
-    wrong = [(number, table[number], expected[number]) for number in table if table[number] != expected[number]]
+    expected = schedule(len(table), trip)
+    wrong = [(number, row, expected[number]) for number, row in table.items()
+             if row != expected[number]]
     assert not wrong, wrong[:5]
 
 
@@ -98,10 +111,17 @@ def test_cosim_equalises_the_first_cycle_of_each_trial(table):
 
 def test_cosim_applies_the_threshold_and_finishes_in_budget(table):
     assert table[1][0] == 32
-    assert table[len(table)][0] == search.threshold_code(TRIP, THR) == 42
+    assert table[len(table)][0] == search.threshold_code(37, THR) == 42
     done = min(number for number, row in table.items() if row[3])
     assert done == search.calibration_cycles() == 59
     assert not any(row[4] for row in table.values())
+
+
+def test_cosim_failed_calibration_keeps_done_low(runs):
+    table = runs[0]
+    assert not any(row[3] for row in table.values())
+    assert min(number for number, row in table.items() if row[4]) == search.trial_edges()[-1]
+    assert table[len(table)][0] == search.threshold_code(1, THR)
 
 
 def waveform(levels, code=32.0, supply=1.8, step=0.5e-9):

@@ -34,7 +34,7 @@ Xlogic dvdd 0 clk rst_n comp thr_low thr_low thr_low thr_high thr_low thr_high
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p 2u
+tran 100p 2u
 wrdata logic_cosim.txt v(dvdd) v(clk) v(rst_n) v(comp) v(code) v(cal) v(equalise) v(done) v(err)
 .endc
 .end
