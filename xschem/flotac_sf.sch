@@ -49,11 +49,3 @@ C {lab_pin.sym} -20 -260 0 0 {name=l6 lab=vbn}
 C {lab_pin.sym} 20 -230 0 1 {name=l7 lab=avss}
 C {lab_pin.sym} 20 -260 0 1 {name=l8 lab=avss}
 T {sink, 45 diode copies, 0.25 mA} -60 -210 0 0 0.2 0.2 {}
-C {capa.sym} 250 -260 0 0 {name=Cw_out
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 250 -290 0 0 {name=l9 lab=out}
-C {lab_pin.sym} 250 -230 0 0 {name=l10 lab=avss}
-T {output wiring} 190 -210 0 0 0.2 0.2 {}

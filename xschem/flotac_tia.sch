@@ -151,38 +151,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -580 0 0 {name=Cf model=cap_mim_m3_1 W=4.
 C {lab_pin.sym} 1100 -610 0 0 {name=l33 lab=fb}
 C {lab_pin.sym} 1100 -550 0 0 {name=l34 lab=in}
 T {feedback 50 f, tau 1.5 ns} 1040 -530 0 0 0.2 0.2 {}
-C {capa.sym} 900 -140 0 0 {name=Cw_in
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 900 -170 0 0 {name=l35 lab=in}
-C {lab_pin.sym} 900 -110 0 0 {name=l36 lab=avss}
-T {input wiring over the device} 840 -90 0 0 0.2 0.2 {}
-C {capa.sym} 120 -200 0 0 {name=Cw_x
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 120 -230 0 0 {name=l37 lab=x}
-C {lab_pin.sym} 120 -170 0 0 {name=l38 lab=avss}
-T {drain wiring} 60 -150 0 0 0.2 0.2 {}
-C {capa.sym} 700 -360 0 0 {name=Cw_out
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 700 -390 0 0 {name=l39 lab=out}
-C {lab_pin.sym} 700 -330 0 0 {name=l40 lab=avss}
-T {gain node wiring} 640 -310 0 0 0.2 0.2 {}
-C {capa.sym} 1100 -360 0 0 {name=Cw_fb
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1100 -390 0 0 {name=l41 lab=fb}
-C {lab_pin.sym} 1100 -330 0 0 {name=l42 lab=avss}
-T {feedback wiring} 1040 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -360 0 0 {name=Cc model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 -390 0 0 {name=l43 lab=out}
 C {lab_pin.sym} 520 -330 0 0 {name=l44 lab=avss}
