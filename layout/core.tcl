@@ -12,29 +12,21 @@ proc label_port {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-# via from m1 up to m2, m3 or m4 over one rectangle, metals grown around it
-proc via {top x1 y1 x2 y2} {
-    rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-    rect via1 $x1 $y1 $x2 $y2
-    rect m2 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-    if {$top in {m3 m4}} {
-        rect via2 $x1 $y1 $x2 $y2
-        rect m3 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-    }
-    if {$top eq "m4"} {
-        rect via3 $x1 $y1 $x2 $y2
-        rect m4 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+# vias from metal bottom to metal top over one rectangle, each metal grown around it
+proc via {bottom top x1 y1 x2 y2} {
+    for {set level $bottom} {$level <= $top} {incr level} {
+        rect m$level [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+        if {$level < $top} {rect via$level $x1 $y1 $x2 $y2}
     }
 }
 
 # a kit device drawn in a cell of its own, placed with its origin at x y
 proc device {name gen x y args} {
-    set parent [cellname list self]
     load $name
     set p [sky130::${gen}_defaults]
     foreach {key value} $args {dict set p $key $value}
     sky130::${gen}_draw $p
-    load $parent
+    load $::cell
     getcell $name child 0 0 parent ${x}um ${y}um
 }
 
@@ -97,6 +89,148 @@ proc flotac_sf {} {
     label_port in m1 -3.15 -4.39 -2.85 4.39 3
     label_port out m2 4.0 -3.9 5.0 4.9 4
     label_port vbn m1 6.2 5.16 15.0 5.39 5
+}
+
+proc flotac_tia {} {
+    # input array and cascode in one substrate ring
+    device flotac_tia_input sky130_fd_pr__nfet_01v8_lvt 0 0 w 10 l 0.18 nf 48
+    device flotac_tia_cascode sky130_fd_pr__nfet_01v8 14.24 0 w 10 l 0.5 nf 4
+    set input [strips 0 0.18 48]
+    set cascode [strips 14.24 0.5 4]
+    rect li -12.175 -4.9 -11.435 4.9
+    rect li 11.435 -4.9 12.175 4.9
+    strap $input 0 -14.6 11.8 -4.9 -2.0
+    strap $input 0 -14.6 11.8 2.0 4.9
+    strap $input 1 -12.0 17.0 -1.45 1.45
+    strap $cascode 0 12.3 17.0 -1.45 1.45
+    strap $cascode 1 13.1 18.4 2.0 4.9
+
+    # input gate rows, joined on the left
+    rect m1 -13.0 5.16 11.8 5.39
+    rect m1 -13.0 -5.39 11.8 -5.16
+    rect m1 -13.0 -5.39 -12.6 5.39
+
+    # cascode gate rows
+    rect m1 12.6 5.16 18.0 5.39
+    rect m1 12.6 -5.39 17.0 -5.16
+    rect m1 16.7 -5.39 17.0 5.39
+
+    # pmos sources in one n-well ring
+    box values -12.4um 7.9um 16.4um 19.3um
+    sky130::nwell_draw
+    device flotac_tia_drain_a sky130_fd_pr__pfet_01v8_lvt 2.0 10.0 w 2 l 0.5 nf 34 guard 0
+    device flotac_tia_drain_b sky130_fd_pr__pfet_01v8_lvt 2.0 13.5 w 2 l 0.5 nf 34 guard 0
+    device flotac_tia_shift sky130_fd_pr__pfet_01v8_lvt -10.5 17.0 w 2 l 1 nf 1 guard 0
+    device flotac_tia_load sky130_fd_pr__pfet_01v8_lvt 3.0 17.0 w 2 l 1 nf 16 guard 0
+    set drain_a [strips 2.0 0.5 34]
+    set drain_b [strips 2.0 0.5 34]
+    set shift [strips -10.5 1 1]
+    set load [strips 3.0 1 16]
+    strap $drain_a 1 -11.6 15.6 9.05 9.85
+    strap $drain_a 0 -11.6 15.6 10.15 10.95
+    strap $drain_b 1 -11.6 15.6 12.55 13.35
+    strap $drain_b 0 -11.6 15.6 13.65 14.45
+    strap $load 1 -7.6 18.4 16.05 16.85
+    strap $load 0 -7.6 13.6 17.15 17.95
+    strap $shift 1 -15.4 -9.4 16.05 16.85
+    strap $shift 0 -11.6 -9.4 17.15 17.95
+
+    # pmos gate rows on one spine
+    foreach {y1 y2} {8.565 8.795 11.205 11.435 12.065 12.295 14.705 14.935} {
+        rect m1 -13.6 $y1 15.3 $y2
+    }
+    rect m1 -13.6 15.565 13.2 15.795
+    rect m1 -13.6 18.205 13.2 18.435
+    rect m1 -13.6 8.565 -13.2 18.435
+
+    # n-well ring to avdd along its lower side
+    rect mcon -12.0 7.815 16.0 7.985
+    rect m1 -12.1 7.6 16.1 8.2
+    rect via1 -12.0 7.63 16.0 8.17
+    rect m2 -12.1 7.6 20.5 8.2
+
+    # resistors above the well
+    device flotac_tia_shift_source sky130_fd_pr__res_high_po_0p69 -10.5 33.93 l 19.5
+    device flotac_tia_drain_source sky130_fd_pr__res_high_po_5p73 2.0 24.6 l 1.37
+    device flotac_tia_load_source sky130_fd_pr__res_high_po_5p73 11.0 34.63 l 20.9
+    device flotac_tia_feedback sky130_fd_pr__res_high_po_0p69 -18.0 25.0 l 60.2 nx 3 viagb 100
+
+    # x: input drains, cascode source, pmos drains
+    foreach x1 {-7.0 8.6} {
+        set x2 [expr {$x1 + 2.4}]
+        rect m3 $x1 -1.45 $x2 13.35
+        via 2 3 [expr {$x1 + 0.1}] -1.35 [expr {$x2 - 0.1}] 1.35
+        via 2 3 [expr {$x1 + 0.1}] 9.15 [expr {$x2 - 0.1}] 9.75
+        via 2 3 [expr {$x1 + 0.1}] 12.65 [expr {$x2 - 0.1}] 13.25
+    }
+
+    # s3: pmos sources up to the drain-side resistor
+    rect m3 0.8 10.15 3.2 23.7
+    via 2 3 0.9 10.25 3.1 10.85
+    via 2 3 0.9 13.75 3.1 14.35
+    via 1 3 0.9 22.1 3.1 23.7
+
+    # s4 and s5 on metal 2
+    rect m2 10.4 17.15 11.6 24.2
+    via 1 2 10.47 22.3 11.53 24.0
+    rect m2 -10.9 17.15 -10.1 24.2
+    via 1 2 -10.63 22.3 -10.37 24.0
+
+    # out: cascode drain, load drain, compensation capacitor
+    rect m3 17.2 -0.5 18.4 16.85
+    via 2 3 17.3 2.1 18.3 4.8
+    via 2 3 17.3 16.15 18.3 16.75
+    device flotac_tia_compensation sky130_fd_pr__cap_mim_m3_1 2.0 0 w 4.85 l 4.85
+    via 2 3 4.0 -2.56 5.2 -2.06
+    via 2 3 4.0 2.06 5.2 2.56
+    rect m4 1.0 0 2.0 7.0
+    rect m4 1.0 6.0 18.4 7.0
+    via 3 4 17.4 6.1 18.2 6.9
+
+    # avdd: resistor tops and the well tie
+    rect m2 -11.5 49.0 20.5 50.5
+    rect m2 10.4 45.2 11.6 50.5
+    via 1 2 10.47 45.3 11.53 46.9
+    rect m2 -10.9 43.8 -10.1 50.5
+    via 1 2 -10.63 43.9 -10.37 45.5
+    rect m2 1.4 25.4 2.6 50.5
+    via 1 2 1.47 25.5 2.53 27.1
+    rect m3 19.3 7.6 20.5 50.5
+    via 2 3 19.4 7.7 20.4 8.1
+    via 2 3 19.4 49.1 20.4 50.4
+
+    # avss: bottom rail, left spine, feedback resistor ring and dummies
+    rect m2 -20.5 -9.0 20.5 -7.5
+    rect m2 -14.6 -9.0 -13.4 4.9
+    rect m1 -20.0 -7.95 -16.0 -7.55
+    rect via1 -19.8 -7.88 -16.2 -7.62
+    foreach {x1 x2} {-20.1 -19.0 -16.6 -15.9} {
+        rect li $x1 -7.0 $x2 -5.2
+        rect li $x1 55.2 $x2 57.0
+    }
+
+    # in: feedback resistor foot, input gates, shift drain, feedback capacitor
+    rect m3 -15.4 -6.96 -14.8 44.0
+    via 1 3 -18.2 -6.9 -17.8 -5.3
+    rect m3 -18.26 -6.96 -14.8 -5.24
+    via 1 3 -13.0 -0.3 -12.6 0.3
+    rect m3 -15.4 -0.36 -12.54 0.36
+    via 2 3 -15.3 16.1 -14.9 16.8
+    device flotac_tia_feedback_cap sky130_fd_pr__cap_mim_m3_1 -5.0 44.0 w 4.85 l 4.85
+    rect m3 -15.4 43.0 -8.3 44.0
+
+    # fb: feedback resistor head and capacitor top
+    via 1 4 -18.2 55.3 -17.8 56.9
+    rect m4 -18.26 55.6 -5.4 56.4
+    rect m4 -6.6 45.0 -5.4 56.4
+
+    label_port avdd m2 -11.5 49.0 20.5 50.5 1
+    label_port avss m2 -20.5 -9.0 20.5 -7.5 2
+    label_port in m3 -15.4 -6.96 -14.8 44.0 3
+    label_port out m3 17.2 -0.5 18.4 16.85 4
+    label_port fb m4 -18.26 55.6 -5.4 56.4 5
+    label_port vbp m1 -13.6 8.565 -13.2 18.435 6
+    label_port vcas m1 12.6 5.16 18.0 5.39 7
 }
 
 set cell $env(LAYOUT_CELL)
