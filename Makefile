@@ -1,11 +1,13 @@
 CELLS := flotac_tia flotac_sf flotac_baseline flotac_disc flotac_dac flotac_bias flotac_drv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := flotac_tia flotac_sf
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists logic deps test sim clean
+.PHONY: all netlists logic layout deps test sim clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -13,6 +15,15 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# magic exits 0 after a script error, so the file is checked
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	LAYOUT_CELL=$* $(MAGIC) layout/core.tcl < /dev/null > build/layout/$*.log 2>&1
+	@test -f $@ || { echo "magic wrote no layout for $*, see build/layout/$*.log"; exit 1; }
 
 # vlnggen builds in its working folder and exits 0 on failure, so the library is removed first
 # and checked after

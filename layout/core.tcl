@@ -92,6 +92,10 @@ proc flotac_sf {} {
 }
 
 proc flotac_tia {} {
+    # capacitor sides as in the schematic; the wiring follows them
+    set compensation 4.85
+    set feedback 4.85
+
     # input array and cascode in one substrate ring
     device flotac_tia_input sky130_fd_pr__nfet_01v8_lvt 0 0 w 10 l 0.18 nf 48
     device flotac_tia_cascode sky130_fd_pr__nfet_01v8 14.24 0 w 10 l 0.5 nf 4
@@ -180,11 +184,12 @@ proc flotac_tia {} {
     rect m3 17.2 -0.5 18.4 16.85
     via 2 3 17.3 2.1 18.3 4.8
     via 2 3 17.3 16.15 18.3 16.75
-    device flotac_tia_compensation sky130_fd_pr__cap_mim_m3_1 2.0 0 w 4.85 l 4.85
-    via 2 3 4.0 -2.56 5.2 -2.06
-    via 2 3 4.0 2.06 5.2 2.56
-    rect m4 1.0 0 2.0 7.0
-    rect m4 1.0 6.0 18.4 7.0
+    device flotac_tia_compensation sky130_fd_pr__cap_mim_m3_1 2.0 0 w $compensation l $compensation
+    set strip [expr {2.0 + $compensation / 2 + 0.43}]
+    rect m4 $strip -4.8 [expr {$strip + 0.48}] 0
+    via 2 4 [expr {$strip + 0.06}] -4.8 [expr {$strip + 0.42}] -4.2
+    rect m4 0.77 0 1.77 7.0
+    rect m4 0.77 6.0 18.4 7.0
     via 3 4 17.4 6.1 18.2 6.9
 
     # avdd: resistor tops and the well tie
@@ -216,19 +221,19 @@ proc flotac_tia {} {
     via 1 3 -13.0 -0.3 -12.6 0.3
     rect m3 -15.4 -0.36 -12.54 0.36
     via 2 3 -15.3 16.1 -14.9 16.8
-    device flotac_tia_feedback_cap sky130_fd_pr__cap_mim_m3_1 -5.0 44.0 w 4.85 l 4.85
-    rect m3 -15.4 43.0 -8.3 44.0
+    device flotac_tia_feedback_cap sky130_fd_pr__cap_mim_m3_1 -5.0 44.0 w $feedback l $feedback
+    rect m3 -15.4 43.5 [expr {-5.0 - $feedback / 2 - 0.63}] 44.5
 
     # fb: feedback resistor head and capacitor top
     via 1 4 -18.2 55.3 -17.8 56.9
-    rect m4 -18.26 55.6 -5.4 56.4
-    rect m4 -6.6 45.0 -5.4 56.4
+    rect m4 -18.26 55.6 -5.23 56.4
+    rect m4 -6.23 44.0 -5.23 56.4
 
     label_port avdd m2 -11.5 49.0 20.5 50.5 1
     label_port avss m2 -20.5 -9.0 20.5 -7.5 2
     label_port in m3 -15.4 -6.96 -14.8 44.0 3
     label_port out m3 17.2 -0.5 18.4 16.85 4
-    label_port fb m4 -18.26 55.6 -5.4 56.4 5
+    label_port fb m4 -18.26 55.6 -5.23 56.4 5
     label_port vbp m1 -13.6 8.565 -13.2 18.435 6
     label_port vcas m1 12.6 5.16 18.0 5.39 7
 }
