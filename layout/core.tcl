@@ -1,6 +1,3 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-# draws the cell named by LAYOUT_CELL into build/layout/CELL.gds; units are um throughout
-
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -20,7 +17,8 @@ proc via {bottom top x1 y1 x2 y2} {
     }
 }
 
-# a kit device drawn in a cell of its own, placed with its origin at x y
+# the kit's draw procedures paint at the origin whatever the box, so each device is drawn in a
+# cell of its own and placed with its origin at x y
 proc device {name gen x y args} {
     load $name
     set p [sky130::${gen}_defaults]
@@ -193,20 +191,20 @@ proc flotac_tia {} {
     via 3 4 17.4 6.1 18.2 6.9
 
     # avdd: resistor tops and the well tie
-    rect m2 -11.5 49.0 20.5 50.5
+    rect m2 -11.5 49.0 20.5 51.5
     rect m2 10.4 45.2 11.6 50.5
     via 1 2 10.47 45.3 11.53 46.9
     rect m2 -10.9 43.8 -10.1 50.5
     via 1 2 -10.63 43.9 -10.37 45.5
-    rect m2 1.4 25.4 2.6 50.5
-    via 1 2 1.47 25.5 2.53 27.1
+    rect m2 0.6 25.4 3.4 50.5
+    via 1 2 0.7 25.5 3.3 27.1
     rect m3 19.3 7.6 20.5 50.5
     via 2 3 19.4 7.7 20.4 8.1
     via 2 3 19.4 49.1 20.4 50.4
 
     # avss: bottom rail, left spine, feedback resistor ring and dummies
-    rect m2 -20.5 -9.0 20.5 -7.5
-    rect m2 -14.6 -9.0 -13.4 4.9
+    rect m2 -20.5 -9.5 20.5 -7.5
+    rect m2 -15.4 -9.5 -13.4 4.9
     rect m1 -20.0 -7.95 -16.0 -7.55
     rect via1 -19.8 -7.88 -16.2 -7.62
     foreach {x1 x2} {-20.1 -19.0 -16.6 -15.9} {
@@ -229,8 +227,8 @@ proc flotac_tia {} {
     rect m4 -18.26 55.6 -5.23 56.4
     rect m4 -6.23 44.0 -5.23 56.4
 
-    label_port avdd m2 -11.5 49.0 20.5 50.5 1
-    label_port avss m2 -20.5 -9.0 20.5 -7.5 2
+    label_port avdd m2 -11.5 49.0 20.5 51.5 1
+    label_port avss m2 -20.5 -9.5 20.5 -7.5 2
     label_port in m3 -15.4 -6.96 -14.8 44.0 3
     label_port out m3 17.2 -0.5 18.4 16.85 4
     label_port fb m4 -18.26 55.6 -5.23 56.4 5
@@ -238,6 +236,7 @@ proc flotac_tia {} {
     label_port vcas m1 12.6 5.16 18.0 5.39 7
 }
 
+# one cell a run, in um, written to build/layout/CELL.gds
 set cell $env(LAYOUT_CELL)
 cellname rename (UNNAMED) $cell
 $cell
