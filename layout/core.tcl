@@ -105,7 +105,7 @@ proc flotac_tia {} {
     strap $input 0 -14.6 11.8 2.0 4.9
     strap $input 1 -12.0 17.0 -1.45 1.45
     strap $cascode 0 12.3 17.0 -1.45 1.45
-    strap $cascode 1 13.1 18.4 2.0 4.9
+    strap $cascode 1 13.1 18.4 3.0 4.9
 
     # input gate rows, joined on the left
     rect m1 -13.0 5.16 11.8 5.39
@@ -132,8 +132,8 @@ proc flotac_tia {} {
     strap $drain_a 0 -11.6 15.6 10.15 10.95
     strap $drain_b 1 -11.6 15.6 12.55 13.35
     strap $drain_b 0 -11.6 15.6 13.65 14.45
-    strap $load 1 -7.6 18.4 16.05 16.85
-    strap $load 0 -7.6 13.6 17.15 17.95
+    strap $load 1 -7.6 18.4 16.05 16.65
+    strap $load 0 -7.6 13.6 17.35 17.95
     strap $shift 1 -15.4 -9.4 16.05 16.85
     strap $shift 0 -11.6 -9.4 17.15 17.95
 
@@ -180,8 +180,8 @@ proc flotac_tia {} {
 
     # out: cascode drain, load drain, compensation capacitor
     rect m3 17.2 -0.5 18.4 16.85
-    via 2 3 17.3 2.1 18.3 4.8
-    via 2 3 17.3 16.15 18.3 16.75
+    via 2 3 17.3 3.1 18.3 4.8
+    via 2 3 17.3 16.1 18.3 16.6
     device flotac_tia_compensation sky130_fd_pr__cap_mim_m3_1 2.0 0 w $compensation l $compensation
     set strip [expr {2.0 + $compensation / 2 + 0.43}]
     rect m4 $strip -4.8 [expr {$strip + 0.48}] 0
