@@ -31,6 +31,16 @@ xchannel avdd 0 dvdd 0 in ibias d6 d5 d4 d3 d2 d1 d0 cal eq en comp hit_out flot
 cpad hit_out 0 5p
 ccomp comp 0 5f
 
+* saturation probes: copies of the tia load and the comparator tail held at their terminal voltages,
+* so that vdsat is read the same way from schematic and extracted cells
+eload_gate load_gate 0 xchannel.xfrontend.vbp_tia 0 1
+eload_source load_source 0 xchannel.xfrontend.xtia.s4 0 1
+eload_drain load_drain 0 xchannel.xfrontend.gain 0 1
+xprobe_load load_drain load_gate load_source avdd sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=16
+etail_gate tail_gate 0 xchannel.xfrontend.vbn_disc 0 1
+etail_drain tail_drain 0 xchannel.xfrontend.xdisc.tail1 0 1
+xprobe_tail tail_drain tail_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=96 nf=16
+
 .control
 set num_threads=1
 setplot const
@@ -124,8 +134,8 @@ foreach pin vd6 vd5 vd4 vd3 vd2 vd1 vd0
 end
 alter @isens[pwl] = [ 0 0 1 0 ]
 op
-let const.vdsat_load = abs(@m.xchannel.xfrontend.xtia.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let const.vdsat_tail = @m.xchannel.xfrontend.xdisc.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
+let const.vdsat_load = abs(@m.xprobe_load.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let const.vdsat_tail = @m.xprobe_tail.msky130_fd_pr__nfet_01v8[vdsat]
 echo "dc: in $&v(in) gain $&v(xchannel.xfrontend.gain) fe_out $&v(xchannel.xfrontend.fe_out) bl $&v(xchannel.bl)"
 echo "dc: rs_bot $&v(xchannel.xfrontend.rs_bot) rr_bot $&v(xchannel.xfrontend.rr_bot) tail1 $&v(xchannel.xfrontend.xdisc.tail1) o1p $&v(xchannel.xfrontend.xdisc.o1p)"
 destroy all
@@ -174,7 +184,8 @@ tran 5p 24n
 let fe = v(xchannel.xfrontend.fe_out)
 let o1 = v(xchannel.xfrontend.xdisc.o1p) - v(xchannel.xfrontend.xdisc.o1n)
 let diff = v(xchannel.xfrontend.rs_bot) - v(xchannel.xfrontend.rr_bot)
-let ref = v(xchannel.xfrontend.rr_bot)
+* the reference against its own baseline, so that the baseline's response to the hit is not counted
+let ref = v(xchannel.xfrontend.rr_bot) - v(xchannel.bl)
 meas tran hit_charge integ i(vsens) from=3n to=8n
 meas tran base find fe at=3.9n
 meas tran ref_base find ref at=3.9n
@@ -191,6 +202,7 @@ let slope_o1 = deriv(o1)
 let slope_diff = deriv(diff)
 meas tran slope find slope_o1 at=t_cross
 meas tran slope_in find slope_diff at=t_cross_in
+meas tran ref_cross find ref at=t_cross
 meas tran ref_high max ref from=4n to=20n
 meas tran ref_low min ref from=4n to=20n
 let vds_load = v(xchannel.xfrontend.xtia.s4) - v(xchannel.xfrontend.gain)
@@ -211,6 +223,7 @@ let kick_mv = 1e3 * kick_up
 if kick_down gt kick_up
   let kick_mv = 1e3 * kick_down
 end
+let kick_cross_mv = 1e3 * abs(ref_cross - ref_base)
 let lead_ns = (t_peak - t_cross) * 1e9
 let noise_uv = const.noise_o1 * 1e6
 let noise_in_uv = const.noise_in * 1e6
@@ -228,6 +241,7 @@ echo "gain_first = $&gain_first"
 echo "headroom_mv = $&headroom_mv"
 echo "tail_margin_mv = $&tail_margin_mv"
 echo "kick_mv = $&kick_mv"
+echo "kick_cross_mv = $&kick_cross_mv"
 echo "lead_ns = $&lead_ns"
 echo "noise_uv = $&noise_uv"
 echo "noise_in_uv = $&noise_in_uv"

@@ -17,13 +17,13 @@ C {iopin.sym} -400 -680 0 1 {name=p9 lab=rs_bot}
 C {iopin.sym} -400 -640 0 1 {name=p10 lab=rr_top}
 C {iopin.sym} -400 -600 0 1 {name=p11 lab=rr_bot}
 C {iopin.sym} -400 -560 0 1 {name=p12 lab=dout}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=Mfs W=100 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=Mfs W=100 L=1 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=avss}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sig}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=rs_top}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=rs_top}
-T {follower, offset and headroom} 30 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=Mfr W=100 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {follower, large area for offset (lvt pmos matches poorly), long for level shift} 30 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=Mfr W=100 L=1 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 30 0 1 {name=l5 lab=avss}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=bl}
 C {lab_pin.sym} 280 -30 0 1 {name=l7 lab=rr_top}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 280 830 0 1 {name=l91 lab=x1}
 C {lab_pin.sym} 240 800 0 0 {name=l92 lab=o3}
 C {lab_pin.sym} 280 770 0 1 {name=l93 lab=avdd}
 C {lab_pin.sym} 280 800 0 1 {name=l94 lab=avdd}
-T {strong p, trips near balanced o2} 290 840 0 0 0.2 0.2 {}
+T {strong p, trips near balanced o3} 290 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 800 0 0 {name=Mon2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 770 0 1 {name=l95 lab=x2}
 C {lab_pin.sym} 500 800 0 0 {name=l96 lab=x1}
@@ -187,12 +187,12 @@ C {capa.sym} 1820 1000 0 0 {name=Cw_capp m=1 value=2f footprint=1206 device="cer
 C {lab_pin.sym} 1820 970 0 0 {name=l125 lab=capp}
 C {lab_pin.sym} 1820 1030 0 0 {name=l126 lab=avss}
 T {wire estimate} 1850 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=Meq W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 400 0 0 {name=Meq W=4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 430 0 1 {name=l605 lab=capn}
 C {lab_pin.sym} 1280 400 0 0 {name=l602 lab=eq_b}
 C {lab_pin.sym} 1320 370 0 1 {name=l606 lab=capp}
 C {lab_pin.sym} 1320 400 0 1 {name=l604 lab=avdd}
-T {equaliser, shorts the cal capacitor} 1330 440 0 0 0.2 0.2 {}
+T {lvt equaliser, shorts the cal capacitor within the first cycle} 1330 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 400 0 0 {name=Mie_n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 370 0 1 {name=l607 lab=eq_b}
 C {lab_pin.sym} 1540 400 0 0 {name=l608 lab=eq}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l801 lab=o2n}
 C {lab_pin.sym} -20 600 0 0 {name=l802 lab=o1p}
 C {lab_pin.sym} 20 630 0 1 {name=l803 lab=tail2}
 C {lab_pin.sym} 20 600 0 1 {name=l804 lab=avss}
-T {second pair, sized for offset below a third of an lsb at the input} 30 640 0 0 0.2 0.2 {}
+T {second pair, its offset divided by the first gain} 30 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 600 0 0 {name=M4 W=4 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 570 0 1 {name=l805 lab=o2p}
 C {lab_pin.sym} 240 600 0 0 {name=l806 lab=o1n}
@@ -241,13 +241,13 @@ C {lab_pin.sym} 1040 570 0 0 {name=l816 lab=avdd}
 C {lab_pin.sym} 1040 630 0 0 {name=l817 lab=o2p}
 C {lab_pin.sym} 1020 600 0 0 {name=l818 lab=avss}
 T {matched load} 1070 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M7 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M7 W=4 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l819 lab=o3}
 C {lab_pin.sym} -20 700 0 0 {name=l820 lab=o2p}
 C {lab_pin.sym} 20 730 0 1 {name=l821 lab=tail3}
 C {lab_pin.sym} 20 700 0 1 {name=l822 lab=avss}
 T {third pair, to one side} 30 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 700 0 0 {name=M8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 700 0 0 {name=M8 W=4 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 670 0 1 {name=l823 lab=o3m}
 C {lab_pin.sym} 240 700 0 0 {name=l824 lab=o2n}
 C {lab_pin.sym} 280 730 0 1 {name=l825 lab=tail3}
@@ -271,7 +271,7 @@ C {lab_pin.sym} 1020 700 0 0 {name=l838 lab=o3m}
 C {lab_pin.sym} 1060 670 0 1 {name=l842 lab=avdd}
 C {lab_pin.sym} 1060 700 0 1 {name=l840 lab=avdd}
 T {mirror out} 1070 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -200 0 0 {name=Cdr model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -200 0 0 {name=Cdr model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 -230 0 0 {name=l901 lab=rr_bot}
 C {lab_pin.sym} 1560 -170 0 0 {name=l902 lab=avss}
 T {holds the reference against kickback} 1590 -160 0 0 0.2 0.2 {}
