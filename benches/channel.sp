@@ -1,36 +1,45 @@
-flotac channel: power-up, calibration with the logic, one 8 fC hit
+flotac channel: power-up, calibration with the logic, an 8 fC and a 2 fC hit, in its package
 
 .include ../spice/flotac_channel.spice
+.include ../spice/flotac_package.spice
 .include ../spice/flotac_logic.spice
 
 .param cdet=6e-12
-.param qhit=8e-15
-.param thr=40
+.param thr=17
 .param tclk=25n
 .param trelease=2.2u
 .param thit=4.0u
-.param ipeak={2*qhit/1.2n}
+.param tlate=4.3u
+.param trepeat=1u
+.param ipeak={2*8e-15/1.2n}
+.param ipeak_late={2*2e-15/1.2n}
 
-* supplies ramp up over 200 ns
-Vavdd avdd 0 pwl(0 0 200n {vdd})
-Vdvdd dvdd 0 pwl(0 0 200n {vdd})
-
-* bench current, 20 uA with 10 pF beside it
-Ibias avdd ibias pwl(0 0 200n 20u)
+* board supplies ramp up over 200 ns, bench current with them
+Vavdd avdd_board 0 pwl(0 0 200n {vdd})
+Vdvdd dvdd_board 0 pwl(0 0 200n {vdd})
+Ibias avdd_board ibias pwl(0 0 200n 20u)
 Cbias ibias 0 10p
 
-* sensor: triangular current drawn out of the pad, detector capacitance beside it
-Isensor in 0 pwl(0 0 {thit} 0 {thit+0.6n} {ipeak} {thit+1.2n} 0)
+* sensor: an 8 fC and a 2 fC triangle drawn out of the pad, its capacitance to the board's ground;
+* both hits are repeated with the driver disabled 1 us later, as the reference for the ring
+Isensor in 0 pwl(0 0 {thit} 0 {thit+0.6n} {ipeak} {thit+1.2n} 0
++ {tlate} 0 {tlate+0.6n} {ipeak_late} {tlate+1.2n} 0
++ {thit+trepeat} 0 {thit+trepeat+0.6n} {ipeak} {thit+trepeat+1.2n} 0
++ {tlate+trepeat} 0 {tlate+trepeat+0.6n} {ipeak_late} {tlate+trepeat+1.2n} 0)
 Cdet in 0 {cdet}
-Vmark mark 0 pwl(0 0 {thit} 0 {thit+10p} 1)
+Vmark mark 0 pwl(0 0 {thit} 0 {thit+10p} 1 {tlate} 1 {tlate+10p} 2)
+Vreference reference 0 pwl(0 0 {thit+trepeat} 0 {thit+trepeat+10p} 1 {tlate+trepeat} 1
++ {tlate+trepeat+10p} 2)
 
-* clock and reset through 50 ohm with 200 ps edges
-Vclk clk_src 0 pulse(0 {vdd} {tclk/2} 200p 200p {tclk/2-200p} {tclk})
+* clock and reset through 50 ohm with 200 ps edges; the clock runs from shortly before reset
+* release until calibration has had 66 cycles, because the logic draws no supply current here and
+* an idle clock would only add time steps
+Vclk clk_src 0 pulse(0 {vdd} {trelease-87.5n} 200p 200p {tclk/2-200p} {tclk} 70)
 Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+200p} {vdd})
 Rrst rst_src rst_n 50
 
-* threshold pins for 2 fC
+* threshold pins, thr steps above the calibrated trip
 Vthr5 thr5 0 {vdd*floor(thr/32)}
 Vthr4 thr4 0 {vdd*(floor(thr/16)-2*floor(thr/32))}
 Vthr3 thr3 0 {vdd*(floor(thr/8)-2*floor(thr/16))}
@@ -38,50 +47,82 @@ Vthr2 thr2 0 {vdd*(floor(thr/4)-2*floor(thr/8))}
 Vthr1 thr1 0 {vdd*(floor(thr/2)-2*floor(thr/4))}
 Vthr0 thr0 0 {vdd*(thr-2*floor(thr/2))}
 
-Xlogic dvdd 0 clk rst_n comp thr5 thr4 thr3 thr2 thr1 thr0 d6 d5 d4 d3 d2 d1 d0 cal eq done err
+Xlogic dvdd_board 0 clk rst_n comp thr5 thr4 thr3 thr2 thr1 thr0 d6 d5 d4 d3 d2 d1 d0 cal eq done err
 + flotac_logic
-Xchannel avdd 0 dvdd 0 in ibias d6 d5 d4 d3 d2 d1 d0 cal eq done comp hit_out flotac_channel
-Cpad hit_out 0 5p
+* the driver follows done until the repeats
+Vgate gate 0 pwl(0 {vdd} {thit+trepeat-100n} {vdd} {thit+trepeat-100n+200p} 0)
+Ben en_board 0 v=v(done)*v(gate)/{vdd}
+Ren en_board en 50
 
-.tran 200p 4.4u
-.save v(dvdd) v(rst_n) v(done) v(err) v(hit_out) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i(Vavdd) i(Vdvdd) v(mark)
-+ v(xchannel.xfrontend.fe_out) v(xchannel.bl) v(xchannel.xfrontend.rs_bot) v(xchannel.xfrontend.rr_bot) v(cal) v(comp) v(in)
+Xchannel avdd avss dvdd dvss in ibias d6 d5 d4 d3 d2 d1 d0 cal eq en comp hit_out flotac_channel
+Xpackage 0 avdd_board dvdd_board avdd avss dvdd dvss hit_out hit_board flotac_package
+Cpad hit_board 0 5p
+
+* time step: breakpoints every 18 ps keep it under 10 ps over each hit and the comparator's
+* decision, then every 500 ps through the output pulse; the repeats get the same pattern
+Vfine fine 0 pulse(0 1 {thit-0.1n} 18p 18p 18p 72p 57)
+Rfine fine 0 1k
+Vpulse pulse 0 pulse(0 1 {thit+4n} 500p 500p 500p 2n 38)
+Rpulse pulse 0 1k
+Vfine_late fine_late 0 pulse(0 1 {tlate-0.1n} 18p 18p 18p 72p 57)
+Rfine_late fine_late 0 1k
+Vpulse_late pulse_late 0 pulse(0 1 {tlate+4n} 500p 500p 500p 2n 38)
+Rpulse_late pulse_late 0 1k
+Vfine_repeat fine_repeat 0 pulse(0 1 {thit+trepeat-0.1n} 18p 18p 18p 72p 57)
+Rfine_repeat fine_repeat 0 1k
+Vpulse_repeat pulse_repeat 0 pulse(0 1 {thit+trepeat+4n} 500p 500p 500p 2n 38)
+Rpulse_repeat pulse_repeat 0 1k
+Vfine_late_repeat fine_late_repeat 0 pulse(0 1 {tlate+trepeat-0.1n} 18p 18p 18p 72p 57)
+Rfine_late_repeat fine_late_repeat 0 1k
+Vpulse_late_repeat pulse_late_repeat 0 pulse(0 1 {tlate+trepeat+4n} 500p 500p 500p 2n 38)
+Rpulse_late_repeat pulse_late_repeat 0 1k
+
+.tran 1n 5.42u 0 5n
+.save v(dvdd_board) v(rst_n) v(done) v(err) v(hit_board) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
++ v(thr5) v(thr4) v(thr3) v(thr2) v(thr1) v(thr0) i(Vavdd) i(Vdvdd) v(mark) v(reference) v(xchannel.xfrontend.fe_out) v(xchannel.bl)
++ v(xchannel.xfrontend.rs_bot) v(xchannel.xfrontend.rr_bot)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-let half = 0.5*maximum(v(dvdd))
+let half = 0.5*maximum(v(dvdd_board))
 meas tran t_release when v(rst_n)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1
 let cal_cycles = ceil((t_done - t_release)/25n)
 print cal_cycles
 
-meas tran v_err find v(err) at=4.39u
+meas tran v_err find v(err) at=5.41u
 let err = v_err gt half
 print err
-meas tran v_d6 find v(d6) at=3.9u
-meas tran v_d5 find v(d5) at=3.9u
-meas tran v_d4 find v(d4) at=3.9u
-meas tran v_d3 find v(d3) at=3.9u
-meas tran v_d2 find v(d2) at=3.9u
-meas tran v_d1 find v(d1) at=3.9u
-meas tran v_d0 find v(d0) at=3.9u
+meas tran v_d6 find v(d6) at=3.95u
+meas tran v_d5 find v(d5) at=3.95u
+meas tran v_d4 find v(d4) at=3.95u
+meas tran v_d3 find v(d3) at=3.95u
+meas tran v_d2 find v(d2) at=3.95u
+meas tran v_d1 find v(d1) at=3.95u
+meas tran v_d0 find v(d0) at=3.95u
 let dac_code = 64*(v_d6 gt half) + 32*(v_d5 gt half) + 16*(v_d4 gt half) + 8*(v_d3 gt half) + 4*(v_d2 gt half) + 2*(v_d1 gt half) + (v_d0 gt half)
-* the threshold pins hold 40 (2 fC)
-let code = dac_code - 40
-print dac_code code
+meas tran v_thr5 find v(thr5) at=3.95u
+meas tran v_thr4 find v(thr4) at=3.95u
+meas tran v_thr3 find v(thr3) at=3.95u
+meas tran v_thr2 find v(thr2) at=3.95u
+meas tran v_thr1 find v(thr1) at=3.95u
+meas tran v_thr0 find v(thr0) at=3.95u
+let threshold = 32*(v_thr5 gt half) + 16*(v_thr4 gt half) + 8*(v_thr3 gt half) + 4*(v_thr2 gt half) + 2*(v_thr1 gt half) + (v_thr0 gt half)
+let code = dac_code - threshold
+print dac_code threshold code
 
-* quiescent power after calibration, before the hit
-meas tran i_avdd avg i(Vavdd) from=3.6u to=3.95u
-meas tran i_dvdd avg i(Vdvdd) from=3.6u to=3.95u
+* quiescent power after calibration, before the hits
+meas tran i_avdd avg i(Vavdd) from=3.9u to=3.99u
+meas tran i_dvdd avg i(Vdvdd) from=3.9u to=3.99u
 let power_mw = -1e3*2*half*(i_avdd + i_dvdd)
 print power_mw
 
-* output pulses and time of arrival, counted by the post script
-wrdata pulses.txt v(hit_out) v(mark)
+* output pulses, time of arrival and ring, by the post script
+wrdata pulses.txt v(hit_board) v(mark) v(reference) v(xchannel.xfrontend.fe_out)
 
 * waveforms for the plot
-wrdata wave.txt v(xchannel.xfrontend.fe_out) v(xchannel.bl) v(xchannel.xfrontend.rs_bot) v(xchannel.xfrontend.rr_bot) v(hit_out)
+wrdata wave.txt v(xchannel.xfrontend.fe_out) v(xchannel.bl) v(xchannel.xfrontend.rs_bot) v(xchannel.xfrontend.rr_bot) v(hit_board)
 .endc
 .end

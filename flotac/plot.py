@@ -17,7 +17,7 @@ def main(argv=None):
     source, target = argv
     vectors = read_wrdata(source)
     time = vectors["time"]
-    window = (time > HIT_S - 10e-9) & (time < HIT_S + 30e-9)
+    window = (time > HIT_S - 10e-9) & (time < HIT_S + 50e-9)
     nanoseconds = (time[window] - HIT_S) * 1e9
 
     def trace(name):
@@ -32,10 +32,10 @@ def main(argv=None):
     comparator.plot(nanoseconds, trace("xfrontend.rr_bot"), label="rr_bot (reference)")
     comparator.set_ylabel("mV")
     comparator.legend(loc="upper right")
-    output.plot(nanoseconds, vectors["v(hit_out)"][window], color="black")
-    output.set_ylabel("hit_out (V)")
+    output.plot(nanoseconds, vectors["v(hit_board)"][window], color="black")
+    output.set_ylabel("hit_out at the board (V)")
     output.set_xlabel("time after the 8 fC hit (ns)")
-    figure.suptitle("flotac channel after calibration, tt, 6 pF, threshold 2 fC (schematic)")
+    figure.suptitle("flotac channel in its package after calibration, tt, 6 pF, 8 fC (schematic)")
     figure.tight_layout()
     figure.savefig(target, dpi=90)
     return 0
