@@ -9,6 +9,13 @@ C {iopin.sym} -400 -160 0 1 {name=p2 lab=dvss}
 C {ipin.sym} -400 -120 0 0 {name=p3 lab=in}
 C {ipin.sym} -400 -80 0 0 {name=p4 lab=en}
 C {opin.sym} -400 -40 0 0 {name=p5 lab=out}
+T {completion latch: a comparator pulse of any width gives a whole pad pulse} 0 -420 0 0 0.3 0.3 {}
+T {drive_n = !(en & (in | drive & low)); low is high until the pad is near the rail} 0 -380 0 0 0.3 0.3 {}
+T {pad sense} 600 80 0 0 0.3 0.3 {}
+T {output gates: fast off, slow on, no overlap} 900 -300 0 0 0.3 0.3 {}
+T {output stage: slow, current-limited edges, because their return current reaches avss} 1500 -380 0 0 0.3 0.3 {}
+T {through the substrate and each millivolt there is 6 fC at the input} 1500 -340 0 0 0.3 0.3 {}
+T {local routes} 1800 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPE W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=dvdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=en}
@@ -74,7 +81,7 @@ C {lab_pin.sym} 620 90 0 1 {name=l41 lab=dvdd}
 C {lab_pin.sym} 580 120 0 0 {name=l42 lab=out}
 C {lab_pin.sym} 620 120 0 1 {name=l43 lab=dvdd}
 C {lab_pin.sym} 620 150 0 1 {name=l44 lab=low}
-T {lvt and strong: trip near 1.45 V} 630 160 0 0 0.2 0.2 {}
+T {lvt and strong: trips near 1.45 V at tt} 630 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 280 0 0 {name=MNS W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 250 0 1 {name=l45 lab=low}
 C {lab_pin.sym} 580 280 0 0 {name=l46 lab=out}
@@ -92,17 +99,17 @@ C {lab_pin.sym} 920 -70 0 1 {name=l53 lab=gate_p}
 C {lab_pin.sym} 880 -40 0 0 {name=l54 lab=drive}
 C {lab_pin.sym} 920 -40 0 1 {name=l55 lab=dvss}
 C {lab_pin.sym} 920 -10 0 1 {name=l56 lab=dvss}
-T {slow on, about 3 ns ramp at tt} 930 0 0 0 0.2 0.2 {}
+T {slow on: the pmos gate falls in 5 ns at tt} 930 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 140 0 0 {name=CGP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 110 0 0 {name=l57 lab=gate_p}
 C {lab_pin.sym} 900 170 0 0 {name=l58 lab=dvdd}
-T {100 fF, sets the ramp with MNGP} 930 180 0 0 0.2 0.2 {}
+T {100 fF: sets that ramp} 930 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MPGN W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 1 {name=l59 lab=dvdd}
 C {lab_pin.sym} 1180 -200 0 0 {name=l60 lab=drive}
 C {lab_pin.sym} 1220 -200 0 1 {name=l61 lab=dvdd}
 C {lab_pin.sym} 1220 -170 0 1 {name=l62 lab=gate_n}
-T {slow on, about 4 ns ramp at tt} 1230 -160 0 0 0.2 0.2 {}
+T {slow on: the nmos gate rises in 9 ns at tt} 1230 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -40 0 0 {name=MNGN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -70 0 1 {name=l63 lab=gate_n}
 C {lab_pin.sym} 1180 -40 0 0 {name=l64 lab=drive}
@@ -112,19 +119,19 @@ T {fast off, charge stays in dvss} 1230 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 140 0 0 {name=CGN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 110 0 0 {name=l67 lab=gate_n}
 C {lab_pin.sym} 1200 170 0 0 {name=l68 lab=dvss}
-T {100 fF, sets the ramp with MPGN} 1230 180 0 0 0.2 0.2 {}
+T {100 fF: sets that ramp} 1230 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=MP3 W=24 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -230 0 1 {name=l69 lab=dvdd}
 C {lab_pin.sym} 1480 -200 0 0 {name=l70 lab=gate_p}
 C {lab_pin.sym} 1520 -200 0 1 {name=l71 lab=dvdd}
 C {lab_pin.sym} 1520 -170 0 1 {name=l72 lab=out}
-T {1.3 mA at tt: 6.8 ns rise into 5 pF} 1530 -160 0 0 0.2 0.2 {}
+T {1.25 mA peak at tt: 7 ns rise into 5 pF} 1530 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -40 0 0 {name=MN3 W=4.4 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -70 0 1 {name=l73 lab=out}
 C {lab_pin.sym} 1480 -40 0 0 {name=l74 lab=gate_n}
 C {lab_pin.sym} 1520 -40 0 1 {name=l75 lab=dvss}
 C {lab_pin.sym} 1520 -10 0 1 {name=l76 lab=dvss}
-T {0.8 mA at tt: 11 ns fall, returns via dvss} 1530 0 0 0 0.2 0.2 {}
+T {0.8 mA at tt: 11 ns fall, its current returns via dvss} 1530 0 0 0 0.2 0.2 {}
 C {capa.sym} 1800 -200 0 0 {name=Cw1
 m=1
 value=2f}
