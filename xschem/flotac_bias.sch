@@ -212,7 +212,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1200 -340 0 0 {name=M11
 W=4
 L=1
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -227,12 +227,12 @@ C {lab_pin.sym} 1220 -310 0 1 {name=l41 lab=vbn_dac}
 C {lab_pin.sym} 1180 -340 0 0 {name=l42 lab=vbp_disc}
 C {lab_pin.sym} 1220 -370 0 1 {name=l43 lab=avdd}
 C {lab_pin.sym} 1220 -340 0 1 {name=l44 lab=avdd}
-T {unit source, 5 uA} 1140 -290 0 0 0.2 0.2 {}
+T {two unit sources, 10 uA} 1140 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -340 0 0 {name=M12
 W=0.42
 L=16
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -247,12 +247,12 @@ C {lab_pin.sym} 1520 -370 0 1 {name=l45 lab=vbn_dac}
 C {lab_pin.sym} 1480 -340 0 0 {name=l46 lab=vbn_dac}
 C {lab_pin.sym} 1520 -310 0 1 {name=l47 lab=avss}
 C {lab_pin.sym} 1520 -340 0 1 {name=l48 lab=avss}
-T {dac unit diode, 20 units, 0.25 uA each} 1440 -290 0 0 0.2 0.2 {}
+T {dac unit diode, 40 units, 0.25 uA each, 10 uA so the dac bias settles within 1 us} 1440 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=M13
 W=0.42
 L=16
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -271,7 +271,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 -80 0 0 {name=M14
 W=0.42
 L=16
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -290,7 +290,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 -80 0 0 {name=M15
 W=0.42
 L=16
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -309,7 +309,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 900 -80 0 0 {name=M16
 W=0.42
 L=16
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -328,7 +328,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1200 -80 0 0 {name=M17
 W=0.42
 L=16
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -347,7 +347,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1500 -80 0 0 {name=M18
 W=0.42
 L=16
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -366,7 +366,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 180 0 0 {name=M19
 W=0.42
 L=16
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -385,7 +385,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 180 0 0 {name=M20
 W=0.42
 L=16
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -404,7 +404,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 180 0 0 {name=M21
 W=0.42
 L=16
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -423,7 +423,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 900 180 0 0 {name=M22
 W=0.42
 L=16
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -442,7 +442,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1200 180 0 0 {name=M23
 W=0.42
 L=16
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -461,7 +461,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1500 180 0 0 {name=M24
 W=0.42
 L=16
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -480,7 +480,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M25
 W=0.42
 L=16
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -499,7 +499,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 440 0 0 {name=M26
 W=0.42
 L=16
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -518,7 +518,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 440 0 0 {name=M27
 W=0.42
 L=16
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -537,7 +537,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 900 440 0 0 {name=M28
 W=0.42
 L=16
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -556,7 +556,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1200 440 0 0 {name=M29
 W=0.42
 L=16
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -575,7 +575,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1500 440 0 0 {name=M30
 W=0.42
 L=16
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -594,7 +594,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M31
 W=0.42
 L=16
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -812,13 +812,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1220 0 0 {name=C2 model=cap_mim_m3_1 W=44 
 C {lab_pin.sym} 300 1190 0 0 {name=l169 lab=avdd}
 C {lab_pin.sym} 300 1250 0 0 {name=l170 lab=vbp_tia}
 T {vbp decoupling, 3.9 p} 240 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 1220 0 0 {name=Rfil_tia L=90 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1220 0 0 {name=Rfil_tia L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1190 0 0 {name=l901 lab=vbp_rep}
 C {lab_pin.sym} 600 1250 0 0 {name=l902 lab=vbp_tia}
 C {lab_pin.sym} 580 1220 0 0 {name=l903 lab=avss}
-T {100 kohm, with c2 a 0.4 MHz filter for the replica noise} 630 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 1220 0 0 {name=Rfil_cas L=90 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {25 kohm, with c2 a 1.6 MHz filter for the replica noise that settles within 1 us} 630 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 1220 0 0 {name=Rfil_cas L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 1190 0 0 {name=l904 lab=vcas_gen}
 C {lab_pin.sym} 900 1250 0 0 {name=l905 lab=vcas}
 C {lab_pin.sym} 880 1220 0 0 {name=l906 lab=avss}
-T {100 kohm, with c1 a 1 MHz filter} 930 1260 0 0 0.2 0.2 {}
+T {25 kohm, with c1 a 3.5 MHz filter} 930 1260 0 0 0.2 0.2 {}

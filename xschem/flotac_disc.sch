@@ -103,10 +103,10 @@ C {lab_pin.sym} 240 400 0 0 {name=l54 lab=cal_b}
 C {lab_pin.sym} 280 370 0 1 {name=l55 lab=capp}
 C {lab_pin.sym} 280 400 0 1 {name=l56 lab=avdd}
 T {switch} 290 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 400 0 0 {name=Ccal model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 400 0 0 {name=Ccal model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 370 0 0 {name=l57 lab=capn}
 C {lab_pin.sym} 520 430 0 0 {name=l58 lab=capp}
-T {about 5 MHz across o1 in cal mode} 550 440 0 0 0.2 0.2 {}
+T {about 3 MHz across o1 in cal mode, equalised at each trial} 550 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 400 0 0 {name=Mic_n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 1 {name=l59 lab=cal_b}
 C {lab_pin.sym} 760 400 0 0 {name=l60 lab=cal}
