@@ -49,9 +49,9 @@ Vthr0 thr0 0 {vdd*(thr-2*floor(thr/2))}
 
 Xlogic dvdd_board 0 clk rst_n comp thr5 thr4 thr3 thr2 thr1 thr0 d6 d5 d4 d3 d2 d1 d0 cal eq done err
 + flotac_logic
-* the driver follows done until the repeats
+* the driver follows done until the repeats, through a kit gate on the board's supply
 Vgate gate 0 pwl(0 {vdd} {thit+trepeat-100n} {vdd} {thit+trepeat-100n+200p} 0)
-Ben en_board 0 v=v(done)*v(gate)/{vdd}
+Xgate_en done gate 0 0 dvdd_board dvdd_board en_board sky130_fd_sc_hd__and2_1
 Ren en_board en 50
 
 Xchannel avdd avss dvdd dvss in ibias d6 d5 d4 d3 d2 d1 d0 cal eq en comp hit_out flotac_channel
