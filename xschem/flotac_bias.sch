@@ -698,10 +698,10 @@ C {lab_pin.sym} 1480 700 0 0 {name=l141 lab=casd}
 C {lab_pin.sym} 1520 730 0 1 {name=l142 lab=avss}
 C {lab_pin.sym} 1520 700 0 1 {name=l143 lab=avss}
 T {cascode vgs copy, 5 uA} 1440 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 960 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 960 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 930 0 0 {name=l144 lab=vcas}
 C {lab_pin.sym} 0 990 0 0 {name=l145 lab=avss}
-T {vcas decoupling, 1.8 p} -60 1010 0 0 0.2 0.2 {}
+T {vcas decoupling, 0.5 p, settles in 0.1 us} -60 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 960 0 0 {name=M36
 W=2
 L=1
@@ -812,13 +812,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1220 0 0 {name=C2 model=cap_mim_m3_1 W=44 
 C {lab_pin.sym} 300 1190 0 0 {name=l169 lab=avdd}
 C {lab_pin.sym} 300 1250 0 0 {name=l170 lab=vbp_tia}
 T {vbp decoupling, 3.9 p} 240 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 1220 0 0 {name=Rfil_tia L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1220 0 0 {name=Rfil_tia L=9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1190 0 0 {name=l901 lab=vbp_rep}
 C {lab_pin.sym} 600 1250 0 0 {name=l902 lab=vbp_tia}
 C {lab_pin.sym} 580 1220 0 0 {name=l903 lab=avss}
-T {25 kohm, with c2 a 1.6 MHz filter for the replica noise that settles within 1 us} 630 1260 0 0 0.2 0.2 {}
+T {10 kohm, with c2 a 2 MHz filter for the replica noise, settled to 0.1 mV by 2 us} 630 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 1220 0 0 {name=Rfil_cas L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 1190 0 0 {name=l904 lab=vcas_gen}
 C {lab_pin.sym} 900 1250 0 0 {name=l905 lab=vcas}
 C {lab_pin.sym} 880 1220 0 0 {name=l906 lab=avss}
-T {25 kohm, with c1 a 3.5 MHz filter} 930 1260 0 0 0.2 0.2 {}
+T {25 kohm, with c1 a filter near 2.5 MHz} 930 1260 0 0 0.2 0.2 {}
