@@ -155,38 +155,6 @@ C {lab_pin.sym} 1280 800 0 0 {name=l108 lab=x2}
 C {lab_pin.sym} 1320 770 0 1 {name=l109 lab=avdd}
 C {lab_pin.sym} 1320 800 0 1 {name=l110 lab=avdd}
 T {p twice n} 1330 840 0 0 0.2 0.2 {}
-C {capa.sym} 0 1000 0 0 {name=Cw_o1n m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 970 0 0 {name=l111 lab=o1n}
-C {lab_pin.sym} 0 1030 0 0 {name=l112 lab=avss}
-T {wire estimate} 30 1040 0 0 0.2 0.2 {}
-C {capa.sym} 260 1000 0 0 {name=Cw_o1p m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 260 970 0 0 {name=l113 lab=o1p}
-C {lab_pin.sym} 260 1030 0 0 {name=l114 lab=avss}
-T {wire estimate} 290 1040 0 0 0.2 0.2 {}
-C {capa.sym} 520 1000 0 0 {name=Cw_o3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 520 970 0 0 {name=l115 lab=o3}
-C {lab_pin.sym} 520 1030 0 0 {name=l116 lab=avss}
-T {wire estimate} 550 1040 0 0 0.2 0.2 {}
-C {capa.sym} 780 1000 0 0 {name=Cw_o3m m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 780 970 0 0 {name=l117 lab=o3m}
-C {lab_pin.sym} 780 1030 0 0 {name=l118 lab=avss}
-T {wire estimate} 810 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1040 1000 0 0 {name=Cw_tail1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 970 0 0 {name=l119 lab=tail1}
-C {lab_pin.sym} 1040 1030 0 0 {name=l120 lab=avss}
-T {wire estimate} 1070 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1300 1000 0 0 {name=Cw_dout m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1300 970 0 0 {name=l121 lab=dout}
-C {lab_pin.sym} 1300 1030 0 0 {name=l122 lab=avss}
-T {wire estimate} 1330 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1560 1000 0 0 {name=Cw_capn m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1560 970 0 0 {name=l123 lab=capn}
-C {lab_pin.sym} 1560 1030 0 0 {name=l124 lab=avss}
-T {wire estimate} 1590 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1820 1000 0 0 {name=Cw_capp m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1820 970 0 0 {name=l125 lab=capp}
-C {lab_pin.sym} 1820 1030 0 0 {name=l126 lab=avss}
-T {wire estimate} 1850 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 400 0 0 {name=Meq W=4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 430 0 1 {name=l605 lab=capn}
 C {lab_pin.sym} 1280 400 0 0 {name=l602 lab=eq_b}
