@@ -1,6 +1,6 @@
 CELLS := flotac_tia flotac_sf flotac_baseline flotac_disc flotac_dac flotac_bias flotac_drv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN := flotac_tia flotac_sf
+DRAWN := flotac_tia flotac_sf flotac_disc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

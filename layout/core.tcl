@@ -236,6 +236,115 @@ proc flotac_tia {} {
     label_port vcas m1 12.6 5.16 18.0 5.39 7
 }
 
+proc flotac_disc {} {
+    # supply rails and the left-hand ground spine
+    rect m2 0 0 100.2 1.6
+    rect m2 0 0 1.2 77.1
+    rect m2 0 97.9 100.2 99.5
+
+    # reference capacitor, bottom plate on the ground rail
+    device flotac_disc_reference sky130_fd_pr__cap_mim_m3_1 22.45 22.8 w 40 l 40
+    rect m3 3.0 0.2 41.0 2.7
+    via 2 3 3.1 0.3 40.9 1.3
+
+    # bypass capacitors side by side, Cbs then Cbr; top plates to the comparator side
+    device flotac_disc_bypass_sig sky130_fd_pr__cap_mim_m3_1 13.45 55.6 w 22 l 22
+    device flotac_disc_bypass_ref sky130_fd_pr__cap_mim_m3_1 38.75 55.6 w 22 l 22
+    rect m4 30.0 42.0 34.0 45.5
+
+    # followers A B B A (Mfs Mfr Mfr Mfs), each in its own n-well tied to its source
+    foreach {name x} {sig_a 6.0 ref_a 15.5 ref_b 25.0 sig_b 34.5} {
+        device flotac_disc_follower_$name sky130_fd_pr__pfet_01v8_lvt $x 77.6 w 10 l 1 nf 5
+        set xs [strips $x 1 5]
+        rect li [expr {$x - 3.85}] 73.1 [expr {$x - 3.2}] 82.1
+        strap $xs 1 [expr {$x - 3.6}] [expr {$x + 3.6}] 73.1 77.1
+        strap $xs 0 [expr {$x - 3.6}] [expr {$x + 3.6}] 78.1 82.1
+    }
+    rect m2 0 73.1 39.9 77.1
+    rect m2 11.9 78.1 28.6 82.1
+
+    # follower gates: bl on the inner pair's lower pads, sig on the outer pair's upper pads
+    rect m1 12.44 72.165 28.06 72.395
+    rect m1 2.94 82.805 9.06 83.035
+    rect m1 31.44 82.805 37.56 83.035
+    foreach x {5.3 33.7} {
+        rect m1 [expr {$x - 0.26}] 82.805 [expr {$x + 0.26}] 83.6
+        via 1 2 [expr {$x - 0.2}] 83.6 [expr {$x + 0.2}] 84.1
+    }
+    rect m2 5.04 83.54 33.96 84.16
+
+    # shift resistors D Rsig Rref D, dummies and ring on ground
+    device flotac_disc_shift sky130_fd_pr__res_high_po_1p41 43.75 73.7 l 7.5 nx 4 viagl 100
+    foreach {x1 x2} {39.56 41.0 46.5 47.94} {
+        rect li $x1 68.4 $x2 69.5
+        rect li $x1 77.9 $x2 79.0
+    }
+    rect m1 39.44 74.0 39.84 76.5
+    rect via1 39.51 74.1 39.77 76.4
+
+    # follower sources: two rows, drains alternating Mss Msr along a row and between rows
+    box values 1.6um 85.25um 42.4um 97.45um
+    sky130::nwell_draw
+    device flotac_disc_source_a sky130_fd_pr__pfet_01v8 22.0 88.35 w 4 l 1 nf 30 guard 0
+    device flotac_disc_source_b sky130_fd_pr__pfet_01v8 22.0 94.35 w 4 l 1 nf 30 guard 0
+    set xs [strips 22.0 1 30]
+    set drains {}
+    for {set i 1} {$i < 31} {incr i 2} {lappend drains [lindex $xs $i]}
+    strap $xs 0 0.4 41.6 86.45 87.6
+    strap $drains 0 2.0 42.0 87.8 88.9
+    strap $drains 1 2.0 42.0 89.1 90.25
+    strap $xs 0 0.4 41.6 92.45 93.6
+    strap $drains 1 2.0 42.0 93.8 94.9
+    strap $drains 0 2.0 42.0 95.1 96.25
+    rect m2 0.4 86.45 1.3 99.5
+    rect m1 2.9 90.555 41.1 92.145
+
+    # source ring to avdd
+    rect mcon 2.0 97.365 42.0 97.535
+    rect m1 1.9 97.25 42.1 98.6
+    rect via1 2.0 97.95 42.0 98.5
+
+    # rs_top: Cbs bottom plate, Mfs sources, Mss drains, Rsig head
+    rect m3 5.5 66.7 6.5 95.0
+    rect m3 33.9 79.3 34.9 95.0
+    foreach x {6.0 34.4} {
+        via 2 3 [expr {$x - 0.4}] 79.4 [expr {$x + 0.4}] 81.0
+        via 2 3 [expr {$x - 0.4}] 87.9 [expr {$x + 0.4}] 88.8
+        via 2 3 [expr {$x - 0.4}] 93.9 [expr {$x + 0.4}] 94.8
+    }
+    rect m2 38.1 78.1 43.3 79.4
+    via 1 2 42.4 78.3 43.2 79.3
+
+    # rr_top: Cbr bottom plate, Mfr sources, Msr drains, Rref head
+    via 1 4 44.25 78.3 45.15 79.3
+    rect m4 19.5 78.14 50.66 79.36
+    rect m4 50.18 66.5 50.66 79.36
+    via 2 4 19.6 78.3 20.4 79.3
+    rect m3 19.5 78.2 20.5 96.3
+    via 2 3 19.6 89.2 20.4 90.15
+    via 2 3 19.6 95.2 20.4 96.15
+
+    # rs_bot: Rsig foot to the Cbs top plate, on to the comparator below the channel
+    via 1 4 42.4 68.4 43.2 69.6
+    rect m4 18.0 68.34 43.26 69.66
+    rect m4 18.0 66.0 20.0 69.66
+    rect m2 42.34 66.9 43.26 69.66
+
+    # rr_bot: Rref foot to the Cbr top plate
+    via 1 4 44.25 68.4 45.15 69.6
+    rect m4 44.19 66.0 45.21 69.66
+
+    label_port avdd m2 0 97.9 100.2 99.5 1
+    label_port avss m2 0 0 100.2 1.6 2
+    label_port sig m2 5.04 83.54 33.96 84.16 3
+    label_port bl m1 12.44 72.165 28.06 72.395 4
+    label_port vbp m1 2.9 90.555 41.1 92.145 7
+    label_port rs_top m3 5.5 66.7 6.5 95.0 9
+    label_port rs_bot m4 18.0 68.34 43.26 69.66 10
+    label_port rr_top m4 19.5 78.14 50.66 79.36 11
+    label_port rr_bot m4 44.19 66.0 45.21 69.66 12
+}
+
 # one cell a run, in um, written to build/layout/CELL.gds
 set cell $env(LAYOUT_CELL)
 cellname rename (UNNAMED) $cell
