@@ -48,6 +48,21 @@ proc strap {xs first x1 x2 y1 y2} {
     }
 }
 
+# m2 bar from x1 to x2 over y1..y2, with via1 on each strip listed
+proc bar {xs x1 x2 y1 y2} {
+    rect m2 $x1 $y1 $x2 $y2
+    foreach xc $xs {
+        rect m1 [expr {$xc - 0.13}] $y1 [expr {$xc + 0.13}] $y2
+        rect via1 [expr {$xc - 0.13}] [expr {$y1 + 0.03}] [expr {$xc + 0.13}] [expr {$y2 - 0.03}]
+    }
+}
+
+# a net name that the extraction keeps, on metal
+proc label_net {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+}
+
 proc flotac_sf {} {
     # follower in its own p-well inside deep n-well, body on source
     device flotac_sf_follower sky130_fd_pr__nfet_01v8_lvt 0 0 w 8 l 0.15 nf 8
@@ -334,15 +349,290 @@ proc flotac_disc {} {
     via 1 4 44.25 68.4 45.15 69.6
     rect m4 44.19 66.0 45.21 69.66
 
+    # input pair D A B B A D on shared diffusion: M1a on fingers 1-2, M2a on 3-4, M2b on 5-6,
+    # M1b on 7-8; the end fingers are dummies with gate, source and drain on tail1
+    device flotac_disc_pair sky130_fd_pr__nfet_01v8_lvt 64.5 52.9 w 8 l 1 nf 10
+    set pair [strips 64.5 1 10]
+    bar [lmap i {0 1 3 5 7 9 10} {lindex $pair $i}] 57.85 71.15 49.1 50.3
+    bar [lmap i {4 6} {lindex $pair $i}] 63.0 66.0 51.5 52.7
+    bar [lmap i {2 8} {lindex $pair $i}] 60.43 68.57 53.9 55.1
+    rect m1 57.935 56.7 58.5 57.29
+    rect m1 70.5 56.7 71.065 57.29
+
+    # pair gates: rs_bot on the A fingers' lower pads, rr_bot on the B fingers' upper pads
+    rect m1 59.505 48.51 61.755 48.74
+    rect m1 67.245 48.51 69.495 48.74
+    rect m1 60.45 46.9 60.95 48.74
+    rect m1 68.2 46.9 68.7 48.74
+    via 1 2 60.57 47.07 60.83 47.33
+    via 1 2 68.32 47.07 68.58 47.33
+    rect m1 62.085 57.06 66.915 57.29
+    rect m1 62.1 57.06 62.6 58.6
+
+    # first-stage loads D Rln Rlp D above the pair, dummies and ring on ground
+    device flotac_disc_load sky130_fd_pr__res_high_po_0p69 64.5 78.4 l 32 nx 4 viagb 100
+    foreach {x1 x2} {61.8 62.5 66.5 67.2} {
+        rect li $x1 60.35 $x2 62.45
+        rect li $x1 94.35 $x2 96.45
+    }
+
+    # tails Mt1 Mt2 Mt3 in one row, sources on ground
+    device flotac_disc_tails sky130_fd_pr__nfet_01v8 74.82 42.0 w 6 l 1 nf 32
+    set tails [strips 74.82 1 32]
+    set sources {}
+    for {set i 0} {$i <= 32} {incr i 2} {lappend sources [lindex $tails $i]}
+    bar $sources 51.9 97.8 39.1 40.3
+    bar [lmap i {1 3 5 7 9 11 13 15} {lindex $tails $i}] 55.27 73.73 43.6 44.8
+    bar [lmap i {17 19 21 23} {lindex $tails $i}] 73.4 84.05 41.0 42.2
+    bar [lmap i {25 27 29 31} {lindex $tails $i}] 83.9 94.37 43.6 44.8
+    rect m1 54.345 45.16 96.2 45.39
+    rect m1 54.345 38.61 96.2 38.84
+    rect m1 95.9 38.61 96.2 45.39
+    rect mcon 53.525 39.3 53.695 40.1
+    rect m1 53.47 39.2 53.75 40.2
+    rect via1 53.47 39.25 53.75 40.15
+
+    # pair ring to the tails ring on li
+    rect li 57.4 45.75 57.9 48.1
+    rect li 71.1 45.75 71.6 48.1
+
+    # avss legs down to the rail
+    rect m2 51.9 0 53.1 40.3
+    rect m2 96.6 0 97.8 48.2
+
+    # tail1: tails to the pair's common source
+    foreach x {61.7 66.8} {
+        rect m3 $x 43.6 [expr {$x + 0.5}] 50.3
+        via 2 3 [expr {$x + 0.05}] 43.9 [expr {$x + 0.45}] 44.5
+        via 2 3 [expr {$x + 0.05}] 49.4 [expr {$x + 0.45}] 50.0
+    }
+
+    # o1n and o1p: pair drains up to the load feet, on to the switches and the second pair
+    rect m3 63.65 54.0 64.15 61.2
+    via 2 3 63.7 54.3 64.1 54.7
+    via 1 3 63.7 60.7 64.1 61.1
+    rect m3 64.85 51.6 65.35 62.4
+    via 2 3 64.9 51.9 65.3 52.3
+    via 1 3 64.9 61.9 65.3 62.3
+    rect m2 55.9 60.6 72.0 61.2
+    rect m2 57.3 61.8 71.45 62.4
+
+    # second pair M3 M4 under its loads D R2n R2p D
+    device flotac_disc_second sky130_fd_pr__nfet_01v8 71.5 65.5 w 4 l 0.3 nf 2
+    device flotac_disc_second_load sky130_fd_pr__res_high_po_0p69 71.5 83.6 l 21.5 nx 4 viagb 100
+    foreach {x1 x2} {68.85 69.45 73.55 74.15} {
+        rect li $x1 70.8 $x2 72.9
+        rect li $x1 94.3 $x2 96.4
+    }
+    rect m1 71.06 61.8 71.35 63.34
+    via 1 2 71.075 61.97 71.335 62.23
+    rect m1 71.65 60.6 71.94 63.34
+    via 1 2 71.665 60.77 71.925 61.03
+    rect m1 71.06 67.66 71.35 68.1
+    rect m1 71.65 67.66 71.94 68.1
+
+    # tail2
+    bar {71.5} 71.3 74.0 64.75 65.45
+    rect m3 73.5 41.0 74.0 65.45
+    via 2 3 73.55 64.85 73.95 65.35
+    via 2 3 73.55 41.2 73.95 42.0
+
+    # o2n and o2p: second-pair drains to their loads, over to the third pair's gates
+    bar {70.91} 70.71 71.11 66.7 67.3
+    rect m2 70.71 66.7 71.11 73.0
+    via 1 2 70.785 71.6 71.045 71.86
+    bar {72.09} 71.89 72.29 66.7 67.3
+    rect m2 71.89 66.7 72.29 71.5
+    via 1 2 71.955 70.9 72.215 71.16
+    via 2 3 70.71 72.2 71.11 72.6
+    rect m3 70.65 72.14 76.0 72.66
+    rect m3 75.5 47.3 76.0 72.66
+    via 2 3 75.55 47.4 75.95 47.8
+    rect m2 75.5 47.3 81.95 47.9
+    via 2 3 71.89 70.9 72.29 71.3
+    rect m3 71.83 70.84 74.9 71.36
+    rect m3 74.4 48.4 74.9 71.36
+    via 2 3 74.45 48.5 74.85 48.9
+    rect m2 74.4 48.4 82.5 49.0
+
+    # third pair: M8 on the left finger (gate o2n, drain o3m), M7 on the right (gate o2p, drain o3)
+    device flotac_disc_third sky130_fd_pr__nfet_01v8 82.0 52.5 w 4 l 0.3 nf 2
+    rect m1 81.56 47.3 81.85 50.34
+    via 1 2 81.575 47.47 81.835 47.73
+    rect m1 82.15 48.4 82.44 50.34
+    via 1 2 82.165 48.57 82.425 48.83
+    rect m1 81.56 54.66 81.85 55.1
+    rect m1 82.15 54.66 82.44 55.1
+    rect li 80.8 45.75 81.2 49.7
+
+    # tail3
+    bar {82.0} 81.8 84.5 52.15 52.85
+    rect m3 84.0 43.6 84.5 52.85
+    via 2 3 84.05 52.3 84.45 52.7
+    via 2 3 84.05 43.9 84.45 44.5
+
+    # output well: mirror M5 M6 over the third pair, inverter pmos over their nmos
+    box values 80.2um 58.2um 95.0um 64.8um
+    sky130::nwell_draw
+    device flotac_disc_mirror sky130_fd_pr__pfet_01v8_lvt 82.0 61.5 w 2 l 0.5 nf 2 guard 0
+    rect m1 81.375 60.065 82.625 60.295
+    rect m1 81.08 60.065 81.4 61.3
+
+    # o3m and o3 up to the mirror; mirror source to avdd
+    rect m2 81.1 53.7 81.6 61.3
+    bar {81.41} 81.1 81.6 53.7 54.3
+    bar {81.21} 81.1 81.6 60.7 61.3
+    rect m2 82.4 53.7 83.0 61.3
+    bar {82.59} 82.4 83.0 53.7 54.3
+    bar {82.79} 82.4 83.0 60.7 61.3
+    rect m2 81.8 61.8 82.2 66.0
+    bar {82.0} 81.8 82.2 61.8 62.3
+
+    # inverters: output chain, cal and eq; left strip source, right strip drain
+    box values 84.4um 49.6um 95.0um 55.4um
+    sky130::subconn_guard_draw
+    set inverters {
+        output_first 85.6 0.42 4
+        output_second 87.6 0.84 1.68
+        output_third 89.6 1.68 3.36
+        cal 91.8 0.42 0.84
+        eq 93.8 0.42 0.84
+    }
+    foreach {name x wn wp} $inverters {
+        device flotac_disc_${name}_n sky130_fd_pr__nfet_01v8 $x 52.5 w $wn l 0.15 guard 0
+        device flotac_disc_${name}_p sky130_fd_pr__pfet_01v8 $x 61.5 w $wp l 0.15 guard 0
+        set source [expr {$x - 0.22}]
+        set drain [expr {$x + 0.22}]
+        rect m1 [expr {$x - 0.145}] [expr {52.66 + $wn / 2}] [expr {$x + 0.145}] [expr {61.295 - $wp / 2}]
+        rect m1 [expr {$x - 0.145}] [expr {52.11 - $wn / 2 - 0.2}] [expr {$x + 0.145}] [expr {52.34 - $wn / 2}]
+        rect m1 [expr {$x - 0.145}] [expr {61.705 + $wp / 2}] [expr {$x + 0.145}] [expr {61.935 + $wp / 2 + 0.2}]
+        foreach {strip y} [list $source 52.5 $source 61.5 $drain 52.5 $drain 61.5] {
+            bar [list $strip] [expr {$strip - 0.13}] [expr {$strip + 0.13}] [expr {$y - 0.16}] [expr {$y + 0.16}]
+        }
+        rect m2 [expr {$source - 0.13}] 47.0 [expr {$source + 0.13}] 52.66
+        rect m2 [expr {$source - 0.13}] 61.34 [expr {$source + 0.13}] 66.0
+        rect m2 [expr {$drain - 0.13}] 52.34 [expr {$drain + 0.13}] 61.66
+    }
+    rect m2 84.9 47.0 97.8 48.2
+    rect mcon 85.295 49.515 85.465 49.685
+    rect m1 85.25 49.42 85.51 49.78
+    rect via1 85.25 49.47 85.51 49.73
+
+    # inverter inputs from the left on metal 2, through a jog off each gate link
+    rect m2 82.4 56.0 85.26 56.5
+    foreach {from x} {85.82 87.6 87.82 89.6} {
+        rect m2 [expr {$from - 0.13}] 56.0 [expr {$x - 0.34}] 56.5
+    }
+    foreach x {85.6 87.6 89.6} {
+        rect m1 [expr {$x - 0.6}] 56.0 [expr {$x + 0.145}] 56.5
+        rect via1 [expr {$x - 0.6}] 56.12 [expr {$x - 0.34}] 56.38
+    }
+
+    # avdd: output well, its ring, and the spine up to the rail
+    rect m2 80.2 65.2 99.3 66.0
+    rect m2 98.3 65.2 99.3 99.5
+    rect mcon 80.6 64.715 80.9 64.885
+    rect m1 80.5 64.6 81.0 65.95
+    rect via1 80.6 65.3 80.9 65.9
+
+    # cal switches Mcn Mcp and equaliser Meq in one well at avdd
+    box values 52.0um 71.4um 61.0um 84.0um
+    sky130::nwell_draw
+    device flotac_disc_switch_n sky130_fd_pr__pfet_01v8_lvt 54.3 74.6 w 4 l 0.35 nf 4 guard 0
+    device flotac_disc_switch_p sky130_fd_pr__pfet_01v8_lvt 58.7 74.6 w 4 l 0.35 nf 4 guard 0
+    device flotac_disc_equaliser sky130_fd_pr__pfet_01v8_lvt 56.5 80.6 w 4 l 0.35 nf 1 guard 0
+    set switch_n [strips 54.3 0.35 4]
+    set switch_p [strips 58.7 0.35 4]
+    bar [lmap i {0 2 4} {lindex $switch_n $i}] 52.85 56.4 72.7 73.7
+    bar [lmap i {0 2 4} {lindex $switch_p $i}] 57.25 60.15 72.7 73.7
+    bar [lmap i {1 3} {lindex $switch_n $i}] 53.5 55.1 75.5 76.5
+    bar [lmap i {1 3} {lindex $switch_p $i}] 57.9 59.5 75.5 76.5
+    rect m1 53.185 76.805 60.96 77.035
+    rect m1 53.185 72.165 55.415 72.395
+    rect m1 57.585 72.165 59.815 72.395
+    rect m1 56.345 77.95 56.655 78.395
+    rect m2 52.2 83.9 53.2 97.9
+    rect mcon 52.45 83.915 52.95 84.085
+    rect m1 52.35 83.8 53.05 84.6
+    rect via1 52.5 84.2 52.9 84.5
+
+    # o1n and o1p down to the switch drains
+    rect m3 55.9 60.6 56.4 73.5
+    via 2 3 55.95 72.9 56.35 73.5
+    via 2 3 55.95 60.7 56.35 61.1
+    rect m3 57.3 61.8 57.8 73.5
+    via 2 3 57.35 72.9 57.75 73.5
+    via 2 3 57.35 61.9 57.75 62.3
+
+    # capn: Mcn sources, Meq drain, down to the cal capacitor's top plate
+    rect m3 54.6 33.9 55.1 82.3
+    via 2 3 54.65 75.7 55.05 76.3
+    bar {56.18} 54.6 56.31 81.8 82.3
+    via 2 3 54.65 81.85 55.05 82.25
+
+    # capp: Mcp sources, Meq source, down to the bottom plate
+    rect m2 59.1 75.5 59.5 78.1
+    rect m2 53.4 77.6 59.5 78.1
+    bar {56.82} 56.69 56.95 78.7 79.3
+    rect m2 56.69 77.6 56.95 79.3
+    rect m3 53.4 19.5 53.9 78.1
+    via 2 3 53.45 77.65 53.85 78.05
+
+    # cal capacitor below the tails, top plate capn
+    device flotac_disc_cal sky130_fd_pr__cap_mim_m3_1 74.0 19.6 w 32 l 32
+    rect m3 53.4 19.5 57.1 20.5
+    via 3 4 54.65 34.0 55.05 34.5
+    rect m4 54.59 33.9 60.0 34.6
+
+    # rs_bot and rr_bot from the shift resistors' feet to the pair
+    rect m2 42.34 66.9 52.6 67.7
+    rect m3 52.1 46.9 52.6 67.7
+    via 2 3 52.15 67.1 52.55 67.5
+    via 2 3 52.15 47.0 52.55 47.4
+    rect m2 52.1 46.9 68.9 47.5
+    rect m2 44.19 68.8 62.71 69.66
+    rect m3 62.05 58.0 62.65 69.7
+    via 1 3 62.15 58.1 62.55 58.5
+    via 2 3 62.1 68.95 62.6 69.5
+
+    # cal_b and eq_b from their inverters to the switch gates
+    via 2 3 91.9 57.0 92.3 57.4
+    rect m3 91.9 57.0 92.4 88.6
+    via 2 3 91.95 88.1 92.35 88.5
+    rect m2 60.45 88.0 92.4 88.6
+    rect m3 60.45 76.74 60.95 88.6
+    via 2 3 60.5 88.1 60.9 88.5
+    via 1 3 60.5 76.8 60.9 77.2
+    via 2 3 93.9 57.0 94.3 57.4
+    rect m3 93.9 57.0 94.4 90.0
+    via 2 3 93.95 89.5 94.35 89.9
+    rect m2 56.3 89.4 94.4 90.0
+    rect m2 56.3 83.0 56.7 90.0
+    rect m1 56.345 82.805 56.655 83.4
+    via 1 2 56.37 83.05 56.63 83.31
+
+    # avdd: load tops up to the rail
+    foreach x {63.915 65.085 70.915 72.085} {
+        bar [list $x] [expr {$x - 0.2}] [expr {$x + 0.2}] 95.9 97.9
+    }
+
+    label_net o1n m2 55.9 60.6 72.0 61.2
+    label_net o1p m2 57.3 61.8 71.45 62.4
+    label_net tail1 m2 55.27 43.6 73.73 44.8
+
     label_port avdd m2 0 97.9 100.2 99.5 1
     label_port avss m2 0 0 100.2 1.6 2
     label_port sig m2 5.04 83.54 33.96 84.16 3
     label_port bl m1 12.44 72.165 28.06 72.395 4
+    label_port cal m1 91.655 53.0 91.945 60.8 5
+    label_port eq m1 93.655 53.0 93.945 60.8 6
     label_port vbp m1 2.9 90.555 41.1 92.145 7
+    label_port vbn m1 54.345 45.16 96.2 45.39 8
     label_port rs_top m3 5.5 66.7 6.5 95.0 9
     label_port rs_bot m4 18.0 68.34 43.26 69.66 10
     label_port rr_top m4 19.5 78.14 50.66 79.36 11
     label_port rr_bot m4 44.19 66.0 45.21 69.66 12
+    label_port dout m2 89.69 52.34 89.95 61.66 13
 }
 
 # one cell a run, in um, written to build/layout/CELL.gds
