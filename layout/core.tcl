@@ -354,8 +354,8 @@ proc flotac_disc {} {
     device flotac_disc_pair sky130_fd_pr__nfet_01v8_lvt 64.5 52.9 w 8 l 1 nf 10
     set pair [strips 64.5 1 10]
     bar [lmap i {0 1 3 5 7 9 10} {lindex $pair $i}] 57.85 71.15 49.1 50.3
-    bar [lmap i {4 6} {lindex $pair $i}] 63.0 66.0 51.5 52.7
-    bar [lmap i {2 8} {lindex $pair $i}] 60.43 68.57 53.9 55.1
+    bar [lmap i {4 6} {lindex $pair $i}] 63.0 66.0 51.8 52.4
+    bar [lmap i {2 8} {lindex $pair $i}] 60.43 68.57 54.2 54.8
     rect m1 57.935 56.7 58.5 57.29
     rect m1 70.5 56.7 71.065 57.29
 
@@ -408,14 +408,14 @@ proc flotac_disc {} {
     }
 
     # o1n and o1p: pair drains up to the load feet, on to the switches and the second pair
-    rect m3 63.65 54.0 64.15 61.2
+    rect m3 63.7 54.2 64.1 60.85
     via 2 3 63.7 54.3 64.1 54.7
-    via 1 3 63.7 60.7 64.1 61.1
-    rect m3 64.85 51.6 65.35 62.4
+    via 1 3 63.7 60.45 64.1 60.85
+    rect m3 64.9 51.8 65.3 62.35
     via 2 3 64.9 51.9 65.3 52.3
-    via 1 3 64.9 61.9 65.3 62.3
-    rect m2 55.9 60.6 72.0 61.2
-    rect m2 57.3 61.8 71.45 62.4
+    via 1 3 64.9 61.95 65.3 62.35
+    rect m2 55.85 60.5 72.0 60.8
+    rect m2 57.25 62.0 71.45 62.3
 
     # second pair M3 M4 under its loads D R2n R2p D
     device flotac_disc_second sky130_fd_pr__nfet_01v8 71.5 65.5 w 4 l 0.3 nf 2
@@ -424,10 +424,10 @@ proc flotac_disc {} {
         rect li $x1 70.8 $x2 72.9
         rect li $x1 94.3 $x2 96.4
     }
-    rect m1 71.06 61.8 71.35 63.34
-    via 1 2 71.075 61.97 71.335 62.23
-    rect m1 71.65 60.6 71.94 63.34
-    via 1 2 71.665 60.77 71.925 61.03
+    rect m1 71.06 62.0 71.35 63.34
+    via 1 2 71.075 62.02 71.335 62.28
+    rect m1 71.65 60.5 71.94 63.34
+    via 1 2 71.665 60.52 71.925 60.78
     rect m1 71.06 67.66 71.35 68.1
     rect m1 71.65 67.66 71.94 68.1
 
@@ -535,48 +535,49 @@ proc flotac_disc {} {
     rect m1 80.5 64.6 81.0 65.95
     rect via1 80.6 65.3 80.9 65.9
 
-    # cal switches Mcn Mcp and equaliser Meq in one well at avdd
-    box values 52.0um 71.4um 61.0um 84.0um
+    # cal switches Mcn Mcp and equaliser Meq in one well at avdd, just above the o1 lines;
+    # o1 on the inner strips of each switch, capn and capp on the outer ones
+    box values 52.0um 62.9um 61.0um 75.3um
     sky130::nwell_draw
-    device flotac_disc_switch_n sky130_fd_pr__pfet_01v8_lvt 54.3 74.6 w 4 l 0.35 nf 4 guard 0
-    device flotac_disc_switch_p sky130_fd_pr__pfet_01v8_lvt 58.7 74.6 w 4 l 0.35 nf 4 guard 0
-    device flotac_disc_equaliser sky130_fd_pr__pfet_01v8_lvt 56.5 80.6 w 4 l 0.35 nf 1 guard 0
+    device flotac_disc_switch_n sky130_fd_pr__pfet_01v8_lvt 54.3 65.9 w 4 l 0.35 nf 4 guard 0
+    device flotac_disc_switch_p sky130_fd_pr__pfet_01v8_lvt 58.7 65.9 w 4 l 0.35 nf 4 guard 0
+    device flotac_disc_equaliser sky130_fd_pr__pfet_01v8_lvt 56.5 71.9 w 4 l 0.35 nf 1 guard 0
     set switch_n [strips 54.3 0.35 4]
     set switch_p [strips 58.7 0.35 4]
-    bar [lmap i {0 2 4} {lindex $switch_n $i}] 52.85 56.4 72.7 73.7
-    bar [lmap i {0 2 4} {lindex $switch_p $i}] 57.25 60.15 72.7 73.7
-    bar [lmap i {1 3} {lindex $switch_n $i}] 53.5 55.1 75.5 76.5
-    bar [lmap i {1 3} {lindex $switch_p $i}] 57.9 59.5 75.5 76.5
-    rect m1 53.185 76.805 60.96 77.035
-    rect m1 53.185 72.165 55.415 72.395
-    rect m1 57.585 72.165 59.815 72.395
-    rect m1 56.345 77.95 56.655 78.395
-    rect m2 52.2 83.9 53.2 97.9
-    rect mcon 52.45 83.915 52.95 84.085
-    rect m1 52.35 83.8 53.05 84.6
-    rect via1 52.5 84.2 52.9 84.5
+    bar [lmap i {1 3} {lindex $switch_n $i}] 53.5 56.35 63.95 64.55
+    bar [lmap i {1 3} {lindex $switch_p $i}] 57.25 59.5 63.95 64.55
+    bar [lmap i {0 2 4} {lindex $switch_n $i}] 52.85 55.75 67.25 67.85
+    bar [lmap i {0 2 4} {lindex $switch_p $i}] 57.25 60.15 67.25 67.85
+    rect m1 53.185 68.105 60.96 68.335
+    rect m1 53.185 63.465 55.415 63.695
+    rect m1 57.585 63.465 59.815 63.695
+    rect m1 56.345 69.2 56.655 69.695
+    rect m2 52.2 75.4 53.2 97.9
+    rect mcon 52.45 75.215 52.95 75.385
+    rect m1 52.35 75.1 53.05 75.9
+    rect via1 52.5 75.5 52.9 75.8
 
-    # o1n and o1p down to the switch drains
-    rect m3 55.9 60.6 56.4 73.5
-    via 2 3 55.95 72.9 56.35 73.5
-    via 2 3 55.95 60.7 56.35 61.1
-    rect m3 57.3 61.8 57.8 73.5
-    via 2 3 57.35 72.9 57.75 73.5
-    via 2 3 57.35 61.9 57.75 62.3
+    # o1n and o1p up to the switches
+    rect m3 55.9 60.45 56.3 64.55
+    via 2 3 55.9 60.45 56.3 60.85
+    via 2 3 55.9 64.05 56.3 64.45
+    rect m3 57.3 61.95 57.7 64.55
+    via 2 3 57.3 61.95 57.7 62.35
+    via 2 3 57.3 64.05 57.7 64.45
 
     # capn: Mcn sources, Meq drain, down to the cal capacitor's top plate
-    rect m3 54.6 33.9 55.1 82.3
-    via 2 3 54.65 75.7 55.05 76.3
-    bar {56.18} 54.6 56.31 81.8 82.3
-    via 2 3 54.65 81.85 55.05 82.25
+    rect m3 54.6 33.9 55.0 73.7
+    via 2 3 54.6 67.35 55.0 67.75
+    bar {56.18} 54.6 56.31 73.2 73.7
+    via 2 3 54.6 73.25 55.0 73.65
 
     # capp: Mcp sources, Meq source, down to the bottom plate
-    rect m2 59.1 75.5 59.5 78.1
-    rect m2 53.4 77.6 59.5 78.1
-    bar {56.82} 56.69 56.95 78.7 79.3
-    rect m2 56.69 77.6 56.95 79.3
-    rect m3 53.4 19.5 53.9 78.1
-    via 2 3 53.45 77.65 53.85 78.05
+    rect m2 57.25 67.25 57.75 69.1
+    rect m2 53.4 68.6 57.75 69.1
+    bar {56.82} 56.69 56.95 70.0 70.5
+    rect m2 56.69 68.6 56.95 70.5
+    rect m3 53.4 19.5 53.8 69.1
+    via 2 3 53.4 68.65 53.8 69.05
 
     # cal capacitor below the tails, top plate capn
     device flotac_disc_cal sky130_fd_pr__cap_mim_m3_1 74.0 19.6 w 32 l 32
@@ -584,40 +585,39 @@ proc flotac_disc {} {
     via 3 4 54.65 34.0 55.05 34.5
     rect m4 54.59 33.9 60.0 34.6
 
-    # rs_bot and rr_bot from the shift resistors' feet to the pair
+    # rs_bot from the signal shift resistor's foot, rr_bot on metal 4 from the reference capacitor
     rect m2 42.34 66.9 52.6 67.7
     rect m3 52.1 46.9 52.6 67.7
     via 2 3 52.15 67.1 52.55 67.5
     via 2 3 52.15 47.0 52.55 47.4
     rect m2 52.1 46.9 68.9 47.5
-    rect m2 44.19 68.8 62.71 69.66
-    rect m3 62.05 58.0 62.65 69.7
-    via 1 3 62.15 58.1 62.55 58.5
-    via 2 3 62.1 68.95 62.6 69.5
+    rect m4 30.0 43.3 62.65 44.1
+    rect m4 62.05 43.3 62.65 58.6
+    via 1 4 62.15 58.1 62.55 58.5
 
     # cal_b and eq_b from their inverters to the switch gates
     via 2 3 91.9 57.0 92.3 57.4
-    rect m3 91.9 57.0 92.4 88.6
-    via 2 3 91.95 88.1 92.35 88.5
-    rect m2 60.45 88.0 92.4 88.6
-    rect m3 60.45 76.74 60.95 88.6
-    via 2 3 60.5 88.1 60.9 88.5
-    via 1 3 60.5 76.8 60.9 77.2
+    rect m3 91.9 57.0 92.4 77.6
+    via 2 3 91.95 77.1 92.35 77.5
+    rect m2 60.45 77.0 92.4 77.6
+    rect m3 60.45 67.94 60.95 77.6
+    via 2 3 60.5 77.1 60.9 77.5
+    via 1 3 60.5 68.0 60.9 68.4
     via 2 3 93.9 57.0 94.3 57.4
-    rect m3 93.9 57.0 94.4 90.0
-    via 2 3 93.95 89.5 94.35 89.9
-    rect m2 56.3 89.4 94.4 90.0
-    rect m2 56.3 83.0 56.7 90.0
-    rect m1 56.345 82.805 56.655 83.4
-    via 1 2 56.37 83.05 56.63 83.31
+    rect m3 93.9 57.0 94.4 79.0
+    via 2 3 93.95 78.5 94.35 78.9
+    rect m2 56.3 78.4 94.4 79.0
+    rect m2 56.3 74.4 56.7 79.0
+    rect m1 56.345 74.105 56.655 74.8
+    via 1 2 56.37 74.45 56.63 74.71
 
     # avdd: load tops up to the rail
     foreach x {63.915 65.085 70.915 72.085} {
         bar [list $x] [expr {$x - 0.2}] [expr {$x + 0.2}] 95.9 97.9
     }
 
-    label_net o1n m2 55.9 60.6 72.0 61.2
-    label_net o1p m2 57.3 61.8 71.45 62.4
+    label_net o1n m2 55.85 60.5 72.0 60.8
+    label_net o1p m2 57.25 62.0 71.45 62.3
     label_net tail1 m2 55.27 43.6 73.73 44.8
 
     label_port avdd m2 0 97.9 100.2 99.5 1
