@@ -253,9 +253,9 @@ proc flotac_tia {} {
 
 proc flotac_disc {} {
     # supply rails and the left-hand ground spine
-    rect m2 0 0 100.2 1.6
+    rect m2 0 0 98.0 1.6
     rect m2 0 0 1.2 77.1
-    rect m2 0 97.9 100.2 99.5
+    rect m2 0 97.9 98.0 99.5
 
     # reference capacitor, bottom plate on the ground rail
     device flotac_disc_reference sky130_fd_pr__cap_mim_m3_1 22.45 22.8 w 40 l 40
@@ -349,8 +349,9 @@ proc flotac_disc {} {
     via 1 4 44.25 68.4 45.15 69.6
     rect m4 44.19 66.0 45.21 69.66
 
-    # input pair D A B B A D on shared diffusion: M1a on fingers 1-2, M2a on 3-4, M2b on 5-6,
-    # M1b on 7-8; the end fingers are dummies with gate, source and drain on tail1
+    # input pair in common centroid on one diffusion, fingers left to right:
+    #   D  M1a M1a  M2a M2a  M2b M2b  M1b M1b  D   (A B B A between dummies)
+    # strips: o1n on 2 and 8, o1p on 4 and 6, tail1 on the rest; the dummies sit on tail1
     device flotac_disc_pair sky130_fd_pr__nfet_01v8_lvt 64.5 52.9 w 8 l 1 nf 10
     set pair [strips 64.5 1 10]
     bar [lmap i {0 1 3 5 7 9 10} {lindex $pair $i}] 57.85 71.15 49.1 50.3
@@ -360,13 +361,15 @@ proc flotac_disc {} {
     rect m1 70.5 56.7 71.065 57.29
 
     # pair gates: rs_bot on the A fingers' lower pads, rr_bot on the B fingers' upper pads
-    rect m1 59.505 48.51 61.755 48.74
-    rect m1 67.245 48.51 69.495 48.74
+    set finger [lmap j {0 1 2 3 4 5 6 7 8 9} {expr {64.5 + ($j - 4.5) * 1.29}}]
+    foreach {first last} {1 2 7 8} {
+        rect m1 [expr {[lindex $finger $first] - 0.48}] 48.51 [expr {[lindex $finger $last] + 0.48}] 48.74
+    }
     rect m1 60.45 46.9 60.95 48.74
     rect m1 68.2 46.9 68.7 48.74
     via 1 2 60.57 47.07 60.83 47.33
     via 1 2 68.32 47.07 68.58 47.33
-    rect m1 62.085 57.06 66.915 57.29
+    rect m1 [expr {[lindex $finger 3] - 0.48}] 57.06 [expr {[lindex $finger 6] + 0.48}] 57.29
     rect m1 62.1 57.06 62.6 58.6
 
     # first-stage loads D Rln Rlp D above the pair, dummies and ring on ground
@@ -529,8 +532,8 @@ proc flotac_disc {} {
     }
 
     # avdd: output well, its ring, and the spine up to the rail
-    rect m2 80.2 65.2 99.3 66.0
-    rect m2 98.3 65.2 99.3 99.5
+    rect m2 80.2 65.2 96.3 66.0
+    rect m2 95.5 65.2 96.3 99.5
     rect mcon 80.6 64.715 80.9 64.885
     rect m1 80.5 64.6 81.0 65.95
     rect via1 80.6 65.3 80.9 65.9
@@ -620,8 +623,8 @@ proc flotac_disc {} {
     label_net o1p m2 57.25 62.0 71.45 62.3
     label_net tail1 m2 55.27 43.6 73.73 44.8
 
-    label_port avdd m2 0 97.9 100.2 99.5 1
-    label_port avss m2 0 0 100.2 1.6 2
+    label_port avdd m2 0 97.9 98.0 99.5 1
+    label_port avss m2 0 0 98.0 1.6 2
     label_port sig m2 5.04 83.54 33.96 84.16 3
     label_port bl m1 12.44 72.165 28.06 72.395 4
     label_port cal m1 91.655 53.0 91.945 60.8 5
