@@ -272,11 +272,11 @@ proc flotac_disc {} {
         device flotac_disc_follower_$name sky130_fd_pr__pfet_01v8_lvt $x 77.6 w 10 l 1 nf 5
         set xs [strips $x 1 5]
         rect li [expr {$x - 3.85}] 73.1 [expr {$x - 3.2}] 82.1
-        strap $xs 1 [expr {$x - 3.6}] [expr {$x + 3.6}] 73.1 77.1
-        strap $xs 0 [expr {$x - 3.6}] [expr {$x + 3.6}] 78.1 82.1
+        strap $xs 1 [expr {$x - 3.6}] [expr {$x + 3.6}] 73.1 75.1
+        strap $xs 0 [expr {$x - 3.6}] [expr {$x + 3.6}] 78.1 79.6
     }
-    rect m2 0 73.1 39.9 77.1
-    rect m2 11.9 78.1 28.6 82.1
+    rect m2 0 73.1 39.9 75.1
+    rect m2 11.9 78.1 28.6 79.6
 
     # follower gates: bl on the inner pair's lower pads, sig on the outer pair's upper pads
     rect m1 12.44 72.165 28.06 72.395
@@ -294,8 +294,8 @@ proc flotac_disc {} {
         rect li $x1 68.4 $x2 69.5
         rect li $x1 77.9 $x2 79.0
     }
-    rect m1 39.44 74.0 39.84 76.5
-    rect via1 39.51 74.1 39.77 76.4
+    rect m1 39.44 73.6 39.84 76.5
+    rect via1 39.51 73.7 39.77 75.0
 
     # follower sources: two rows, drains alternating Mss Msr along a row and between rows
     box values 1.6um 85.25um 42.4um 97.45um
@@ -306,11 +306,11 @@ proc flotac_disc {} {
     set drains {}
     for {set i 1} {$i < 31} {incr i 2} {lappend drains [lindex $xs $i]}
     strap $xs 0 0.4 41.6 86.45 87.6
-    strap $drains 0 2.0 42.0 87.8 88.9
-    strap $drains 1 2.0 42.0 89.1 90.25
+    strap $drains 0 2.0 42.0 88.0 88.6
+    strap $drains 1 2.0 42.0 89.5 90.1
     strap $xs 0 0.4 41.6 92.45 93.6
-    strap $drains 1 2.0 42.0 93.8 94.9
-    strap $drains 0 2.0 42.0 95.1 96.25
+    strap $drains 1 2.0 42.0 94.0 94.6
+    strap $drains 0 2.0 42.0 95.5 96.1
     rect m2 0.4 86.45 1.3 99.5
     rect m1 2.9 90.555 41.1 92.145
 
@@ -323,21 +323,24 @@ proc flotac_disc {} {
     rect m3 5.5 66.7 6.5 95.0
     rect m3 33.9 79.3 34.9 95.0
     foreach x {6.0 34.4} {
-        via 2 3 [expr {$x - 0.4}] 79.4 [expr {$x + 0.4}] 81.0
-        via 2 3 [expr {$x - 0.4}] 87.9 [expr {$x + 0.4}] 88.8
-        via 2 3 [expr {$x - 0.4}] 93.9 [expr {$x + 0.4}] 94.8
+        via 2 3 [expr {$x - 0.4}] 78.3 [expr {$x + 0.4}] 79.4
+        via 2 3 [expr {$x - 0.4}] 88.05 [expr {$x + 0.4}] 88.55
+        via 2 3 [expr {$x - 0.4}] 94.05 [expr {$x + 0.4}] 94.55
     }
     rect m2 38.1 78.1 43.3 79.4
     via 1 2 42.4 78.3 43.2 79.3
 
     # rr_top: Cbr bottom plate, Mfr sources, Msr drains, Rref head
-    via 1 4 44.25 78.3 45.15 79.3
-    rect m4 19.5 78.14 50.66 79.36
-    rect m4 50.18 66.5 50.66 79.36
-    via 2 4 19.6 78.3 20.4 79.3
+    via 1 3 44.25 78.3 45.15 79.3
+    rect m3 44.19 78.24 45.21 81.4
+    via 3 4 44.25 80.3 45.15 81.3
+    rect m4 19.5 80.2 50.66 81.4
+    rect m4 50.18 66.5 50.66 81.4
+    via 2 3 19.6 78.3 20.4 79.3
+    via 3 4 19.6 80.3 20.4 81.3
     rect m3 19.5 78.2 20.5 96.3
-    via 2 3 19.6 89.2 20.4 90.15
-    via 2 3 19.6 95.2 20.4 96.15
+    via 2 3 19.6 89.55 20.4 90.05
+    via 2 3 19.6 95.55 20.4 96.05
 
     # rs_bot: Rsig foot to the Cbs top plate, on to the comparator below the channel
     via 1 4 42.4 68.4 43.2 69.6
@@ -633,7 +636,7 @@ proc flotac_disc {} {
     label_port vbn m1 54.345 45.16 96.2 45.39 8
     label_port rs_top m3 5.5 66.7 6.5 95.0 9
     label_port rs_bot m4 18.0 68.34 43.26 69.66 10
-    label_port rr_top m4 19.5 78.14 50.66 79.36 11
+    label_port rr_top m4 19.5 80.2 50.66 81.4 11
     label_port rr_bot m4 44.19 66.0 45.21 69.66 12
     label_port dout m2 89.69 52.34 89.95 61.66 13
 }
