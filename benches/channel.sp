@@ -5,7 +5,7 @@ flotac channel: power-up, calibration with the logic, an 8 fC and a 2 fC hit, in
 .include ../spice/flotac_logic.spice
 
 .param cdet=6e-12
-.param thr=30
+.param thr=27
 .param tclk=25n
 .param trelease=2.2u
 .param thit=4.0u

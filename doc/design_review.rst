@@ -1,19 +1,190 @@
-# Design review of the plan
+Design review
+=============
 
-The plan was reviewed before any circuit existed, in two rounds, by reading and hand calculation.
-Each finding below names the failing case, how severe it is, the fix taken into the plan, and the
-test or run that covers it now. Figures in the state column are from the CI run of `make test`
-(`signoff run signoff/flotac.toml`) on schematic netlists. A state of "open" means the covering run exists but the figure misses
-the plan's budget; "not built" means the part that would carry the test does not exist yet and the case
-stands in signoff/pending.
+The plan was reviewed before any circuit existed, by reading and hand calculation (DR rows). The
+first cut was then reviewed as it landed, from its netlists, its benches rerun at tt and ss_hot, a
+.noise breakdown by device and robustness cases on copies of its benches (R3 rows), and the revised
+plan once more by hand (R4 rows). R2 rows are faults that the project found in its own first cut.
+Each row names the failing case, its severity, the fix taken and the test or run that covers it.
 
-| id | failing case | severity | fix | covered by | state |
-|---|---|---|---|---|---|
-| DR-1 | With no DC current in Rf, fe_out sits at the input device's Vgs; at ss, 1.7 V, -30 C a plain NMOS follower puts the gain node above what the degenerated PMOS load leaves, so the load enters triode, gain and rise time collapse and the 8 fC pulse clips; NMOS level shifts from 0.55 V have no window | high | lvt follower in an isolated p-well with body at source; PMOS lvt level shifts in their own n-wells; optional current through Rf lowers fe_out; DC level table | frontend bench, headroom_mv, run at every corner | covered: 179 mV at ss_cold, 6 pF (schematic) |
-| DR-2 | DAC current returning through the level-shift follower makes each step I_unit x (R_shift + 1/gm), about 0.9 mV instead of 0.5 mV and code dependent | high | unit sinks steered between the two ends of each shift resistor, so every follower carries all 127 units at every code | trim bench, lsb_mv (measured step at c0) | covered: 0.38 to 0.66 mV over 80 seeds and four corners (schematic) |
-| DR-3 | The search ends on F, the highest code that fires, so with thr = 0 the channel fires on its own baseline, and `done` rising with the code update passes a spurious pulse | high | c0 = F + 1 in 7 bits; `done` only after the synchronised comp has read low for 2 cycles; one Python reference rule checked against the RTL | channel bench (rows function_tt and function), tests/test_cal_rtl.py, tests/test_logic_cosim.py, tests/test_search.py | covered: one pulse at every corner (schematic) |
-| DR-4 | 1 mV rms at the comparator against a 0.5 mV step scatters single decisions near the trip, so about 15 % of calibrations miss +-1.5 mV; noiseless transient and DC benches cannot show it | medium | a capacitor switched across the first stage's output in cal mode limits it to about 10 MHz; 5 cycles a trial | frontend bench, noise_cal_uv (.noise in cal mode); the model's noise-seed record is not built yet | open: 176 to 213 uV against the plan's 150 uV, because the front end's own noise in the band dominates and the switched capacitor only narrows the comparator; model pending |
-| DR-5 | A hit during calibration lifts bl by several codes and can set a wrong bit unseen | medium | a verify pair after the search and an `err` output; calibration runs without beam | tests/test_cal_rtl.py (hit during a trial, trips out of range on both sides), tests/test_search.py | covered |
-| DR-6 | At the low-resistor corner the LSB is 0.4 mV, so codes 1..63 span +-12.4 mV, 3.1 sigma of a 4 mV offset, and one of 20 seeds saturates in about 4 % of corners | medium | offset sigma budgeted at 3 mV referred to fe_out at every corner | trim bench, offset_before_mv and sat over 20 seeds at every corner | covered: sigma 2.27 mV, no saturation in 80 seeds (schematic) |
-| R2-1 | The verify pair re-reads F and F + 1, which the binary search has already tried, so it only re-samples decision noise: with 0.15 mV rms against 0.5 mV steps, about a third of good, hit-free calibrations raise `err` (33 % in a 4,000-run Python draw with the old rule) | high | verify one code further out: max(c0 - 2, 0) must fire and min(c0 + 1, 127) must not | tests/test_search.py (false errors under 0.15 mV decision noise below 1 %; 0.2 % in the same draw), tests/test_cal_rtl.py, tests/test_logic_cosim.py | fixed |
-| R2-2 | The jitter and rise-time rows ask for the extracted core, but until the core is drawn they can only be judged on schematic netlists, where a 0.15 ns parasitic slowdown would pass unseen | medium | once the core is drawn, flotac_tia, flotac_sf and flotac_disc get layout keys in the models configuration, so the same rows simulate the extracted netlist, and the core's own analog configuration carries them too; until then the figures are labelled schematic and the core layout stands in signoff/pending | signoff/pending (core layout) | not built |
+The state column gives the covering figure and the run that made it. CI means the whole run of
+``make test`` (``signoff run`` on signoff/flotac.toml and signoff/core.toml); the core cells
+(flotac_tia, flotac_sf, flotac_disc) are extracted there and every other cell is schematic. "Open"
+means that the covering run exists but the figure misses the plan's budget; "not built" means the
+part that would carry the test does not exist yet and the case stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 15 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - DR-1
+     - With no DC current in Rf, fe_out sits at the input device's Vgs; at ss, 1.7 V, -30 C a plain
+       NMOS follower puts the gain node above what the degenerated PMOS load leaves, so gain and rise
+       time collapse; NMOS level shifts from 0.55 V have no window
+     - high
+     - lvt follower in an isolated p-well with body at source; lvt PMOS level shifts in their own
+       n-wells; a shift current through Rf lowers fe_out
+     - frontend, headroom_mv, every corner
+     - covered: @HEADROOM@
+   * - DR-2
+     - DAC current returning through the level-shift follower makes each step I_unit x (R_shift +
+       1/gm), about 0.9 mV instead of 0.5 mV and code dependent
+     - high
+     - unit sinks steered between the two ends of each shift resistor, so every follower carries all
+       127 units at every code
+     - trim, lsb_mv (measured step at c0), 20 seeds, every corner
+     - covered: @LSB@
+   * - DR-3
+     - The search ends on F, the highest code that fires, so with thr = 0 the channel fires on its own
+       baseline, and done rising with the code update passes a spurious pulse
+     - high
+     - c0 = F + 1 in 7 bits; done only after the synchronised comp has read low twice; one Python
+       reference rule checked against the RTL
+     - channel (rows function_tt, function); tests/test_cal_rtl.py, tests/test_logic_cosim.py,
+       tests/test_search.py
+     - covered: @FUNCTION@
+   * - DR-4
+     - 1 mV rms at the comparator against a 0.5 mV step scatters single decisions near the trip, so
+       about 15 % of calibrations miss +-1.5 mV; noiseless benches cannot show it
+     - medium
+     - superseded by R3-5 and R4-3 (cal-mode pole, equalising, three reads)
+     - frontend, noise_cal_uv; the model's noise-seed record
+     - see R3-5; model not built
+   * - DR-5
+     - A hit during calibration lifts bl by several codes and can set a wrong bit unseen
+     - medium
+     - a verify pair after the search and an err output; calibration runs without beam
+     - tests/test_cal_rtl.py (hit during a trial, trips out of range on both sides),
+       tests/test_search.py; the logic bench
+     - covered by the tests; logic bench not built
+   * - DR-6
+     - At the low-resistor corner the LSB is 0.4 mV, so codes 1 to 63 span +-12.4 mV, 3.1 sigma of a
+       4 mV offset, and one of 20 seeds saturates in about 4 % of corners
+     - medium
+     - offset sigma budgeted at 3 mV referred to fe_out at every corner
+     - trim, offset_before_mv and sat, 20 seeds, every corner
+     - covered: @SIGMA@
+   * - R2-1
+     - The verify pair re-reads F and F + 1, which the search has already tried, so it only re-samples
+       decision noise: about a third of good calibrations raise err
+     - high
+     - verify further out; now c0 - 3 and c0 + 2 (R4-4)
+     - tests/test_search.py, tests/test_cal_rtl.py, tests/test_logic_cosim.py
+     - fixed
+   * - R2-2
+     - The jitter and rise rows ask for the extracted core, but until it is drawn they can only be judged
+       on schematic netlists, where a parasitic slowdown would pass unseen
+     - medium
+     - the core cells are drawn and carry layout keys in signoff/flotac.toml, so the same rows simulate
+       the extracted netlists
+     - CI, rows jitter_8fc_6pf and rise_8fc_6pf
+     - @R22@
+   * - R3-1
+     - The jitter figure takes noise and slope at the comparator's inputs and leaves out the input
+       pair's noise and the first stage's band limit: 38.7 against 31.8 ps at tt
+     - high
+     - jitter estimate at the first stage's differential output o1p - o1n; the input figure printed
+       beside it
+     - frontend, jitter_ps and jitter_in_ps, every corner, both detector capacitances
+     - covered: @JITTER@
+   * - R3-2
+     - The 2 kohm shift resistor against the pair's input, the PMOS follower and the first stage make
+       three poles; the slope at the comparator is half that at fe_out and o1 crosses after fe_out peaks
+     - high
+     - 1 pF MIM across each shift resistor; followers at 118 uA; a faster first stage (80 uA, 15 kohm)
+       and a resistor-loaded second stage that recovers at once
+     - frontend, slope_mv_ns, lead_ns (o1 crossing before the fe_out peak), thr_2fc
+     - covered: @SLOPE@
+   * - R3-3
+     - 40 steps are not 2 fC: only 65 % of the pulse reached the comparator and a 3 fC hit gave no pulse
+     - high
+     - a threshold in fC is the charge that just fires; the frontend bench finds the step count for
+       2 fC at its corner by bisection on transient 2 fC runs
+     - frontend, thr_2fc; channel, fires_2fc with the typical value
+     - @THR@
+   * - R3-4
+     - Kickback moves the reference: rr_bot rises 8.4 mV during an 8 fC hit (4.4 mV at the crossing)
+     - medium
+     - bypass capacitors and a 3.2 pF capacitor on rr_bot; the figure is taken against bl, since bl
+       itself integrates the hit
+     - frontend, kick_mv (largest in the hit) and kick_cross_mv (at the crossing)
+     - @KICK@
+   * - R3-5
+     - Decision noise in cal mode twice the budget: the W = 1 um PMOS switch leaves a shelf, not a pole;
+       0.40 mV rms whole band, false err 18.9 % over 4,000 draws
+     - high
+     - W = 16 um lvt switches, a 2 pF cal capacitor (about 3 MHz), filtered TIA bias; with R4-3's
+       equalising and three reads
+     - frontend, noise_cal_uv (whole band, input-referred); the model's noise-seed record
+     - @NOISECAL@
+   * - R3-6
+     - The comparator's tail leaves saturation at ss_hot (Vds 0.145 V against Vdsat 0.151 V)
+     - medium
+     - tails mirrored from a diode of a third the density; longer followers raise the pair's common
+       mode
+     - frontend, tail_margin_mv, every corner
+     - covered: @TAIL@
+   * - R3-7
+     - The output driver's return reaches the input: with bond wires and joined grounds one 8 fC hit
+       gave three output pulses, and fe_out moved +66 / -23 mV when hit_out fell
+     - high
+     - separate supply and ground pads (two ground pads a domain), grounds joined only through the
+       substrate, damped decoupling, a current-limited driver with slow edges and a completion latch;
+       the sensor returns on the board side of the avss wire
+     - channel and recovery with the package model: pulses, ring_mv (fe_out against a driver-off
+       repeat, 30 ns after each output edge)
+     - covered: @RING@
+   * - R3-8
+     - A failed calibration still enables the driver: reset released 200 ns after the supply ramp
+       raised err, yet done rose and the driver fired
+     - medium
+     - done only with err low; a failed calibration holds until reset
+     - tests/test_cal_rtl.py (failed calibration holds until reset, both out-of-range sides),
+       tests/test_logic_cosim.py
+     - fixed
+   * - R3-9
+     - DAC unit sinks W = 0.42 um, L = 8 um: unit sigma 4.96 %, one seed's DNL -0.26 LSB
+     - medium
+     - units L = 16 um (L = 20 um fails the model's parameter check at ss)
+     - trim, step_mid_mv (code 31 to 32), 20 seeds, every corner
+     - @STEPMID@
+   * - R3-10
+     - A 200 ps maximum step moved the time of arrival by 15.5 ps, and the recovery bench ran 600 ns
+       at 20 ps
+     - medium
+     - steps under 10 ps from 0.1 ns before each hit to 4 ns after it, 500 ps through the output pulse,
+       a 10 ns lead-in in recovery
+     - channel toa_ns against a run at 10 ps through the pad edge (0.1 ps apart, tt); CI wall time
+     - fixed; the model bench is not built
+   * - R4-1
+     - A 2 fC code rounded up from the peak never fires
+     - high
+     - as R3-3
+     - frontend, thr_2fc
+     - as R3-3
+   * - R4-2
+     - Output edges re-trigger the channel through the grounds when Cdet returns on the board side
+     - high
+     - as R3-7
+     - channel and recovery, pulses and ring_mv
+     - as R3-7
+   * - R4-3
+     - Neither a filter nor majority alone reaches 0.15 mV of decision noise
+     - high
+     - a cal pole near 3 MHz, the first stage equalised in the first cycle of every trial (eq), three
+       reads a trial with a majority vote: 59 cycles
+     - frontend noise_cal_uv; tests/test_search.py (majority against one read),
+       tests/test_cal_rtl.py; channel c0 against the DC search's
+     - @R43@
+   * - R4-4
+     - Verify reads next to the trip fail about 5 % of good channels
+     - medium
+     - verify at max(c0 - 3, 0) and min(c0 + 2, 127)
+     - tests/test_search.py (no false err in 4,000 draws at 0.15 mV), tests/test_cal_rtl.py
+     - fixed

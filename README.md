@@ -13,27 +13,32 @@ to 60 C; the 40 MHz clock and a 20 uA bias current come from outside.
  sensor          +-------------- Rf -------------+
  i(t) || Cdet    |                               |
  in ------------>+-> flotac_tia --> flotac_sf ---+- fe_out --> flotac_disc --- dout --> flotac_drv --> hit_out
-                     cascoded CS    lvt follower |   sig        followers, shift       |   NAND-gated
-                     split bias                  |              resistors, 2 stages    |   pad driver
+                     cascoded CS    lvt follower |   sig        followers, bypassed    |   slow-edged
+                     split bias                  |              shift resistors,       |   latched pad driver
                                                  +-> flotac_baseline -- bl -->  ^       +--> comp
                                                      R_bl C_bl, 100 ns          |            |
                                     flotac_dac: unit sinks on the shift resistors            |
                                     flotac_bias: every bias from the 20 uA bench current      |
-                        flotac_cal (SystemVerilog): clk rst_n comp thr[5:0] -> d[6:0] cal done err
+                  flotac_cal (SystemVerilog): clk rst_n comp thr[5:0] -> d[6:0] cal eq done err
 ```
 
 | cell | view | what it is |
 |---|---|---|
-| flotac_tia | xschem/flotac_tia.sch | NMOS lvt input device (1.5 mA) with NMOS cascode, degenerated PMOS sources for the input drain and the gain node, Rf 30 kohm with Cf 50 fF, a 12 uA shift current through Rf |
-| flotac_sf | xschem/flotac_sf.sch | nfet_01v8_lvt follower with body at source, 0.25 mA |
+| flotac_tia | xschem/flotac_tia.sch, layout/core.tcl | NMOS lvt input device (1.5 mA) with NMOS cascode, degenerated PMOS sources for the input drain and the gain node, Rf 30 kohm with Cf 50 fF, a 12 uA shift current through Rf; drawn |
+| flotac_sf | xschem/flotac_sf.sch, layout/core.tcl | nfet_01v8_lvt follower in deep n-well with body at source, 0.25 mA; drawn |
 | flotac_baseline | xschem/flotac_baseline.sch | 56 kohm poly and 1.8 pF MIM, 100 ns |
-| flotac_disc | xschem/flotac_disc.sch | pfet_01v8_lvt followers with 2 kohm shift resistors, lvt NMOS input pair in a-b-b-a order, resistor-loaded first stage with a capacitor switched in during calibration, second stage and inverters |
-| flotac_dac | xschem/flotac_dac.sch | 254 unit sinks of 0.25 uA steered between the ends of the shift resistors; LSB 0.5 mV |
-| flotac_bias | xschem/flotac_bias.sch | mirrors from the bench current |
-| flotac_drv | xschem/flotac_drv.sch | NAND and three inverters into a 5 pF pad |
-| flotac_frontend | spice/flotac_frontend.spice | bias, TIA, follower, baseline, discriminator and DAC with the kit buffers for the code and cal, and the wire loads between them; the trim bench uses it alone |
-| flotac_channel | spice/flotac_channel.spice | the channel: flotac_frontend, the driver, kit buffers for the enable and the comparator, decoupling |
+| flotac_disc | xschem/flotac_disc.sch, layout/core.tcl | pfet_01v8_lvt followers (118 uA) driving 2 kohm shift resistors, each bypassed by 1 pF; lvt NMOS input pair in common centroid with 15 kohm loads; resistor-loaded second stage and mirror-loaded third stage; a 2 pF capacitor switched across the first stage in calibration and shorted by eq; drawn |
+| flotac_dac | xschem/flotac_dac.sch | 254 unit sinks of 0.25 uA (W 0.42 um, L 16 um) steered between the ends of the shift resistors; step 0.5 mV |
+| flotac_bias | xschem/flotac_bias.sch | mirrors from the bench current; the TIA's PMOS bias and the cascode bias are RC-filtered |
+| flotac_drv | xschem/flotac_drv.sch | NAND-gated pad driver with current-limited, slow output edges and a completion latch, on its own supply and grounds |
+| flotac_frontend | spice/flotac_frontend.spice | bias, TIA, follower, baseline, discriminator and DAC with the kit buffers for the code, cal and eq, and the wire loads between them; the trim bench uses it alone |
+| flotac_channel | spice/flotac_channel.spice | the channel: flotac_frontend, the driver, kit buffers for the enable and the comparator, damped decoupling of each domain |
 | flotac_cal | rtl/flotac_cal.sv | the calibration sequencer; rtl/flotac_cal_cosim.v wraps it for ngspice's d_cosim |
+
+The channel and recovery benches place the channel in a package model (spice/flotac_package.spice):
+each supply and ground lead has a 1 nH, 0.2 ohm bond wire, each domain has one supply pad and two
+ground pads, the two grounds meet only through 20 ohm of substrate, and the sensor's capacitance and
+the 5 pF pad load return to the board's ground.
 
 ## Results
 
@@ -75,42 +80,61 @@ doc/channel_tt.png: the channel bench at tt after calibration (`make sim`, schem
 
 Code c of the DAC raises the reference side by c steps of 0.5 mV; the signal side carries a fixed 95
 units against the reference side's 127 - c, so the untrimmed trip lies near code 32. After `rst_n`
-rises, with `cal` high (the comparator's first stage band-limited to about 10 MHz), flotac_cal waits
-4 cycles and runs a 6-bit search, most significant bit first, one trial every 5 cycles (3 to settle,
-2 through the synchroniser on `comp`), keeping a bit when the comparator fires. F, the highest code
+rises, with `cal` high (a 2 pF capacitor across the comparator's first stage, about 3 MHz),
+flotac_cal waits 4 cycles and runs a 6-bit search, most significant bit first, keeping a bit when
+the comparator fires. Each search trial lasts 7 cycles: the new code is applied with `eq` high for
+the first cycle, which shorts the cal capacitor so that every trial starts from zero overdrive, two
+cycles settle, and three reads of the synchronised `comp` decide by majority. F, the highest code
 that fires, gives c0 = F + 1, the lowest code that does not fire on the baseline. Two verify trials
-follow: code c0 - 2 must fire and code c0 + 1 must not. They lie one code further out than the
-search's own last pair, because re-reading F and F + 1 would only sample decision noise again. Then
-the DAC takes min(c0 + thr, 127), `cal` falls, and `done` (the driver's enable) rises after the
-synchronised comparator has read low on two cycles in a row: 47 cycles from reset release in all.
-Calibration must run without beam or test pulses. flotac/search.py is the reference rule; the RTL is
-tested against it.
+of 5 cycles follow: code max(c0 - 3, 0) must fire and code min(c0 + 2, 127) must not, far enough from
+the trip that decision noise cannot fail a good channel. Then the DAC takes min(c0 + thr, 127), `cal`
+falls, and `done` (the driver's enable) rises after the synchronised comparator has read low on two
+cycles in a row: 59 cycles from reset release. A failed verify, c0 outside 1 to 63 or a comparator
+still firing at cycle 64 raises `err` and holds `done` low until the next reset. Calibration must run
+without beam or test pulses, and reset must be released at least 2 us after the supplies and the
+bench current are up. flotac/search.py is the reference rule; the RTL is tested against it.
 
 | port | direction | meaning |
 |---|---|---|
 | clk | in | 40 MHz |
-| rst_n | in | asynchronous reset, released at least 2 us after the supplies and bias are up |
+| rst_n | in | asynchronous reset |
 | comp | in | comparator output, asynchronous |
-| thr[5:0] | in | threshold above the trip, in DAC steps (40 for 2 fC) |
-| d[6:0] | out | DAC code: 32 in reset, the trials, then min(c0 + thr, 127) |
+| thr[5:0] | in | threshold above the trip, in DAC steps (27 for 2 fC at typical with the core extracted; the step follows the resistor) |
+| d[6:0] | out | DAC code: 32 in reset and in the wait, the trials, then min(c0 + thr, 127) |
 | cal | out | high from reset until the threshold is applied |
-| done | out | calibration finished and the comparator quiet; enables the pad driver |
+| eq | out | high in the first cycle of each trial |
+| done | out | calibration finished with no error and the comparator quiet; enables the pad driver |
 | err | out | a failed verify, c0 outside 1 to 63, or no quiet comparator by cycle 64 |
+
+Edge n is the n-th rising clock edge after `rst_n` rises; outputs change on the edge named.
+
+| edge | what happens |
+|---|---|
+| 1 to 3 | reset release synchroniser and wait; d = 32 |
+| T = 4, 11, 18, 25, 32, 39 | search trial: candidate code applied, eq high until T + 1 |
+| T + 3, T + 4, T + 5 | comp sampled into the synchroniser (reads 1 to 3) |
+| T + 7 | majority of the three reads decides the bit |
+| 46, 51 | verify trials at max(c0 - 3, 0) and min(c0 + 2, 127); comp sampled at 49 and 54 |
+| 56 | d = min(c0 + thr, 127), cal falls; err on a failed verify or c0 outside 1 to 63 |
+| 58, 59 | two low reads of comp; done rises at 59 |
+| 64 | no two low reads yet: err rises and done stays low |
 
 ## Setting up and running
 
 On a fresh machine with the tools of this kit installed, two commands do all the set-up:
 
-    make sim     # the main job: the channel at typical, calibration and one 8 fC hit; writes build/channel_tt.png
+    make sim     # the main job: the channel at typical, calibration, an 8 fC and a 2 fC hit; writes build/channel_tt.png
     make test    # the tests: pytest, then signoff run on every configuration in signoff/
 
 `make sim` and `make test` install the Python packages of requirements.txt, netlist the xschem
-cells into build/xschem/ and build the logic's Verilator library (build/flotac_cal_cosim.so) first.
+cells into build/xschem/, build the logic's Verilator library (build/flotac_cal_cosim.so) and draw
+the core cells with Magic (layout/core.tcl into build/layout/) first.
 doc/channel_tt.png is a copy of the main job's plot (`make doc/channel_tt.png`).
 
 The project needs **signoff**, its sign-off command, which runs the benches of signoff/flotac.toml
 at the four locked corners (with mismatch where a row asks for it) and holds each figure to the
-specification's limits. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+specification's limits; for the drawn core (signoff/core.toml) it also checks DRC (KLayout and
+Magic), LVS (netgen) and simulates the extracted netlists, which signoff/flotac.toml uses too. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed stands in signoff/pending, which lists every unmet row and every part not
 built yet. CI (.ci/run) runs `make test`, prints signoff/pending and fails on any other verdict.
 
@@ -119,10 +143,11 @@ built yet. CI (.ci/run) runs `make test`, prints signoff/pending and fails on an
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells and symbols |
-| spice/ | the channel subcircuit and the logic's XSPICE wrapper |
+| spice/ | the channel and front-end subcircuits, the package model, the logic's XSPICE wrapper |
 | rtl/, tb/ | calibration logic and its test bench |
 | benches/ | ngspice decks (frontend, tia_loop, channel, recovery, the trim bench's deck) |
+| layout/ | the Magic script that draws the core (flotac_tia, flotac_sf, flotac_disc) |
 | flotac/ | Python: the reference search rule, the trim command bench, the pulse counter, the plot |
-| tests/ | pytest; tests/cases/ holds the project's own inputs |
-| signoff/ | the locked limits and corners, flotac.toml, pending |
+| tests/ | pytest; tests/cases/ holds the project's own inputs, tests/faults/ the planted faults |
+| signoff/ | the locked limits and corners, flotac.toml (channel), core.toml (drawn core), pending |
 | doc/ | review table, design notes, plot |

@@ -1,7 +1,8 @@
 # Design notes
 
-Each entry is a design failure met while building the first cut of the channel, with its cause and
-the fix taken. Figures are from `signoff sim` runs on the schematic netlists unless said.
+Each entry is a design failure met while building the channel, with its cause and the fix taken.
+Figures are from `signoff sim` runs unless said; until the core was drawn they are schematic, and
+from the round of review repairs on, the TIA and follower are extracted wherever a run names it.
 
 ## Front end
 
@@ -69,7 +70,7 @@ missing cell.
 comparator, rising by about 8 mV while the signal side swings on an 8 fC hit (doc/channel_tt.png, made by `make sim` at tt). The
 likely path is kickback through the input pair's common source into the 2 kohm shift resistor. It
 raises the effective threshold during the edge and lowers the slope at the crossing (36 mV/ns at the
-comparator input against 73 mV/ns at fe_out). Not yet mended.
+comparator input against 73 mV/ns at fe_out). Mended in the review repairs below.
 
 ## Logic and driver
 
@@ -87,7 +88,7 @@ lines are continuous assigns.
 exists afterwards.
 
 **Driver rise at ss_cold.** The first-cut driver rose in 0.68 ns against a 0.43 ns fall. A 150 um
-output PMOS (from 120 um) gives 0.55 and 0.43 ns.
+output PMOS (from 120 um) gives 0.55 and 0.43 ns. The driver was later replaced (see Package).
 
 ## Benches
 
@@ -98,6 +99,123 @@ v(dvdd), and comparisons use `gt` (a `>` is taken as an output redirect).
 **Time step of the channel bench.** A 50 ps print step made ngspice hold its internal step at 50 ps
 for the whole 4.4 us run (4 minutes). With 200 ps it takes 77 s; time of arrival moved by about
 50 ps against the 50 ps run.
+
+## Review repairs: discriminator and bias
+
+**Follower slow on the rising edge.** With the bypass capacitors in, the comparator input still saw
+only 81 % of a 2 fC pulse and lagged fe_out by 0.2 to 0.6 ns. The signal follower carried only 36 uA,
+because the DAC takes 32 uA of the 67 uA source, and its 0.5 mS against about 0.4 pF made a 200 MHz
+pole (AC run at tt). The sources are now 30 units (150 uA), leaving 118 uA in each follower.
+
+**Comparator needed 10 mV of overdrive.** The threshold for 2 fC came out at 20 steps (10 mV) for a
+2 fC pulse of 21 mV at fe_out. With the threshold applied, the mirror-loaded second stage sat at the
+supply rail and had to slew 0.8 V before the inverter tripped. A resistor-loaded second stage (swing
+limited to 0.4 V, so it recovers at once) and a mirror-loaded third stage raised thr_2fc to 30 at tt
+and the jitter estimate fell from 40.8 to about 33 ps (frontend, tt, 6 pF).
+
+**Comparator tail in triode.** Vds of the first tail at ss_hot was 40 mV below Vdsat. The vbn_disc
+diode is now three times wider (a third of the density, so every tail's Vdsat falls by about
+sqrt(3)), and the longer followers raise the pair's common mode by about 0.15 V; the margin is now
+185 mV at ss_hot (frontend, tail_margin_mv).
+
+**Offset sigma 4.1 mV.** A shorter pair (L = 0.5 um) and W = 100 um, L = 0.5 um followers gave an
+untrimmed offset sigma of 4.09 mV over 20 seeds at tt, against the 3 mV that the search range needs.
+The kit's Pelgrom coefficient for pfet_01v8_lvt is 10.9 mV um, twice that of the other devices, so the
+followers dominated. The pair is back at L = 1 um and the followers are W = 100 um, L = 1 um (twice
+the area): 2.23 mV (trim, tt, 20 seeds).
+
+**Cal switches leave a shelf at ss.** The standard PMOS switches onto the cal capacitor saw only
+1.1 V of Vsg at ss_hot, so above the cal pole their resistance isolated the capacitor and 58 % of the
+decision noise power lay above 100 MHz. W = 16 um lvt switches (L = 0.35 um) and a 2 pF capacitor
+(about 3 MHz with the 15 kohm loads) gave 126 to 140 uV whole band, input-referred.
+
+**Bias noise in the TIA.** A .noise breakdown at the comparator's first-stage output showed the four
+NMOS sinks of the TIA's PMOS replica each giving 1.5 mV of the 11 mV in the jitter band, and 72 uV
+each of the decision noise: the replica carries 20 uA and the TIA's sources copy it 68 times. The
+replica now feeds vbp_tia through 10 kohm with 3.9 pF to avdd, and the cascode bias has a 25 kohm
+filter.
+
+**Bias filters too slow at power-up.** With 100 kohm filters the channel calibrated two codes low
+(c0 = 30 against 32 from the DC search, channel at tt): vbp_tia, coupled to avdd by its capacitor,
+started near the supply and was still settling through the filter at reset release, so fe_out drifted
+and bl lagged it by 4 mV. The DAC's bias (254 long unit gates on one diode at 5 uA) was also still
+settling. With 25 kohm the front end still lagged bl by 0.4 mV at ss_hot when the first trial began,
+and the channel found 32 where the DC search found 33. Now the TIA filter is 10 kohm, the cascode
+capacitor 0.5 pF and the DAC diode 40 units at 10 uA: fe_out is within 0.05 mV of bl at 2.3 us at
+ss_hot (channel run with the new bias).
+
+**DAC units at L = 20 um fail at ss.** BSIM's parameter check stops the simulation at ss_hot for an
+nfet_01v8 of W = 0.42 um, L = 20 um ("Fatal error: detected during BSIM4v5.5.0 parameter checking"),
+though tt runs. The units are L = 16 um, which runs at all four corners; the unit current sigma from
+the middle step over 20 seeds is about 1.4 % (trim, tt).
+
+**Kickback counted the baseline.** rr_bot rises about 2 mV during an 8 fC hit partly because bl
+itself integrates the pulse (area over 100 ns). The frontend bench now measures the reference against
+bl; the rest is kickback through the pair, held by a 3.2 pF capacitor on rr_bot.
+
+**Device probes in drawn cells.** The frontend bench read Vdsat from the TIA's load transistor,
+which the extraction renames and splits into fingers, so the bench stopped. It now reads Vdsat from
+bench-side copies of the load and the comparator tail held at the same terminal voltages.
+
+**`eq` in ngspice expressions.** `wrdata ... v(eq)` in a control section gave "syntax error in line
+segment", because eq is an operator. Decks that print the net name it otherwise.
+
+## Review repairs: logic
+
+**Done on a failed calibration.** done rose whenever comp read quiet, even with err high, so a bad
+code enabled the driver. A failed verify, a trip outside 1 to 63 or a late quiet comparator now send
+the sequencer to a hold state, where done stays low and err high until reset.
+
+**Verify next to the trip.** Verify reads at c0 - 2 and c0 + 1 sat within decision noise of the
+trip. They are now at c0 - 3 and c0 + 2, with majority reads in the search: no false err in 4,000
+draws at 0.15 mV (tests/test_search.py).
+
+**Icarus and enums.** `state <= failed ? HOLD : FINISH` needs an explicit cast in Icarus; the RTL
+uses if and else.
+
+## Review repairs: package and driver
+
+**First-cut driver in the package.** At tt one 8 fC hit moved avss by 84 mV and fe_out by 200 mV:
+19 mA edges in 0.4 ns through 1 nH. The driver now has slow, current-limited edges, each domain two
+ground pads, and the decoupling a series resistor near sqrt(L/C).
+
+**Slower edges alone.** A 10/4 um final stage (about 5 ns edges) still rang 17 mV, because fast
+pre-driver edges stepped the output current within 0.1 ns. Each output gate is now turned on by a
+weak device into a 100 fF MIM and turned off by a strong one, so the two output devices never
+conduct together.
+
+**Runt pulses and early release.** 0.8 to 2.6 ns comparator pulses at 2 fC against 7 to 11 ns pad
+edges gave runts; a completion latch holds the drive until the pad is near the rail. A plain inverter
+sensing the pad let go at 60 %; its sense inverter is a strong lvt PMOS over a weak L = 8 um NMOS,
+tripping at 1.44 V at tt.
+
+**Start-up of the latch.** With en high at time zero the operating point stuck half-way, since the
+latch loops through the pad while both output devices are off. en rises after the operating point
+(in the channel it is done, low at power-up).
+
+**Ring reference.** The literal ring figure would count the hit's own 80 mV pulse, so each bench
+repeats its hits with the driver disabled and compares the two fe_out traces, low-passed at 1 GHz:
+without the filter, 10 to 13 GHz bond-wire ringing against the die's small capacitance dominates.
+Two identical driver-off hits differ by 0.06 mV after the filter.
+
+## Review repairs: layout
+
+**Extraction against estimates.** The TIA's drawn drain node x carries 162 fF against a 10 fF
+estimate and the gain node 25.6 fF against 5 fF, mostly strip-to-strip coupling inside the fingered
+devices; the gain node alone moves the loop's unity-gain frequency from 164.8 to 142.8 MHz (tt,
+6 pF). Moving the load and cascode straps apart took 1.8 fF off the gain node.
+
+**Magic placement.** `cellname list self` returns the last placed child after `getcell`, so devices
+were placed inside earlier devices; the script loads the top cell by name.
+
+**MIM wiring.** `bconnect 0` still draws the bottom-plate via and metal-4 strip, so a top-plate wire
+across it shorted to avss (LVS); the top-plate wire leaves on the far side. KLayout's capm.2b needs
+1.2 um from a MIM bottom plate to any other metal 3, including its own via stack, which sits 1.5 um
+away. Magic's met2.3a fired where two metal-2 bars over 3 um wide met in a notch; bars are 2.9 um.
+
+**Stale build in a fault run.** A fault run simulated a trial netlist still in build/ after the
+source edit was reverted, because signoff judges built files as they are; `make all` comes before
+every signoff run.
 
 ## Crossings run so far
 
