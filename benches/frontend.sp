@@ -3,7 +3,6 @@ flotac front end: calibrated trip, threshold for 2 fC, 8 fC hit, jitter estimate
 .include ../spice/flotac_channel.spice
 
 .param cdet=6e-12
-.param thit=4e-9
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}

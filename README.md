@@ -99,7 +99,7 @@ bench current are up. flotac/search.py is the reference rule; the RTL is tested 
 | clk | in | 40 MHz |
 | rst_n | in | asynchronous reset |
 | comp | in | comparator output, asynchronous |
-| thr[5:0] | in | threshold above the trip, in DAC steps (27 for 2 fC at typical with the core extracted; the step follows the resistor) |
+| thr[5:0] | in | threshold above the trip, in DAC steps (thr_2fc is 25 at typical with the core extracted and the channel bench uses 24; the step follows the resistor) |
 | d[6:0] | out | DAC code: 32 in reset and in the wait, the trials, then min(c0 + thr, 127) |
 | cal | out | high from reset until the threshold is applied |
 | eq | out | high in the first cycle of each trial |

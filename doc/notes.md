@@ -217,13 +217,32 @@ away. Magic's met2.3a fired where two metal-2 bars over 3 um wide met in a notch
 source edit was reverted, because signoff judges built files as they are; `make all` comes before
 every signoff run.
 
-## Crossings run so far
+## Crossings
 
-These runs are outside CI and cover only the front end and the driver; the rest are pending.
+The locked corners put each extreme's passives the same way as its transistors. The three crossings
+below were run once, outside CI, with the drawn and extracted core: each run is a copy of the run
+folder that `signoff sim` wrote at ss_cold or ff_cold, with the kit's corner includes, `.temp` and the
+supply changed by hand, run in plain ngspice (the channel's and recovery's output files read by
+`python3 -m flotac.pulses`). ff_hot_low is ff, 60 C, 1.7 V with low passives; ss_cold_lowrc is ss,
+-30 C, 1.7 V with low passives; ff_cold_highrc is ff, -30 C, 1.9 V with high passives. The channel
+and recovery runs used 26 threshold steps.
 
-| block | crossing | result |
-|---|---|---|
-| front end | ff, 60 C, 1.7 V | phase margin 57.7 / 59.7 deg and jitter 32.7 / 22.2 ps at 6 / 3.4 pF (front end alone, noise at fe_out) |
-| front end | ss_cold with low passives | phase margin 56.9 / 58.9 deg; gain-node headroom only 118 / 104 mV at 6 / 3.4 pF |
-| front end | ff_cold with high passives | phase margin 72.9 / 73.1 deg; jitter 21.9 / 15.1 ps |
-| driver | ff, 60 C, 1.7 V | rise and fall 0.42 ns; leakage 1.15 uA |
+| bench | figure | ff_hot_low | ss_cold_lowrc | ff_cold_highrc |
+|---|---|---|---|---|
+| tia_loop | phase margin at 6 / 3.4 pF (deg) | 56.8 / 57.5 | 57.5 / 58.1 | 71.0 / 69.8 |
+| frontend, 6 pF | jitter estimate (ps) | 40.8 | 29.5 | 27.8 |
+| frontend, 6 pF | rise time (ns) | 1.09 | 0.94 | 0.98 |
+| frontend, 6 pF | gain-node headroom (mV) | 389 | 124 | 656 |
+| frontend, 6 pF | comparator tail margin (mV) | 136 | 456 | 169 |
+| frontend, 6 pF | decision noise in cal mode (uV) | 138 | 123 | 133 |
+| frontend, 6 pF | trip code, thr_2fc | 32, 27 | 33, 30 | 32, 21 |
+| recovery | settle (mV), pulses, ring (mV) | 0.41, 1, 0.17 | 0.51, 1, 0.10 | 0.39, 1, 0.25 |
+| channel | cycles, code, pulses, power (mW) | 59, 32, 1, 3.97 | 59, 33, 1, 3.81 | 59, 32, 1, 4.43 |
+| channel | fires_2fc, ring (mV) | 1, 0.16 | 1, 0.20 | 0, 0.25 |
+
+Every block works at the crossings. Fast transistors at 60 C and 1.7 V give the largest jitter
+estimate met so far (40.8 ps against the 45 ps limit); the case is kept here as the margin to watch,
+and its noise has not yet been broken down by device. With high passives and fast
+transistors the DAC step is larger, so 26 steps exceed 2 fC (thr_2fc is 21 there) and the 2 fC hit
+does not fire, as at ss_cold and ss_hot.
+
