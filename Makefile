@@ -2,6 +2,7 @@ CELLS := flotac_tia flotac_sf flotac_baseline flotac_disc flotac_dac flotac_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := flotac_tia flotac_sf flotac_disc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -40,7 +41,7 @@ deps:
 
 test: deps all
 	python3 -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 sim: deps all
 	signoff sim signoff/flotac.toml channel --corner tt
