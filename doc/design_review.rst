@@ -31,7 +31,7 @@ part that would carry the test does not exist yet and the case stands in signoff
      - lvt follower in an isolated p-well with body at source; lvt PMOS level shifts in their own
        n-wells; a shift current through Rf lowers fe_out
      - frontend, headroom_mv, every corner
-     - covered: @HEADROOM@
+     - covered: 182 mV at ss_cold, 6 pF, the least of the four corners (CI)
    * - DR-2
      - DAC current returning through the level-shift follower makes each step I_unit x (R_shift +
        1/gm), about 0.9 mV instead of 0.5 mV and code dependent
@@ -39,7 +39,7 @@ part that would carry the test does not exist yet and the case stands in signoff
      - unit sinks steered between the two ends of each shift resistor, so every follower carries all
        127 units at every code
      - trim, lsb_mv (measured step at c0), 20 seeds, every corner
-     - covered: @LSB@
+     - covered: 0.37 to 0.64 mV over 80 seeds and four corners (CI)
    * - DR-3
      - The search ends on F, the highest code that fires, so with thr = 0 the channel fires on its own
        baseline, and done rising with the code update passes a spurious pulse
@@ -48,7 +48,7 @@ part that would carry the test does not exist yet and the case stands in signoff
        reference rule checked against the RTL
      - channel (rows function_tt, function); tests/test_cal_rtl.py, tests/test_logic_cosim.py,
        tests/test_search.py
-     - covered: @FUNCTION@
+     - covered: one pulse at every corner (CI)
    * - DR-4
      - 1 mV rms at the comparator against a 0.5 mV step scatters single decisions near the trip, so
        about 15 % of calibrations miss +-1.5 mV; noiseless benches cannot show it
@@ -69,7 +69,7 @@ part that would carry the test does not exist yet and the case stands in signoff
      - medium
      - offset sigma budgeted at 3 mV referred to fe_out at every corner
      - trim, offset_before_mv and sat, 20 seeds, every corner
-     - covered: @SIGMA@
+     - covered: sigma 1.95 to 2.06 mV, no saturation in 80 seeds (CI)
    * - R2-1
      - The verify pair re-reads F and F + 1, which the search has already tried, so it only re-samples
        decision noise: about a third of good calibrations raise err
@@ -84,7 +84,7 @@ part that would carry the test does not exist yet and the case stands in signoff
      - the core cells are drawn and carry layout keys in signoff/flotac.toml, so the same rows simulate
        the extracted netlists
      - CI, rows jitter_8fc_6pf and rise_8fc_6pf
-     - @R22@
+     - fixed: the rows simulate the extracted core (CI); signoff still labels them "on the schematic" because the other cells are not drawn
    * - R3-1
      - The jitter figure takes noise and slope at the comparator's inputs and leaves out the input
        pair's noise and the first stage's band limit: 38.7 against 31.8 ps at tt
@@ -92,7 +92,7 @@ part that would carry the test does not exist yet and the case stands in signoff
      - jitter estimate at the first stage's differential output o1p - o1n; the input figure printed
        beside it
      - frontend, jitter_ps and jitter_in_ps, every corner, both detector capacitances
-     - covered: @JITTER@
+     - covered: 35.2 ps at tt and 39.5 ps at ss_hot, 6 pF, limit 45 (CI); the 30 ps stretch at tt is missed
    * - R3-2
      - The 2 kohm shift resistor against the pair's input, the PMOS follower and the first stage make
        three poles; the slope at the comparator is half that at fe_out and o1 crosses after fe_out peaks
@@ -100,21 +100,21 @@ part that would carry the test does not exist yet and the case stands in signoff
      - 1 pF MIM across each shift resistor; followers at 118 uA; a faster first stage (80 uA, 15 kohm)
        and a resistor-loaded second stage that recovers at once
      - frontend, slope_mv_ns, lead_ns (o1 crossing before the fe_out peak), thr_2fc
-     - covered: @SLOPE@
+     - covered: o1 crosses 0.70 to 0.80 ns before fe_out peaks at every corner; 254 to 331 mV/ns at o1 (CI)
    * - R3-3
      - 40 steps are not 2 fC: only 65 % of the pulse reached the comparator and a 3 fC hit gave no pulse
      - high
      - a threshold in fC is the charge that just fires; the frontend bench finds the step count for
        2 fC at its corner by bisection on transient 2 fC runs
      - frontend, thr_2fc; channel, fires_2fc with the typical value
-     - @THR@
+     - covered: thr_2fc 25 at tt, 20 to 30 over the corners (CI); the channel fires on 2 fC at tt and ff_cold with 24 steps, not at the ss corners, where 24 steps exceed 2 fC (signoff/pending)
    * - R3-4
      - Kickback moves the reference: rr_bot rises 8.4 mV during an 8 fC hit (4.4 mV at the crossing)
      - medium
      - bypass capacitors and a 3.2 pF capacitor on rr_bot; the figure is taken against bl, since bl
        itself integrates the hit
      - frontend, kick_mv (largest in the hit) and kick_cross_mv (at the crossing)
-     - @KICK@
+     - open: 1.56 to 2.01 mV largest against the plan's 1 mV, 0.30 to 0.38 mV at the crossing (CI); signoff/pending
    * - R3-5
      - Decision noise in cal mode twice the budget: the W = 1 um PMOS switch leaves a shelf, not a pole;
        0.40 mV rms whole band, false err 18.9 % over 4,000 draws
@@ -122,14 +122,14 @@ part that would carry the test does not exist yet and the case stands in signoff
      - W = 16 um lvt switches, a 2 pF cal capacitor (about 3 MHz), filtered TIA bias; with R4-3's
        equalising and three reads
      - frontend, noise_cal_uv (whole band, input-referred); the model's noise-seed record
-     - @NOISECAL@
+     - covered: 122 to 140 uV single read (CI); the model record of false err is not built
    * - R3-6
      - The comparator's tail leaves saturation at ss_hot (Vds 0.145 V against Vdsat 0.151 V)
      - medium
      - tails mirrored from a diode of a third the density; longer followers raise the pair's common
        mode
      - frontend, tail_margin_mv, every corner
-     - covered: @TAIL@
+     - covered: 184 mV at ss_hot, the least (CI)
    * - R3-7
      - The output driver's return reaches the input: with bond wires and joined grounds one 8 fC hit
        gave three output pulses, and fe_out moved +66 / -23 mV when hit_out fell
@@ -139,7 +139,7 @@ part that would carry the test does not exist yet and the case stands in signoff
        the sensor returns on the board side of the avss wire
      - channel and recovery with the package model: pulses, ring_mv (fe_out against a driver-off
        repeat, 30 ns after each output edge)
-     - covered: @RING@
+     - covered: one pulse for each hit; 0.10 to 0.30 mV (channel) and 0.12 to 0.38 mV (recovery) at the locked corners (CI); 0.10 to 0.25 mV at the three crossings (doc/notes.md)
    * - R3-8
      - A failed calibration still enables the driver: reset released 200 ns after the supply ramp
        raised err, yet done rose and the driver fired
@@ -153,7 +153,7 @@ part that would carry the test does not exist yet and the case stands in signoff
      - medium
      - units L = 16 um (L = 20 um fails the model's parameter check at ss)
      - trim, step_mid_mv (code 31 to 32), 20 seeds, every corner
-     - @STEPMID@
+     - covered: the middle step lies within -0.24 to +0.25 LSB of its mean over 20 seeds at every corner (CI)
    * - R3-10
      - A 200 ps maximum step moved the time of arrival by 15.5 ps, and the recovery bench ran 600 ns
        at 20 ps
@@ -181,7 +181,7 @@ part that would carry the test does not exist yet and the case stands in signoff
        reads a trial with a majority vote: 59 cycles
      - frontend noise_cal_uv; tests/test_search.py (majority against one read),
        tests/test_cal_rtl.py; channel c0 against the DC search's
-     - @R43@
+     - covered: noise as R3-5; the channel's c0 equals the DC search's at all four corners (32, 33, 33, 32; CI)
    * - R4-4
      - Verify reads next to the trip fail about 5 % of good channels
      - medium

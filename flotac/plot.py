@@ -35,7 +35,7 @@ def main(argv=None):
     output.plot(nanoseconds, vectors["v(hit_board)"][window], color="black")
     output.set_ylabel("hit_out at the board (V)")
     output.set_xlabel("time after the 8 fC hit (ns)")
-    figure.suptitle("flotac channel in its package after calibration, tt, 6 pF, 8 fC (core extracted)")
+    figure.suptitle("channel in its package, tt, 6 pF, 8 fC (core extracted)")
     figure.tight_layout()
     figure.savefig(target, dpi=90)
     return 0

@@ -42,39 +42,60 @@ the 5 pF pad load return to the board's ground.
 
 ## Results
 
-All figures are from the schematic netlists with estimated wire loads, from the CI run of `make test`
-(`signoff run signoff/flotac.toml`, benches named in the last column) on 2026-12-20. The jitter
-figures are estimates: noise integrated by `.noise` at the comparator input divided by the slope
-there at the threshold crossing, with the threshold 40 LSB (2 fC) above the trip. Corners are the
-locked ones: tt 1.8 V 27 C; ss_cold ss 1.7 V -30 C; ss_hot ss 1.7 V 60 C; ff_cold ff 1.9 V -30 C.
-The extracted core, the model, the logic bench and the flow are not built yet (signoff/pending).
+All figures are from the CI run of `make test` on a clean clone (`signoff run` on
+signoff/flotac.toml and signoff/core.toml, benches named in the last column), on 2026-12-20. The
+core cells (flotac_tia, flotac_sf, flotac_disc) are drawn and extracted (capacitance) in every run;
+the other cells are schematics with estimated wire loads. signoff labels the rows of
+signoff/flotac.toml "on the schematic", although the core cells in those runs are the extracted
+netlists (as each run's cells.spice shows). Jitter figures are estimates: noise integrated by `.noise`
+(1 kHz to 10 GHz) at the comparator's first-stage differential output, divided by the slope there at
+its zero crossing during the 8 fC hit, with the threshold set for 2 fC (thr_2fc steps above the
+calibrated trip). Corners are the locked ones: tt 1.8 V 27 C; ss_cold ss 1.7 V -30 C; ss_hot ss
+1.7 V 60 C; ff_cold ff 1.9 V -30 C. The model, the logic bench and the flow are not built yet
+(signoff/pending).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| jitter estimate, 8 fC, 6 pF (ps) | <= 45; stretch <= 30 at tt | 31.8 | 24.4 | 34.9 | 27.0 | frontend |
-| jitter estimate, 8 fC, 3.4 pF (ps) | stretch <= 25 | 19.6 | 15.5 | 21.2 | 17.3 | frontend |
-| rise time 10-90 %, 8 fC, 6 pF (ns) | <= 1.8 | 0.98 | 0.92 | 1.03 | 0.90 | frontend |
-| gain at fe_out, 6 pF (mV/fC) | near 10 | 10.7 | 10.4 | 10.0 | 11.0 | frontend |
-| noise at the comparator input, 1 kHz to 10 GHz (uV rms) | - | 1177 | 995 | 1167 | 1078 | frontend |
-| slope at the 2 fC crossing, comparator input (mV/ns) | - | 37.0 | 40.8 | 33.4 | 39.9 | frontend |
-| noise in cal mode, 1.6 to 10 MHz (uV rms) | - | 199 | 202 | 213 | 176 | frontend |
-| gain-node headroom at the 8 fC peak, 6 pF (mV) | - | 359 | 179 | 219 | 520 | frontend |
-| TIA loop phase margin at 6 / 3.4 pF (deg) | >= 45 | 62.0 / 63.3 | 67.6 / 67.1 | 65.0 / 65.0 | 60.1 / 62.0 | tia_loop |
-| offset after calibration, thr 0, 20 seeds (mV) | -1.5 to 1.5 | 0.01 to 0.55 | 0.05 to 0.49 | 0.03 to 0.51 | 0.03 to 0.41 | trim |
-| offset before calibration (code 32), 20 seeds, sigma (mV) | reported | 2.27 | 2.26 | 2.27 | 2.26 | trim |
-| measured DAC step at c0, 20 seeds (mV) | - | 0.42 to 0.62 | 0.46 to 0.64 | 0.50 to 0.66 | 0.38 to 0.54 | trim |
+| jitter estimate, 8 fC, 6 pF (ps) | <= 45; stretch <= 30 at tt | **35.2** (stretch missed) | 28.2 | 39.5 | 28.5 | frontend |
+| jitter estimate, 8 fC, 3.4 pF (ps) | stretch <= 25 | 21.9 | 17.8 | 24.4 | 18.2 | frontend |
+| jitter estimate at the comparator inputs, 6 pF (ps) | - | 31.8 | 25.7 | 35.3 | 26.2 | frontend |
+| rise time 10-90 %, 8 fC, 6 pF (ns) | <= 1.8 | 1.04 | 0.97 | 1.10 | 0.95 | frontend |
+| gain at fe_out, 6 pF (mV/fC) | near 10 | 10.2 | 10.0 | 9.7 | 10.3 | frontend |
+| threshold for 2 fC above the trip, 6 pF (steps) | - | 25 | 22 | 20 | 30 | frontend |
+| calibrated trip, noiseless DC search (code) | - | 32 | 33 | 33 | 32 | frontend |
+| noise at the first stage's output, 6 pF (mV rms) | - | 9.60 | 9.33 | 10.04 | 8.58 | frontend |
+| slope there at the crossing, 6 pF (mV/ns) | - | 272 | 331 | 254 | 301 | frontend |
+| decision noise in cal mode, whole band, input-referred (uV rms) | plan: 150 | 131 | 131 | 140 | 122 | frontend |
+| reference kickback, largest / at the crossing (mV) | plan: 1 | 1.79 / 0.33 | 1.56 / 0.38 | 1.59 / 0.30 | 2.01 / 0.36 | frontend |
+| gain-node headroom at the 8 fC peak, 6 pF (mV) | plan: 50 | 365 | 182 | 221 | 530 | frontend |
+| comparator tail margin over Vdsat (mV) | plan: 50 | 216 | 346 | 184 | 295 | frontend |
+| TIA loop phase margin at 6 / 3.4 pF (deg) | >= 45 | 60.1 / 60.6 | 65.3 / 64.1 | 62.6 / 62.0 | 58.9 / 60.1 | tia_loop (both configurations) |
+| offset after calibration, thr 0, 20 seeds (mV) | -1.5 to 1.5 | -0.01 to 0.43 | 0.03 to 0.53 | 0.05 to 0.49 | 0.01 to 0.44 | trim |
+| offset before calibration (code 32), 20 seeds, sigma (mV) | reported | 2.05 | 1.95 | 2.05 | 2.06 | trim |
+| DAC step at c0, 20 seeds (mV) | - | 0.46 to 0.58 | 0.46 to 0.58 | 0.50 to 0.64 | 0.37 to 0.47 | trim |
+| middle step (31 to 32) against its mean, 20 seeds (LSB) | plan: +-0.25 | -0.17 to 0.23 | -0.21 to 0.20 | -0.16 to 0.20 | -0.24 to 0.25 | trim |
 | searches saturated or flagged, of 20 | - | 0 | 0 | 0 | 0 | trim |
-| calibration, reset release to done (cycles) | <= 64 | 47 | 47 | 47 | 47 | channel |
-| calibrated code c0, no mismatch | - | 32 | 32 | 32 | 31 | channel |
+| calibration, reset release to done (cycles) | <= 64 | 59 | 59 | 59 | 59 | channel |
+| calibrated code c0, no mismatch | equal to the DC search | 32 | 33 | 33 | 32 | channel |
 | output pulses for one 8 fC hit after calibration | exactly 1 | 1 | 1 | 1 | 1 | channel |
-| quiescent power after calibration (mW) | <= 8 at tt | 3.68 | 3.35 | 3.40 | 3.95 | channel |
-| time of arrival, hit to hit_out at half supply (ns) | - | 3.80 | 3.97 | 4.40 | 3.26 | channel |
-| fe_out from its level 25 ns after a 60 fC peak (mV) | <= 3 | 0.26 | 0.38 | 0.29 | 0.25 | recovery |
+| a 2 fC hit at 24 steps fires (1) | - | 1 | 0 | 0 | 1 | channel |
+| quiescent power after calibration (mW) | <= 8 at tt | 4.16 | 3.75 | 3.81 | 4.51 | channel |
+| time of arrival, hit to hit_out at the board, half supply (ns) | - | 11.11 | 13.63 | 14.96 | 8.24 | channel |
+| fe_out movement caused by the output, 8 and 2 fC hits (mV) | plan: 1 | 0.19 | 0.13 | 0.10 | 0.30 | channel |
+| fe_out from its level 25 ns after a 60 fC peak (mV) | <= 3 | 0.37 | 0.41 | 0.35 | 0.33 | recovery |
 | output pulses for one 60 fC hit | exactly 1 | 1 | 1 | 1 | 1 | recovery |
+| fe_out movement caused by the output, 60 fC (mV) | plan: 1 | 0.22 | 0.12 | 0.19 | 0.38 | recovery |
+
+The drawn core passes DRC (KLayout and Magic) and LVS (netgen) in the same run; its areas are
+flotac_tia 2,766 um2, flotac_sf 280 um2 and flotac_disc 9,751 um2 (12,797 um2 in all), with 335,
+75 and 897 fF of extracted wiring capacitance. The threshold pins count DAC steps, whose size follows
+the bench current and the resistor, so the 24 steps of the channel bench are more than 2 fC at the
+ss corners, where the frontend bench finds 22 and 20.
 
 ![channel at tt](doc/channel_tt.png)
 
-doc/channel_tt.png: the channel bench at tt after calibration (`make sim`, schematic).
+doc/channel_tt.png: the channel bench at tt after calibration (`make sim`, core extracted, the other
+cells schematic).
 
 ## Calibration
 

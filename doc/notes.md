@@ -1,8 +1,10 @@
 # Design notes
 
 Each entry is a design failure met while building the channel, with its cause and the fix taken.
-Figures are from `signoff sim` runs unless said; until the core was drawn they are schematic, and
-from the round of review repairs on, the TIA and follower are extracted wherever a run names it.
+Figures are from `signoff sim` runs unless said. Those of the first cut are schematic. During the
+review repairs the TIA and follower were extracted from part-way on and the discriminator stayed
+schematic until its layout landed, so a figure there is a design-time value; the CI figures in the
+README supersede it.
 
 ## Front end
 
