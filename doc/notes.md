@@ -115,10 +115,10 @@ supply rail and had to slew 0.8 V before the inverter tripped. A resistor-loaded
 limited to 0.4 V, so it recovers at once) and a mirror-loaded third stage raised thr_2fc to 30 at tt
 and the jitter estimate fell from 40.8 to about 33 ps (frontend, tt, 6 pF).
 
-**Comparator tail in triode.** Vds of the first tail at ss_hot was 40 mV below Vdsat. The vbn_disc
+**Comparator tail in triode.** Vds of the first tail at ss_hot was 40 mV below Vdsat (frontend, ss_hot, schematic discriminator). The vbn_disc
 diode is now three times wider (a third of the density, so every tail's Vdsat falls by about
 sqrt(3)), and the longer followers raise the pair's common mode by about 0.15 V; the margin is now
-185 mV at ss_hot (frontend, tail_margin_mv).
+185 mV at ss_hot (frontend, tail_margin_mv, schematic discriminator; 184 mV in CI with the core extracted).
 
 **Offset sigma 4.1 mV.** A shorter pair (L = 0.5 um) and W = 100 um, L = 0.5 um followers gave an
 untrimmed offset sigma of 4.09 mV over 20 seeds at tt, against the 3 mV that the search range needs.
@@ -129,9 +129,9 @@ the area): 2.23 mV (trim, tt, 20 seeds).
 **Cal switches leave a shelf at ss.** The standard PMOS switches onto the cal capacitor saw only
 1.1 V of Vsg at ss_hot, so above the cal pole their resistance isolated the capacitor and 58 % of the
 decision noise power lay above 100 MHz. W = 16 um lvt switches (L = 0.35 um) and a 2 pF capacitor
-(about 3 MHz with the 15 kohm loads) gave 126 to 140 uV whole band, input-referred.
+(about 3 MHz with the 15 kohm loads) gave 126 to 140 uV whole band, input-referred (frontend, tt and ss_hot, schematic discriminator).
 
-**Bias noise in the TIA.** A .noise breakdown at the comparator's first-stage output showed the four
+**Bias noise in the TIA.** A .noise breakdown at the comparator's first-stage output (a copy of the frontend deck at tt, all cells schematic, run in plain ngspice) showed the four
 NMOS sinks of the TIA's PMOS replica each giving 1.5 mV of the 11 mV in the jitter band, and 72 uV
 each of the decision noise: the replica carries 20 uA and the TIA's sources copy it 68 times. The
 replica now feeds vbp_tia through 10 kohm with 3.9 pF to avdd, and the cascode bias has a 25 kohm
@@ -140,11 +140,11 @@ filter.
 **Bias filters too slow at power-up.** With 100 kohm filters the channel calibrated two codes low
 (c0 = 30 against 32 from the DC search, channel at tt): vbp_tia, coupled to avdd by its capacitor,
 started near the supply and was still settling through the filter at reset release, so fe_out drifted
-and bl lagged it by 4 mV. The DAC's bias (254 long unit gates on one diode at 5 uA) was also still
+and bl lagged it by 4 mV (copy of the channel deck at tt, TIA and follower extracted, discriminator schematic). The DAC's bias (254 long unit gates on one diode at 5 uA) was also still
 settling. With 25 kohm the front end still lagged bl by 0.4 mV at ss_hot when the first trial began,
 and the channel found 32 where the DC search found 33. Now the TIA filter is 10 kohm, the cascode
 capacitor 0.5 pF and the DAC diode 40 units at 10 uA: fe_out is within 0.05 mV of bl at 2.3 us at
-ss_hot (channel run with the new bias).
+ss_hot (copy of the channel deck at ss_hot with the new bias, discriminator schematic).
 
 **DAC units at L = 20 um fail at ss.** BSIM's parameter check stops the simulation at ss_hot for an
 nfet_01v8 of W = 0.42 um, L = 20 um ("Fatal error: detected during BSIM4v5.5.0 parameter checking"),
@@ -177,11 +177,11 @@ uses if and else.
 
 ## Review repairs: package and driver
 
-**First-cut driver in the package.** At tt one 8 fC hit moved avss by 84 mV and fe_out by 200 mV:
+**First-cut driver in the package.** At tt one 8 fC hit moved avss by 84 mV and fe_out by 200 mV (channel bench in the package, schematic):
 19 mA edges in 0.4 ns through 1 nH. The driver now has slow, current-limited edges, each domain two
 ground pads, and the decoupling a series resistor near sqrt(L/C).
 
-**Slower edges alone.** A 10/4 um final stage (about 5 ns edges) still rang 17 mV, because fast
+**Slower edges alone.** A 10/4 um final stage (about 5 ns edges) still rang 17 mV (channel, tt, schematic), because fast
 pre-driver edges stepped the output current within 0.1 ns. Each output gate is now turned on by a
 weak device into a 100 fF MIM and turned off by a strong one, so the two output devices never
 conduct together.
@@ -198,7 +198,7 @@ latch loops through the pad while both output devices are off. en rises after th
 **Ring reference.** The literal ring figure would count the hit's own 80 mV pulse, so each bench
 repeats its hits with the driver disabled and compares the two fe_out traces, low-passed at 1 GHz:
 without the filter, 10 to 13 GHz bond-wire ringing against the die's small capacitance dominates.
-Two identical driver-off hits differ by 0.06 mV after the filter.
+Two identical driver-off hits differ by 0.06 mV after the filter (channel, tt, schematic).
 
 ## Review repairs: layout
 
