@@ -51,5 +51,9 @@ sim: deps all
 doc/channel_tt.png: build/channel_tt.png
 	cp $< $@
 
+# the committed picture of the drawn core, from its GDS (layout/picture.py, KLayout)
+doc/core_layout.png: layout/picture.py $(DRAWN:%=build/layout/%.gds)
+	$(PYTHON_EXE) layout/picture.py $@ $(DRAWN:%=build/layout/%.gds)
+
 clean:
 	rm -rf build

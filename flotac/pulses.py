@@ -111,7 +111,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--file", default="pulses.txt")
     parser.add_argument("--toa", action="store_true", help="print the first hit's time of arrival")
-    parser.add_argument("--later", metavar="NAME", help="print NAME = 1 when the second hit gives exactly one pulse")
+    parser.add_argument("--later", metavar="NAME", help="print NAME = the number of output pulses after the second hit")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
 
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
@@ -141,8 +141,8 @@ def main(argv=None):
     if args.later:
         if len(hits) < 2:
             raise ValueError(f"{path}: --later needs a second hit on the marker")
-        late = sum(1 for when in rises if when >= hits[1])
-        print(f"{args.later} = {1 if late == 1 else 0}")
+        late_end = hits[2] if len(hits) > 2 else ends[1]
+        print(f"{args.later} = {sum(1 for when in rises if hits[1] <= when < late_end)}")
 
     ring_volts = ring(time, vectors[FRONT_END], hits, repeats, [when for when, _ in found])
     print(f"ring_mv = {ring_volts * 1e3:.4f}")

@@ -147,20 +147,29 @@ def figures(text):
 def test_figures_of_two_hits(tmp_path, monkeypatch, capsys):
     bench_output(tmp_path, monkeypatch, [50e-9, 260e-9], hits=[40e-9, 250e-9], repeats=[440e-9, 550e-9],
                  front_end_bump=0.4e-3)
-    assert pulses.main(["--toa", "--later", "fires_2fc"]) == 0
+    assert pulses.main(["--toa", "--later", "pulses_2fc"]) == 0
     out = figures(capsys.readouterr().out)
     assert out["pulses"] == 1
     assert out["toa_ns"] == pytest.approx(10.1, abs=0.02)
-    assert out["fires_2fc"] == 1
+    assert out["pulses_2fc"] == 1
     assert out["ring_mv"] == pytest.approx(0.4, rel=0.05)
 
 
 def test_a_second_pulse_and_a_silent_late_hit_are_counted(tmp_path, monkeypatch, capsys):
     bench_output(tmp_path, monkeypatch, [50e-9, 80e-9], hits=[40e-9, 250e-9], repeats=[440e-9, 550e-9])
-    pulses.main(["--later", "fires_2fc"])
+    pulses.main(["--later", "pulses_2fc"])
     out = figures(capsys.readouterr().out)
     assert out["pulses"] == 2
-    assert out["fires_2fc"] == 0
+    assert out["pulses_2fc"] == 0
+
+
+def test_every_pulse_after_the_second_hit_is_counted(tmp_path, monkeypatch, capsys):
+    bench_output(tmp_path, monkeypatch, [50e-9, 260e-9, 290e-9], hits=[40e-9, 250e-9],
+                 repeats=[440e-9, 550e-9])
+    pulses.main(["--later", "pulses_2fc"])
+    out = figures(capsys.readouterr().out)
+    assert out["pulses"] == 1
+    assert out["pulses_2fc"] == 2
 
 
 def test_no_pulse_after_the_hit_fails(tmp_path, monkeypatch):
