@@ -12,9 +12,9 @@ C {iopin.sym} -300 -440 0 1 {name=p5 lab=fb}
 C {iopin.sym} -300 -400 0 1 {name=p6 lab=vbp}
 C {iopin.sym} -300 -360 0 1 {name=p7 lab=vcas}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -140 0 0 {name=M1
-W=480
+W=840
 L=0.18
-nf=48
+nf=84
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 -170 0 1 {name=l1 lab=x}
 C {lab_pin.sym} -20 -140 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -110 0 1 {name=l3 lab=avss}
 C {lab_pin.sym} 20 -140 0 1 {name=l4 lab=avss}
-T {input, 1.5 mA, moderate inversion} -60 -90 0 0 0.2 0.2 {}
+T {input, 2.55 mA, gm/Id about 18: its noise is most of the jitter} -60 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -360 0 0 {name=M2
 W=40
 L=0.5
@@ -52,9 +52,9 @@ C {lab_pin.sym} 320 -330 0 1 {name=l7 lab=x}
 C {lab_pin.sym} 320 -360 0 1 {name=l8 lab=avss}
 T {cascode, long for output resistance} 240 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -580 0 0 {name=M3
-W=136
+W=240
 L=0.5
-nf=68
+nf=120
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -70,16 +70,25 @@ C {lab_pin.sym} 20 -550 0 1 {name=l9 lab=x}
 C {lab_pin.sym} -20 -580 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} 20 -610 0 1 {name=l11 lab=s3}
 C {lab_pin.sym} 20 -580 0 1 {name=l12 lab=avdd}
-T {input drain source, 68 replica fingers} -60 -530 0 0 0.2 0.2 {}
+T {input drain source, 120 replica fingers} -60 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 -800 0 0 {name=R3
-L=1.37
+L=1.72
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 -830 0 0 {name=l13 lab=avdd}
 C {lab_pin.sym} 0 -770 0 0 {name=l14 lab=s3}
 C {lab_pin.sym} -20 -800 0 0 {name=l15 lab=avss}
-T {147 ohm, 0.2 V drop, low noise} -60 -750 0 0 0.2 0.2 {}
+T {with R3b 81 ohm, each finger degenerated as the replica} -60 -750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 150 -800 0 0 {name=R3b
+L=1.72
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 150 -830 0 0 {name=l45 lab=avdd}
+C {lab_pin.sym} 150 -770 0 0 {name=l46 lab=s3}
+C {lab_pin.sym} 130 -800 0 0 {name=l47 lab=avss}
+T {162 ohm each, in parallel} 100 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -580 0 0 {name=M4
 W=32
 L=1
@@ -151,7 +160,4 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -580 0 0 {name=Cf model=cap_mim_m3_1 W=4.
 C {lab_pin.sym} 1100 -610 0 0 {name=l33 lab=fb}
 C {lab_pin.sym} 1100 -550 0 0 {name=l34 lab=in}
 T {feedback 50 f, tau 1.5 ns} 1040 -530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -360 0 0 {name=Cc model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 -390 0 0 {name=l43 lab=out}
-C {lab_pin.sym} 520 -330 0 0 {name=l44 lab=avss}
-T {50 f, sets loop bandwidth} 460 -310 0 0 0.2 0.2 {}
+T {no gain-node capacitor: the loop is fastest and keeps the most phase with the node's own 30 fF} 460 -310 0 0 0.2 0.2 {}
