@@ -105,150 +105,155 @@ proc flotac_sf {} {
 }
 
 proc flotac_tia {} {
-    # capacitor sides as in the schematic; the wiring follows them
-    set compensation 4.85
+    # capacitor side as in the schematic; the wiring follows it
     set feedback 4.85
 
-    # input array and cascode in one substrate ring
-    device flotac_tia_input sky130_fd_pr__nfet_01v8_lvt 0 0 w 10 l 0.18 nf 48
-    device flotac_tia_cascode sky130_fd_pr__nfet_01v8 14.24 0 w 10 l 0.5 nf 4
-    set input [strips 0 0.18 48]
-    set cascode [strips 14.24 0.5 4]
-    rect li -12.175 -4.9 -11.435 4.9
-    rect li 11.435 -4.9 12.175 4.9
-    strap $input 0 -14.6 11.8 -4.9 -2.0
-    strap $input 0 -14.6 11.8 2.0 4.9
-    strap $input 1 -12.0 17.0 -1.45 1.45
-    strap $cascode 0 12.3 17.0 -1.45 1.45
-    strap $cascode 1 13.1 18.4 3.0 4.9
+    # input device as two rows of 42 fingers and the cascode in one substrate ring: the rows share
+    # a ring side, the cascode shares the upper row's right side
+    device flotac_tia_input_a sky130_fd_pr__nfet_01v8_lvt 0 0 w 10 l 0.18 nf 42
+    device flotac_tia_input_b sky130_fd_pr__nfet_01v8_lvt 0 -11.57 w 10 l 0.18 nf 42
+    device flotac_tia_cascode sky130_fd_pr__nfet_01v8 12.8 0 w 10 l 0.5 nf 4
+    set input [strips 0 0.18 42]
+    set cascode [strips 12.8 0.5 4]
+    foreach yc {0 -11.57} {
+        rect li -10.735 [expr {$yc - 4.9}] -9.995 [expr {$yc + 4.9}]
+        rect li 9.995 [expr {$yc - 4.9}] 10.735 [expr {$yc + 4.9}]
+        strap $input 0 -13.3 10.4 [expr {$yc - 4.9}] [expr {$yc - 2.0}]
+        strap $input 0 -13.3 10.4 [expr {$yc + 2.0}] [expr {$yc + 4.9}]
+        strap $input 1 -10.4 10.4 [expr {$yc - 1.45}] [expr {$yc + 1.45}]
+    }
+    strap $cascode 0 10.0 14.7 -1.45 1.45
+    strap $cascode 1 11.7 16.8 3.0 4.9
 
     # input gate rows, joined on the left
-    rect m1 -13.0 5.16 11.8 5.39
-    rect m1 -13.0 -5.39 11.8 -5.16
-    rect m1 -13.0 -5.39 -12.6 5.39
+    foreach {y1 y2} {5.16 5.39 -5.39 -5.16 -6.41 -6.18 -16.96 -16.73} {
+        rect m1 -11.5 $y1 10.36 $y2
+    }
+    rect m1 -11.5 -16.96 -11.1 5.39
 
     # cascode gate rows
-    rect m1 12.6 5.16 18.0 5.39
-    rect m1 12.6 -5.39 17.0 -5.16
-    rect m1 16.7 -5.39 17.0 5.39
+    rect m1 11.16 5.16 15.435 5.39
+    rect m1 11.16 -5.39 15.435 -5.16
+    rect m1 15.135 -5.39 15.435 5.39
 
-    # pmos sources in one n-well ring
-    box values -12.4um 7.9um 16.4um 19.3um
+    # pmos sources in one n-well ring: four rows of 30 fingers, the load and shift above them
+    box values -11.0um 7.9um 15.0um 26.3um
     sky130::nwell_draw
-    device flotac_tia_drain_a sky130_fd_pr__pfet_01v8_lvt 2.0 10.0 w 2 l 0.5 nf 34 guard 0
-    device flotac_tia_drain_b sky130_fd_pr__pfet_01v8_lvt 2.0 13.5 w 2 l 0.5 nf 34 guard 0
-    device flotac_tia_shift sky130_fd_pr__pfet_01v8_lvt -10.5 17.0 w 2 l 1 nf 1 guard 0
-    device flotac_tia_load sky130_fd_pr__pfet_01v8_lvt 3.0 17.0 w 2 l 1 nf 16 guard 0
-    set drain_a [strips 2.0 0.5 34]
-    set drain_b [strips 2.0 0.5 34]
-    set shift [strips -10.5 1 1]
-    set load [strips 3.0 1 16]
-    strap $drain_a 1 -11.6 15.6 9.05 9.85
-    strap $drain_a 0 -11.6 15.6 10.15 10.95
-    strap $drain_b 1 -11.6 15.6 12.55 13.35
-    strap $drain_b 0 -11.6 15.6 13.65 14.45
-    strap $load 1 -7.6 18.4 16.05 16.65
-    strap $load 0 -7.6 13.6 17.35 17.95
-    strap $shift 1 -15.4 -9.4 16.05 16.85
-    strap $shift 0 -11.6 -9.4 17.15 17.95
+    set rows {10.0 13.5 17.0 20.5}
+    foreach yc $rows name {a b c d} {
+        device flotac_tia_drain_$name sky130_fd_pr__pfet_01v8_lvt 2.0 $yc w 2 l 0.5 nf 30 guard 0
+    }
+    device flotac_tia_shift sky130_fd_pr__pfet_01v8_lvt -9.0 24.0 w 2 l 1 nf 1 guard 0
+    device flotac_tia_load sky130_fd_pr__pfet_01v8_lvt 3.5 24.0 w 2 l 1 nf 16 guard 0
+    set drain [strips 2.0 0.5 30]
+    set shift [strips -9.0 1 1]
+    set load [strips 3.5 1 16]
+    foreach yc $rows {
+        strap $drain 1 -10.2 14.2 [expr {$yc - 0.95}] [expr {$yc - 0.15}]
+        strap $drain 0 -10.2 14.2 [expr {$yc + 0.15}] [expr {$yc + 0.95}]
+    }
+    strap $load 1 -7.1 16.8 23.05 23.65
+    strap $load 0 -7.1 14.1 24.35 24.95
+    strap $shift 1 -13.9 -8.1 23.05 23.85
+    strap $shift 0 -10.1 -8.1 24.15 24.95
 
     # pmos gate rows on one spine
-    foreach {y1 y2} {8.565 8.795 11.205 11.435 12.065 12.295 14.705 14.935} {
-        rect m1 -13.6 $y1 15.3 $y2
+    foreach yc [concat $rows 24.0] {
+        rect m1 -12.0 [expr {$yc - 1.435}] 13.8 [expr {$yc - 1.205}]
+        rect m1 -12.0 [expr {$yc + 1.205}] 13.8 [expr {$yc + 1.435}]
     }
-    rect m1 -13.6 15.565 13.2 15.795
-    rect m1 -13.6 18.205 13.2 18.435
-    rect m1 -13.6 8.565 -13.2 18.435
+    rect m1 -12.0 8.565 -11.6 25.435
 
     # n-well ring to avdd along its lower side
-    rect mcon -12.0 7.815 16.0 7.985
-    rect m1 -12.1 7.6 16.1 8.2
-    rect via1 -12.0 7.63 16.0 8.17
-    rect m2 -12.1 7.6 20.5 8.2
+    rect mcon -10.6 7.815 14.6 7.985
+    rect m1 -10.7 7.6 14.7 8.2
+    rect via1 -10.6 7.63 14.6 8.17
+    rect m2 -10.7 7.6 18.8 8.2
 
-    # resistors above the well
-    device flotac_tia_shift_source sky130_fd_pr__res_high_po_0p69 -10.5 33.93 l 19.5
-    device flotac_tia_drain_source sky130_fd_pr__res_high_po_5p73 2.0 24.6 l 1.37
-    device flotac_tia_load_source sky130_fd_pr__res_high_po_5p73 11.0 34.63 l 20.9
-    device flotac_tia_feedback sky130_fd_pr__res_high_po_0p69 -18.0 25.0 l 60.2 nx 3 viagb 100
+    # resistors above the well; R3 and R3b side by side in one ring
+    device flotac_tia_shift_source sky130_fd_pr__res_high_po_0p69 -9.0 40.93 l 19.5
+    device flotac_tia_drain_source sky130_fd_pr__res_high_po_5p73 0.2 31.775 l 1.72 nx 2
+    device flotac_tia_load_source sky130_fd_pr__res_high_po_5p73 11.9 41.63 l 20.9
+    device flotac_tia_feedback sky130_fd_pr__res_high_po_0p69 -16.5 13.4 l 60.2 nx 3 viagb 100
 
     # x: input drains, cascode source, pmos drains
-    foreach x1 {-7.0 8.6} {
+    foreach x1 {-6.2 7.8} {
         set x2 [expr {$x1 + 2.4}]
-        rect m3 $x1 -1.45 $x2 13.35
+        rect m3 $x1 -13.02 $x2 20.35
+        via 2 3 [expr {$x1 + 0.1}] -12.92 [expr {$x2 - 0.1}] -10.22
         via 2 3 [expr {$x1 + 0.1}] -1.35 [expr {$x2 - 0.1}] 1.35
-        via 2 3 [expr {$x1 + 0.1}] 9.15 [expr {$x2 - 0.1}] 9.75
-        via 2 3 [expr {$x1 + 0.1}] 12.65 [expr {$x2 - 0.1}] 13.25
+        foreach yc $rows {
+            via 2 3 [expr {$x1 + 0.1}] [expr {$yc - 0.85}] [expr {$x2 - 0.1}] [expr {$yc - 0.25}]
+        }
     }
 
-    # s3: pmos sources up to the drain-side resistor
-    rect m3 0.8 10.15 3.2 23.7
-    via 2 3 0.9 10.25 3.1 10.85
-    via 2 3 0.9 13.75 3.1 14.35
-    via 1 3 0.9 22.1 3.1 23.7
+    # s3: pmos sources up to the feet of R3 and R3b
+    rect m3 -1.0 10.15 1.4 30.94
+    foreach yc $rows {
+        via 2 3 -0.9 [expr {$yc + 0.25}] 1.3 [expr {$yc + 0.85}]
+    }
+    via 1 2 -5.6 28.96 -0.2 30.88
+    via 1 2 0.6 28.96 6.0 30.88
+    rect m2 -5.66 28.9 6.06 30.94
+    via 2 3 -0.9 29.0 1.3 30.84
 
     # s4 and s5 on metal 2
-    rect m2 10.4 17.15 11.6 24.2
-    via 1 2 10.47 22.3 11.53 24.0
-    rect m2 -10.9 17.15 -10.1 24.2
-    via 1 2 -10.63 22.3 -10.37 24.0
+    rect m2 11.3 24.35 12.5 31.1
+    via 1 2 11.37 29.3 12.43 31.0
+    rect m2 -9.4 24.15 -8.6 31.1
+    via 1 2 -9.13 29.3 -8.87 31.0
 
-    # out: cascode drain, load drain, compensation capacitor
-    rect m3 17.2 -0.5 18.4 16.85
-    via 2 3 17.3 3.1 18.3 4.8
-    via 2 3 17.3 16.1 18.3 16.6
-    device flotac_tia_compensation sky130_fd_pr__cap_mim_m3_1 2.0 0 w $compensation l $compensation
-    set strip [expr {2.0 + $compensation / 2 + 0.43}]
-    rect m4 $strip -4.8 [expr {$strip + 0.48}] 0
-    via 2 4 [expr {$strip + 0.06}] -4.8 [expr {$strip + 0.42}] -4.2
-    rect m4 0.77 0 1.77 7.0
-    rect m4 0.77 6.0 18.4 7.0
-    via 3 4 17.4 6.1 18.2 6.9
+    # out: cascode drain and load drain only
+    rect m3 15.6 3.0 16.8 23.65
+    via 2 3 15.7 3.1 16.7 4.8
+    via 2 3 15.7 23.15 16.7 23.55
 
-    # avdd: resistor tops and the well tie
-    rect m2 -11.5 49.0 20.5 51.5
-    rect m2 10.4 45.2 11.6 50.5
-    via 1 2 10.47 45.3 11.53 46.9
-    rect m2 -10.9 43.8 -10.1 50.5
-    via 1 2 -10.63 43.9 -10.37 45.5
-    rect m2 0.6 25.4 3.4 50.5
-    via 1 2 0.7 25.5 3.3 27.1
-    rect m3 19.3 7.6 20.5 50.5
-    via 2 3 19.4 7.7 20.4 8.1
-    via 2 3 19.4 49.1 20.4 50.4
+    # avdd: resistor heads and the well tie
+    rect m2 -10.0 56.0 18.8 58.5
+    via 1 2 -5.6 32.67 -0.2 34.59
+    via 1 2 0.6 32.67 6.0 34.59
+    rect m2 -5.66 32.61 6.06 34.65
+    rect m2 3.0 32.61 5.0 57.5
+    rect m2 11.3 52.2 12.5 57.5
+    via 1 2 11.37 52.3 12.43 53.9
+    rect m2 -9.4 50.8 -8.6 57.5
+    via 1 2 -9.13 50.9 -8.87 52.5
+    rect m3 17.6 7.6 18.8 58.5
+    via 2 3 17.7 7.7 18.7 8.1
+    via 2 3 17.7 56.1 18.7 58.4
 
     # avss: bottom rail, left spine, feedback resistor ring and dummies
-    rect m2 -20.5 -9.5 20.5 -7.5
-    rect m2 -15.4 -9.5 -13.4 4.9
-    rect m1 -20.0 -7.95 -16.0 -7.55
-    rect via1 -19.8 -7.88 -16.2 -7.62
-    foreach {x1 x2} {-20.1 -19.0 -16.6 -15.9} {
-        rect li $x1 -7.0 $x2 -5.2
-        rect li $x1 55.2 $x2 57.0
+    rect m2 -19.0 -21.1 18.8 -19.1
+    rect m2 -13.9 -21.1 -11.9 4.9
+    rect m1 -18.5 -19.55 -14.5 -19.15
+    rect via1 -18.3 -19.48 -14.7 -19.22
+    foreach {x1 x2} {-18.6 -17.5 -15.1 -14.4} {
+        rect li $x1 -18.6 $x2 -16.8
+        rect li $x1 43.6 $x2 45.4
     }
 
     # in: feedback resistor foot, input gates, shift drain, feedback capacitor
-    rect m3 -15.4 -6.96 -14.8 44.0
-    via 1 3 -18.2 -6.9 -17.8 -5.3
-    rect m3 -18.26 -6.96 -14.8 -5.24
-    via 1 3 -13.0 -0.3 -12.6 0.3
-    rect m3 -15.4 -0.36 -12.54 0.36
-    via 2 3 -15.3 16.1 -14.9 16.8
-    device flotac_tia_feedback_cap sky130_fd_pr__cap_mim_m3_1 -5.0 44.0 w $feedback l $feedback
-    rect m3 -15.4 43.5 [expr {-5.0 - $feedback / 2 - 0.63}] 44.5
+    rect m3 -13.9 -18.56 -13.3 41.5
+    via 1 3 -16.7 -18.5 -16.3 -16.9
+    rect m3 -16.76 -18.56 -13.3 -16.84
+    via 1 3 -11.5 -0.3 -11.1 0.3
+    rect m3 -13.9 -0.36 -11.04 0.36
+    via 2 3 -13.8 23.15 -13.4 23.75
+    device flotac_tia_feedback_cap sky130_fd_pr__cap_mim_m3_1 -2.5 41.0 w $feedback l $feedback
+    rect m3 -13.9 40.5 [expr {-2.5 - $feedback / 2 - 0.63}] 41.5
 
     # fb: feedback resistor head and capacitor top
-    via 1 4 -18.2 55.3 -17.8 56.9
-    rect m4 -18.26 55.6 -5.23 56.4
-    rect m4 -6.23 44.0 -5.23 56.4
+    via 1 4 -16.7 43.7 -16.3 45.3
+    rect m4 -16.76 44.1 -2.73 44.9
+    rect m4 -3.73 41.0 -2.73 44.9
 
-    label_port avdd m2 -11.5 49.0 20.5 51.5 1
-    label_port avss m2 -20.5 -9.5 20.5 -7.5 2
-    label_port in m3 -15.4 -6.96 -14.8 44.0 3
-    label_port out m3 17.2 -0.5 18.4 16.85 4
-    label_port fb m4 -18.26 55.6 -5.23 56.4 5
-    label_port vbp m1 -13.6 8.565 -13.2 18.435 6
-    label_port vcas m1 12.6 5.16 18.0 5.39 7
+    label_port avdd m2 -10.0 56.0 18.8 58.5 1
+    label_port avss m2 -19.0 -21.1 18.8 -19.1 2
+    label_port in m3 -13.9 -18.56 -13.3 41.5 3
+    label_port out m3 15.6 3.0 16.8 23.65 4
+    label_port fb m4 -16.76 44.1 -2.73 44.9 5
+    label_port vbp m1 -12.0 8.565 -11.6 25.435 6
+    label_port vcas m1 11.16 5.16 15.435 5.39 7
 }
 
 proc flotac_disc {} {
