@@ -5,7 +5,7 @@ flotac channel: power-up, calibration with the logic, an 8 fC and a 2 fC hit, in
 .include ../spice/flotac_logic.spice
 
 .param cdet=6e-12
-.param thr=24
+.param thr=18
 .param tclk=25n
 .param trelease=2.2u
 .param thit=4.0u
@@ -39,8 +39,10 @@ Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+200p} {vdd})
 Rrst rst_src rst_n 50
 
-* threshold pins, thr steps above the calibrated trip: one step below the frontend bench's thr_2fc at
-* typical (25 with the core extracted), so that the 2 fC check is not decided by its last step
+* threshold pins, thr steps above the calibrated trip: two steps below the least thr_2fc that the
+* frontend bench finds over the locked corners (20 at ss_hot, core extracted), so that the 2 fC hit
+* fires at every corner and is not decided by its last step; in charge that is 1.5 fC at tt (24 steps
+* for 2 fC) and 1.3 fC at ff_cold (28)
 Vthr5 thr5 0 {vdd*floor(thr/32)}
 Vthr4 thr4 0 {vdd*(floor(thr/16)-2*floor(thr/32))}
 Vthr3 thr3 0 {vdd*(floor(thr/8)-2*floor(thr/16))}
