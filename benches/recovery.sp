@@ -5,7 +5,9 @@ flotac recovery: one 60 fC hit through the channel with the code fixed, in its p
 
 .param cdet=6e-12
 .param qhit=60e-15
-.param thr=24
+.param thr=18
+* the channel bench's threshold (two steps below the least thr_2fc of the corners) on the trip
+* without mismatch
 .param code={32+thr}
 .param thit=10n
 .param trepeat=810n
