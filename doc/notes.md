@@ -219,6 +219,39 @@ away. Magic's met2.3a fired where two metal-2 bars over 3 um wide met in a notch
 source edit was reverted, because signoff judges built files as they are; `make all` comes before
 every signoff run.
 
+## Jitter: the input device
+
+**Jitter above the plan at every corner.** After the review repairs the estimate was 35.2 ps at tt
+and 39.5 ps at ss_hot (6 pF, core extracted, CI of 2026-12-20), against the plan's 25 and 30 ps and
+the 30 ps stretch at tt. A .noise breakdown by device at the comparator's first-stage output (copies
+of the frontend run folders at tt and ss_hot, core extracted, code trip + thr_2fc, each extracted
+finger summed back into its device) gave the TIA's input device 71 % of the noise power at tt and
+72 % at ss_hot, its cascode 6 %, Rf 4 %, the comparator's input pair 4 % and the bias 3 %. The
+discriminator's input network passes 56 % of fe_out's slope at the comparator's crossing (40 against
+72 mV/ns at tt), but it also filters the noise (1.26 mV rms at the comparator inputs against 1.88 mV
+at fe_out), so it is not the lever. Three attempts, each in a copy of the tt frontend deck at a fixed
+code with the TIA's schematic and estimated wiring on x and the gain node (36.5 ps for the design as
+it was):
+
+1. The input branch at 3 mA, input device and sources doubled at the same density: 31.2 ps, phase
+   margin 58.4 deg at 6 pF. The rise time barely moved (1.08 to 1.05 ns), because the sensor's 1.2 ns
+   pulse sets it; the gain is all in the noise.
+2. The same with the gain-node capacitor Cc doubled to 100 fF: 33.7 ps and 53.0 deg; with it halved
+   to 25 fF: 30.1 ps and 61.2 deg; with none (only the node's own wiring): 29.1 ps and 63.2 deg. Below
+   the Rf Cf zero the loop needs bandwidth, not a dominant pole at the gain node.
+3. The input branch at 2.55 mA (input device W = 840 um, 120 source fingers, R3 as two resistors in
+   parallel so that every finger keeps the replica's degeneration) and no Cc: 29.7 ps, 62.2 deg, and
+   the channel draws 6.04 mW at tt (channel, tt, schematic) against 6.6 mW for attempt 1, which keeps
+   the power row's margin above 20 %.
+
+Attempt 3 is built and drawn. With the core extracted the estimate is 27.2 ps at tt, 21.9 at ss_cold,
+29.4 at ss_hot and 23.1 at ff_cold (frontend, 6 pF, new TIA extracted with the discriminator of the
+review repairs); the phase margin is 58.9 deg or more (tia_loop in signoff/core.toml, extracted). The
+gain at fe_out rose to about 11.5 mV/fC and the rise time fell to about 0.8 ns. In the schematic
+alone, without the drawn TIA's 274 fF on x, the cal-mode decision noise read 159 uV at ss_hot; with
+the extraction it is 142 uV, because x's capacitance rolls off the input device's noise above the
+band that the cal capacitor's switch lets through.
+
 ## Crossings
 
 The locked corners put each extreme's passives the same way as its transistors. The three crossings
