@@ -247,10 +247,11 @@ it was):
 Attempt 3 is built and drawn. With the core extracted the estimate is 27.2 ps at tt, 21.9 at ss_cold,
 29.4 at ss_hot and 23.1 at ff_cold (frontend, 6 pF, new TIA extracted with the discriminator of the
 review repairs); the phase margin is 58.9 deg or more (tia_loop in signoff/core.toml, extracted). The
-gain at fe_out rose to about 11.5 mV/fC and the rise time fell to about 0.8 ns. In the schematic
-alone, without the drawn TIA's 274 fF on x, the cal-mode decision noise read 159 uV at ss_hot; with
-the extraction it is 142 uV, because x's capacitance rolls off the input device's noise above the
-band that the cal capacitor's switch lets through.
+gain at fe_out rose to about 11.5 mV/fC and the rise time fell to about 0.8 ns. The cal-mode
+decision noise read 159 uV at ss_hot with every cell schematic (frontend --schematic), 40 % of it
+above 30 MHz through the cal switches' resistance; with the core extracted it reads 142 uV (frontend,
+ss_hot). The difference between the two was not broken down; widening the cal switches to 32 um
+took the schematic figure to 135 uV in a copy of the deck, and is kept in reserve.
 
 ## Crossings
 
