@@ -70,9 +70,10 @@ missing cell.
 
 **Reference side moves with the signal.** The channel bench shows rr_bot, the reference input of the
 comparator, rising by about 8 mV while the signal side swings on an 8 fC hit (doc/channel_tt.png, made by `make sim` at tt). The
-likely path is kickback through the input pair's common source into the 2 kohm shift resistor. It
+likely path was kickback through the input pair's common source into the 2 kohm shift resistor. It
 raises the effective threshold during the edge and lowers the slope at the crossing (36 mV/ns at the
-comparator input against 73 mV/ns at fe_out). Mended in the review repairs below.
+comparator input against 73 mV/ns at fe_out). Mended in the review repairs below, where what was
+left turned out to be mostly the reference's lag behind bl.
 
 ## Logic and driver
 
@@ -153,7 +154,35 @@ the middle step over 20 seeds is about 1.4 % (trim, tt).
 
 **Kickback counted the baseline.** rr_bot rises about 2 mV during an 8 fC hit partly because bl
 itself integrates the pulse (area over 100 ns). The frontend bench now measures the reference against
-bl; the rest is kickback through the pair, held by a 3.2 pF capacitor on rr_bot.
+bl (kick_mv, and kick_cross_mv at the crossing). What is left is not all kickback; see the next note.
+
+**The reference lags bl's step.** With the core extracted, kick_mv read 1.79 mV at tt (review-repair
+design), a fall of rr_bot against bl about 6 ns after the crossing. A copy of the frontend hit on the
+extracted discriminator with the pair's reference gates fed from an ideal copy of rr_bot, so that no
+gate charge reaches it, read the same 1.79 / 1.59 / 1.99 mV (tt / ss_hot / ff_cold). Cause: bl steps
+2.3 mV within about 5 ns as the baseline integrates the pulse, and rr_bot follows through the
+reference follower (about 1 kohm) and Rref with Cdr; about 0.2 mV comes from the signal follower's
+swing coupling into vbp through Mss's Cgd. The pair's own kick, the difference between the runs with
+and without the gate charge, peaks at 1.28 mV 1.5 ns after the crossing (1.12 at ss_hot, 1.46 at
+ff_cold) and is 0.33 mV at the crossing. rr_bot settles from a 16-code step with 13 ns, not 2 kohm
+times its capacitance, because the follower's output resistance adds to Rref. Three attempts on the
+pair's kick after the crossing (copies of the frontend hit, then signoff sim at tt and ss_hot):
+
+1. A 4.7 pF MOS capacitor under Cdr (drawn, DRC and LVS clean): the pair's kick fell to 0.54 to
+   0.72 mV and the kick at the crossing to 0.015 mV, but rr_bot then settled with 29 ns (0.56 mV left
+   75 ns after a 16-code step, against the search's first read at 75 ns), kick_mv rose to 1.95 mV at
+   tt and the cal-mode noise to 146.8 uV at ss_hot.
+2. Capacitance moved from Cdr to the bypass Cbr (Cdr 30 um, Cbr 44 um): kick_mv 1.48 mV at tt and
+   1.67 at ff_cold, with twice the kick at the crossing (0.61 mV), since rr_top, the follower's
+   1 kohm node, then carries the kick.
+3. 15 fF neutralising capacitors cross-coupled at the pair: the pair's kick fell by 60 % and the kick
+   at the crossing to 0.14 mV, but the first stage's slope fell from 272 to 252 mV/ns and the jitter
+   estimate rose from 35.2 to 37.05 ps.
+
+None is built. The movement at the crossing, which is what moves the time of arrival, is 0.3 to
+0.4 mV; the plan's 1 mV for the whole hit stays open in signoff/pending, and meeting it would need
+a reference that follows bl's step (a stiffer reference follower, or a baseline that holds during a
+hit) rather than more capacitance.
 
 **Device probes in drawn cells.** The frontend bench read Vdsat from the TIA's load transistor,
 which the extraction renames and splits into fingers, so the bench stopped. It now reads Vdsat from
