@@ -24,7 +24,7 @@ to 60 C; the 40 MHz clock and a 20 uA bias current come from outside.
 
 | cell | view | what it is |
 |---|---|---|
-| flotac_tia | xschem/flotac_tia.sch, layout/core.tcl | NMOS lvt input device (1.5 mA) with NMOS cascode, degenerated PMOS sources for the input drain and the gain node, Rf 30 kohm with Cf 50 fF, a 12 uA shift current through Rf; drawn |
+| flotac_tia | xschem/flotac_tia.sch, layout/core.tcl | NMOS lvt input device (2.55 mA, W 840 um) with NMOS cascode, degenerated PMOS sources for the input drain and the gain node, Rf 30 kohm with Cf 50 fF, a 12 uA shift current through Rf; drawn |
 | flotac_sf | xschem/flotac_sf.sch, layout/core.tcl | nfet_01v8_lvt follower in deep n-well with body at source, 0.25 mA; drawn |
 | flotac_baseline | xschem/flotac_baseline.sch | 56 kohm poly and 1.8 pF MIM, 100 ns |
 | flotac_disc | xschem/flotac_disc.sch, layout/core.tcl | pfet_01v8_lvt followers (118 uA) driving 2 kohm shift resistors, each bypassed by 1 pF; lvt NMOS input pair in common centroid with 15 kohm loads; resistor-loaded second stage and mirror-loaded third stage; a 2 pF capacitor switched across the first stage in calibration and shorted by eq; drawn |
@@ -120,7 +120,7 @@ bench current are up. flotac/search.py is the reference rule; the RTL is tested 
 | clk | in | 40 MHz |
 | rst_n | in | asynchronous reset |
 | comp | in | comparator output, asynchronous |
-| thr[5:0] | in | threshold above the trip, in DAC steps (thr_2fc is 25 at typical with the core extracted and the channel bench uses 24; the step follows the resistor) |
+| thr[5:0] | in | threshold above the trip, in DAC steps (2 fC is 20 to 28 steps over the locked corners, core extracted, since the step follows the resistor; the channel bench uses 18) |
 | d[6:0] | out | DAC code: 32 in reset and in the wait, the trials, then min(c0 + thr, 127) |
 | cal | out | high from reset until the threshold is applied |
 | eq | out | high in the first cycle of each trial |
@@ -150,7 +150,8 @@ On a fresh machine with the tools of this kit installed, two commands do all the
 `make sim` and `make test` install the Python packages of requirements.txt, netlist the xschem
 cells into build/xschem/, build the logic's Verilator library (build/flotac_cal_cosim.so) and draw
 the core cells with Magic (layout/core.tcl into build/layout/) first.
-doc/channel_tt.png is a copy of the main job's plot (`make doc/channel_tt.png`).
+doc/channel_tt.png is a copy of the main job's plot (`make doc/channel_tt.png`); doc/core_layout.png
+is drawn from the core's GDS by layout/picture.py (`make doc/core_layout.png`).
 
 The project needs **signoff**, its sign-off command, which runs the benches of signoff/flotac.toml
 at the four locked corners (with mismatch where a row asks for it) and holds each figure to the
