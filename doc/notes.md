@@ -282,6 +282,15 @@ above 30 MHz through the cal switches' resistance; with the core extracted it re
 ss_hot). The difference between the two was not broken down; widening the cal switches to 32 um
 took the schematic figure to 135 uV in a copy of the deck, and is kept in reserve.
 
+## Margins
+
+Every binding row keeps at least 20 % of its limit at every locked corner (CI figures in the README)
+except calibration_cycles: 59 cycles against 64. The count is fixed by the sequence, not by the
+circuit (four cycles of wait, six search trials of seven cycles with three majority reads each, two
+verify trials of five, the threshold and two quiet reads), so it does not move with corner or
+mismatch; the five spare cycles are what the plan's three reads a trial (R4-3) leave. Shorter
+trials were not tried, since each read and the settling before it buy decision noise margin.
+
 ## Crossings
 
 The locked corners put each extreme's passives the same way as its transistors. The three crossings
