@@ -294,29 +294,30 @@ trials were not tried, since each read and the settling before it buy decision n
 ## Crossings
 
 The locked corners put each extreme's passives the same way as its transistors. The three crossings
-below were run once, outside CI, with the drawn and extracted core: each run is a copy of the run
-folder that `signoff sim` wrote at ss_cold or ff_cold, with the kit's corner includes, `.temp` and the
-supply changed by hand, run in plain ngspice (the channel's and recovery's output files read by
-`python3 -m flotac.pulses`). ff_hot_low is ff, 60 C, 1.7 V with low passives; ss_cold_lowrc is ss,
--30 C, 1.7 V with low passives; ff_cold_highrc is ff, -30 C, 1.9 V with high passives. The channel
-and recovery runs used 26 threshold steps.
+below were run once, outside CI, on the design as it stands (input branch at 2.55 mA, drawn and
+extracted core): each run is a copy of the run folder that `signoff sim` wrote at ss_cold or ff_cold,
+with the kit's corner includes, `.temp` and the supply changed by a script, run in plain ngspice, the
+channel's and recovery's output files read by `python3 -m flotac.pulses` as their benches do.
+ff_hot_low is ff, 60 C, 1.7 V with low passives; ss_cold_lowrc is ss, -30 C, 1.7 V with low passives;
+ff_cold_highrc is ff, -30 C, 1.9 V with high passives. The channel and recovery runs use the benches'
+18 threshold steps.
 
 | bench | figure | ff_hot_low | ss_cold_lowrc | ff_cold_highrc |
 |---|---|---|---|---|
-| tia_loop | phase margin at 6 / 3.4 pF (deg) | 56.8 / 57.5 | 57.5 / 58.1 | 71.0 / 69.8 |
-| frontend, 6 pF | jitter estimate (ps) | 40.8 | 29.5 | 27.8 |
-| frontend, 6 pF | rise time (ns) | 1.09 | 0.94 | 0.98 |
-| frontend, 6 pF | gain-node headroom (mV) | 389 | 124 | 656 |
-| frontend, 6 pF | comparator tail margin (mV) | 136 | 456 | 169 |
-| frontend, 6 pF | decision noise in cal mode (uV) | 138 | 123 | 133 |
-| frontend, 6 pF | trip code, thr_2fc | 32, 27 | 33, 30 | 32, 21 |
-| recovery | settle (mV), pulses, ring (mV) | 0.41, 1, 0.17 | 0.51, 1, 0.10 | 0.39, 1, 0.25 |
-| channel | cycles, code, pulses, power (mW) | 59, 32, 1, 3.97 | 59, 33, 1, 3.81 | 59, 32, 1, 4.43 |
-| channel | fires_2fc, ring (mV) | 1, 0.16 | 1, 0.20 | 0, 0.25 |
+| tia_loop | phase margin at 6 / 3.4 pF (deg) | 70.9 / 67.8 | 68.3 / 64.9 | 77.3 / 68.7 |
+| frontend, 6 pF | jitter estimate (ps) | 32.1 | 23.8 | 21.5 |
+| frontend, 6 pF | rise time (ns) | 0.86 | 0.76 | 0.74 |
+| frontend, 6 pF | gain-node headroom (mV) | 381 | 117 | 647 |
+| frontend, 6 pF | comparator tail margin (mV) | 135 | 455 | 168 |
+| frontend, 6 pF | decision noise in cal mode (uV) | 139 | 124 | 133 |
+| frontend, 6 pF | trip code, thr_2fc | 32, 26 | 33, 29 | 32, 20 |
+| recovery | settle (mV), pulses, ring (mV) | 0.52, 1, 0.29 | 0.66, 1, 0.21 | 0.76, 1, 0.49 |
+| channel | cycles, code, pulses, power (mW) | 59, 32, 1, 5.84 | 59, 33, 1, 5.54 | 59, 32, 1, 6.49 |
+| channel | pulses_2fc, ring (mV) | 1, 0.26 | 1, 0.29 | 1, 0.58 |
 
-Every block works at the crossings. Fast transistors at 60 C and 1.7 V give the largest jitter
-estimate met so far (40.8 ps against the 45 ps limit); the case is kept here as the margin to watch,
-and its noise has not yet been broken down by device. With high passives and fast
-transistors the DAC step is larger, so 26 steps exceed 2 fC (thr_2fc is 21 there) and the 2 fC hit
-does not fire, as at ss_cold and ss_hot.
-
+Every block works at the crossings. Fast transistors at 60 C and 1.7 V still give the largest jitter
+estimate (32.1 ps against the 45 ps limit; it was 40.8 ps before the input branch was raised). With
+high passives and fast transistors the DAC step is largest, so 2 fC is only 20 steps there, as at
+ss_hot; the channel's 18 steps fire it. Before the input branch was raised the same crossings gave
+the table of the review repairs (git history of this file), where the channel's 26 steps did not fire
+2 fC at ff_cold_highrc.
