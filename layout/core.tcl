@@ -104,6 +104,13 @@ proc flotac_sf {} {
     label_port vbn m1 6.2 5.16 15.0 5.39 5
 }
 
+# one end of R3 and R3b: a via onto each strip's contact row and a metal-2 bar joining them
+proc resistor_pair_end {y1 y2} {
+    via 1 2 -5.6 $y1 -0.2 $y2
+    via 1 2 0.6 $y1 6.0 $y2
+    rect m2 -5.66 [expr {$y1 - 0.06}] 6.06 [expr {$y2 + 0.06}]
+}
+
 proc flotac_tia {} {
     # capacitor side as in the schematic; the wiring follows it
     set feedback 4.85
@@ -192,9 +199,7 @@ proc flotac_tia {} {
     foreach yc $rows {
         via 2 3 -0.9 [expr {$yc + 0.25}] 1.3 [expr {$yc + 0.85}]
     }
-    via 1 2 -5.6 28.96 -0.2 30.88
-    via 1 2 0.6 28.96 6.0 30.88
-    rect m2 -5.66 28.9 6.06 30.94
+    resistor_pair_end 28.96 30.88
     via 2 3 -0.9 29.0 1.3 30.84
 
     # s4 and s5 on metal 2
@@ -210,9 +215,7 @@ proc flotac_tia {} {
 
     # avdd: resistor heads and the well tie
     rect m2 -10.0 56.0 18.8 58.5
-    via 1 2 -5.6 32.67 -0.2 34.59
-    via 1 2 0.6 32.67 6.0 34.59
-    rect m2 -5.66 32.61 6.06 34.65
+    resistor_pair_end 32.67 34.59
     rect m2 3.0 32.61 5.0 57.5
     rect m2 11.3 52.2 12.5 57.5
     via 1 2 11.37 52.3 12.43 53.9
