@@ -31,7 +31,7 @@ part that would carry the test does not exist yet and the case stands in signoff
      - lvt follower in an isolated p-well with body at source; lvt PMOS level shifts in their own
        n-wells; a shift current through Rf lowers fe_out
      - frontend, headroom_mv, every corner
-     - covered: 182 mV at ss_cold, 6 pF, the least of the four corners (CI)
+     - covered: 172 mV at ss_cold, 6 pF, the least of the four corners (CI)
    * - DR-2
      - DAC current returning through the level-shift follower makes each step I_unit x (R_shift +
        1/gm), about 0.9 mV instead of 0.5 mV and code dependent
@@ -39,7 +39,7 @@ part that would carry the test does not exist yet and the case stands in signoff
      - unit sinks steered between the two ends of each shift resistor, so every follower carries all
        127 units at every code
      - trim, lsb_mv (measured step at c0), 20 seeds, every corner
-     - covered: 0.37 to 0.64 mV over 80 seeds and four corners (CI)
+     - covered: 0.38 to 0.64 mV over 80 seeds and four corners (CI)
    * - DR-3
      - The search ends on F, the highest code that fires, so with thr = 0 the channel fires on its own
        baseline, and done rising with the code update passes a spurious pulse
@@ -69,7 +69,8 @@ part that would carry the test does not exist yet and the case stands in signoff
      - medium
      - offset sigma budgeted at 3 mV referred to fe_out at every corner
      - trim, offset_before_mv and sat, 20 seeds, every corner
-     - covered: sigma 1.95 to 2.06 mV, no saturation in 80 seeds (CI)
+     - covered: sigma 2.86 to 2.94 mV, no saturation in 80 seeds (CI; the netlist's new devices draw
+       other mismatch samples, and the draw before gave 1.95 to 2.06 mV)
    * - R2-1
      - The verify pair re-reads F and F + 1, which the search has already tried, so it only re-samples
        decision noise: about a third of good calibrations raise err
@@ -92,7 +93,8 @@ part that would carry the test does not exist yet and the case stands in signoff
      - jitter estimate at the first stage's differential output o1p - o1n; the input figure printed
        beside it
      - frontend, jitter_ps and jitter_in_ps, every corner, both detector capacitances
-     - covered: 35.2 ps at tt and 39.5 ps at ss_hot, 6 pF, limit 45 (CI); the 30 ps stretch at tt is missed
+     - covered: 27.2 ps at tt and 29.4 ps at ss_hot, 6 pF, limit 45; 15.3 to 20.1 ps at 3.4 pF; both
+       stretch rows met (CI, after the input branch was raised to 2.55 mA, doc/notes.md)
    * - R3-2
      - The 2 kohm shift resistor against the pair's input, the PMOS follower and the first stage make
        three poles; the slope at the comparator is half that at fe_out and o1 crosses after fe_out peaks
@@ -100,21 +102,24 @@ part that would carry the test does not exist yet and the case stands in signoff
      - 1 pF MIM across each shift resistor; followers at 118 uA; a faster first stage (80 uA, 15 kohm)
        and a resistor-loaded second stage that recovers at once
      - frontend, slope_mv_ns, lead_ns (o1 crossing before the fe_out peak), thr_2fc
-     - covered: o1 crosses 0.70 to 0.80 ns before fe_out peaks at every corner; 254 to 331 mV/ns at o1 (CI)
+     - covered: o1 crosses 0.39 to 0.47 ns before fe_out peaks at every corner; 324 to 405 mV/ns at o1 (CI)
    * - R3-3
      - 40 steps are not 2 fC: only 65 % of the pulse reached the comparator and a 3 fC hit gave no pulse
      - high
      - a threshold in fC is the charge that just fires; the frontend bench finds the step count for
        2 fC at its corner by bisection on transient 2 fC runs
-     - frontend, thr_2fc; channel, fires_2fc with the typical value
-     - covered: thr_2fc 25 at tt, 20 to 30 over the corners (CI); the channel fires on 2 fC at tt and ff_cold with 24 steps, not at the ss corners, where 24 steps exceed 2 fC (signoff/pending)
+     - frontend, thr_2fc; channel, pulses_2fc with 18 steps, two below the least thr_2fc
+     - covered: thr_2fc 24 at tt, 20 to 28 over the corners; the channel gives one pulse for the 2 fC hit
+       at every corner (CI) and at the three crossings (doc/notes.md)
    * - R3-4
      - Kickback moves the reference: rr_bot rises 8.4 mV during an 8 fC hit (4.4 mV at the crossing)
      - medium
      - bypass capacitors and a 3.2 pF capacitor on rr_bot; the figure is taken against bl, since bl
        itself integrates the hit
      - frontend, kick_mv (largest in the hit) and kick_cross_mv (at the crossing)
-     - open: 1.56 to 2.01 mV largest against the plan's 1 mV, 0.30 to 0.38 mV at the crossing (CI); signoff/pending
+     - open: 1.46 to 1.81 mV largest against the plan's 1 mV, 0.36 to 0.44 mV at the crossing (CI);
+       most of the largest is the reference's lag behind bl, the pair's own kick peaks near 1.3 mV
+       after the crossing; three attempts in doc/notes.md; signoff/pending
    * - R3-5
      - Decision noise in cal mode twice the budget: the W = 1 um PMOS switch leaves a shelf, not a pole;
        0.40 mV rms whole band, false err 18.9 % over 4,000 draws
@@ -122,14 +127,14 @@ part that would carry the test does not exist yet and the case stands in signoff
      - W = 16 um lvt switches, a 2 pF cal capacitor (about 3 MHz), filtered TIA bias; with R4-3's
        equalising and three reads
      - frontend, noise_cal_uv (whole band, input-referred); the model's noise-seed record
-     - covered: 122 to 140 uV single read (CI); the model record of false err is not built
+     - covered: 123 to 143 uV single read (CI); the model record of false err is not built
    * - R3-6
      - The comparator's tail leaves saturation at ss_hot (Vds 0.145 V against Vdsat 0.151 V)
      - medium
      - tails mirrored from a diode of a third the density; longer followers raise the pair's common
        mode
      - frontend, tail_margin_mv, every corner
-     - covered: 184 mV at ss_hot, the least (CI)
+     - covered: 183 mV at ss_hot, the least (CI)
    * - R3-7
      - The output driver's return reaches the input: with bond wires and joined grounds one 8 fC hit
        gave three output pulses, and fe_out moved +66 / -23 mV when hit_out fell
@@ -139,7 +144,8 @@ part that would carry the test does not exist yet and the case stands in signoff
        the sensor returns on the board side of the avss wire
      - channel and recovery with the package model: pulses, ring_mv (fe_out against a driver-off
        repeat, 30 ns after each output edge)
-     - covered: one pulse for each hit; 0.10 to 0.30 mV (channel) and 0.12 to 0.38 mV (recovery) at the locked corners (CI); 0.10 to 0.25 mV at the three crossings (doc/notes.md)
+     - covered: one pulse for each hit; 0.23 to 0.60 mV (channel) and 0.11 to 0.50 mV (recovery) at the
+       locked corners (CI); 0.21 to 0.58 mV at the three crossings (doc/notes.md)
    * - R3-8
      - A failed calibration still enables the driver: reset released 200 ns after the supply ramp
        raised err, yet done rose and the driver fired
@@ -153,7 +159,9 @@ part that would carry the test does not exist yet and the case stands in signoff
      - medium
      - units L = 16 um (L = 20 um fails the model's parameter check at ss)
      - trim, step_mid_mv (code 31 to 32), 20 seeds, every corner
-     - covered: the middle step lies within -0.24 to +0.25 LSB of its mean over 20 seeds at every corner (CI)
+     - open: the middle step lies within -0.21 to +0.32 LSB of its mean over 20 seeds; one seed at
+       ff_cold is beyond +-0.25 (CI); the unit sigma is about 1.4 %, which puts 3 sigma of the 31-to-32
+       step near 0.33 LSB; signoff/pending
    * - R3-10
      - A 200 ps maximum step moved the time of arrival by 15.5 ps, and the recovery bench ran 600 ns
        at 20 ps

@@ -43,7 +43,8 @@ the 5 pF pad load return to the board's ground.
 ## Results
 
 All figures are from the CI run of `make test` on a clean clone (`signoff run` on
-signoff/flotac.toml and signoff/core.toml, benches named in the last column), on 2026-12-20. The
+signoff/flotac.toml and signoff/core.toml, benches named in the last column), on 2026-12-21
+(2201 s wall time on 8 cores). The
 core cells (flotac_tia, flotac_sf, flotac_disc) are drawn and extracted (capacitance) in every run;
 the other cells are schematics with estimated wire loads. signoff labels the rows of
 signoff/flotac.toml "on the schematic", although the core cells in those runs are the extracted
@@ -56,41 +57,48 @@ calibrated trip). Corners are the locked ones: tt 1.8 V 27 C; ss_cold ss 1.7 V -
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| jitter estimate, 8 fC, 6 pF (ps) | <= 45; stretch <= 30 at tt | **35.2** (stretch missed) | 28.2 | 39.5 | 28.5 | frontend |
-| jitter estimate, 8 fC, 3.4 pF (ps) | stretch <= 25 | 21.9 | 17.8 | 24.4 | 18.2 | frontend |
-| jitter estimate at the comparator inputs, 6 pF (ps) | - | 31.8 | 25.7 | 35.3 | 26.2 | frontend |
-| rise time 10-90 %, 8 fC, 6 pF (ns) | <= 1.8 | 1.04 | 0.97 | 1.10 | 0.95 | frontend |
-| gain at fe_out, 6 pF (mV/fC) | near 10 | 10.2 | 10.0 | 9.7 | 10.3 | frontend |
-| threshold for 2 fC above the trip, 6 pF (steps) | - | 25 | 22 | 20 | 30 | frontend |
+| jitter estimate, 8 fC, 6 pF (ps) | <= 45; stretch <= 30 at tt | 27.2 | 21.9 | 29.4 | 23.1 | frontend |
+| jitter estimate, 8 fC, 3.4 pF (ps) | stretch <= 25 | 18.8 | 15.3 | 20.1 | 16.1 | frontend |
+| jitter estimate at the comparator inputs, 6 pF (ps) | - | 27.5 | 23.2 | 30.0 | 23.1 | frontend |
+| rise time 10-90 %, 8 fC, 6 pF (ns) | <= 1.8 | 0.80 | 0.74 | 0.83 | 0.76 | frontend |
+| gain at fe_out, 6 pF (mV/fC) | near 10 | 11.5 | 11.4 | 11.2 | 11.3 | frontend |
+| threshold for 2 fC above the trip, 6 pF (steps) | - | 24 | 21 | 20 | 28 | frontend |
 | calibrated trip, noiseless DC search (code) | - | 32 | 33 | 33 | 32 | frontend |
-| noise at the first stage's output, 6 pF (mV rms) | - | 9.60 | 9.33 | 10.04 | 8.58 | frontend |
-| slope there at the crossing, 6 pF (mV/ns) | - | 272 | 331 | 254 | 301 | frontend |
-| decision noise in cal mode, whole band, input-referred (uV rms) | plan: 150 | 131 | 131 | 140 | 122 | frontend |
-| reference kickback, largest / at the crossing (mV) | plan: 1 | 1.79 / 0.33 | 1.56 / 0.38 | 1.59 / 0.30 | 2.01 / 0.36 | frontend |
-| gain-node headroom at the 8 fC peak, 6 pF (mV) | plan: 50 | 365 | 182 | 221 | 530 | frontend |
-| comparator tail margin over Vdsat (mV) | plan: 50 | 216 | 346 | 184 | 295 | frontend |
-| TIA loop phase margin at 6 / 3.4 pF (deg) | >= 45 | 60.1 / 60.6 | 65.3 / 64.1 | 62.6 / 62.0 | 58.9 / 60.1 | tia_loop (both configurations) |
-| offset after calibration, thr 0, 20 seeds (mV) | -1.5 to 1.5 | -0.01 to 0.43 | 0.03 to 0.53 | 0.05 to 0.49 | 0.01 to 0.44 | trim |
-| offset before calibration (code 32), 20 seeds, sigma (mV) | reported | 2.05 | 1.95 | 2.05 | 2.06 | trim |
-| DAC step at c0, 20 seeds (mV) | - | 0.46 to 0.58 | 0.46 to 0.58 | 0.50 to 0.64 | 0.37 to 0.47 | trim |
-| middle step (31 to 32) against its mean, 20 seeds (LSB) | plan: +-0.25 | -0.17 to 0.23 | -0.21 to 0.20 | -0.16 to 0.20 | -0.24 to 0.25 | trim |
+| noise at the first stage's output, 6 pF (mV rms) | - | 9.03 | 8.87 | 9.53 | 8.02 | frontend |
+| slope there at the crossing, 6 pF (mV/ns) | - | 332 | 405 | 324 | 347 | frontend |
+| decision noise in cal mode, whole band, input-referred (uV rms) | plan: 150 | 131 | 132 | 143 | 123 | frontend |
+| reference against bl during the hit, largest / at the crossing (mV) | plan: 1 | 1.63 / 0.38 | 1.46 / 0.44 | 1.47 / 0.36 | 1.81 / 0.40 | frontend |
+| gain-node headroom at the 8 fC peak, 6 pF (mV) | plan: 50 | 354 | 172 | 210 | 522 | frontend |
+| comparator tail margin over Vdsat (mV) | plan: 50 | 214 | 344 | 183 | 294 | frontend |
+| TIA loop phase margin at 6 / 3.4 pF (deg) | >= 45 | 68.7 / 63.0 | 66.4 / 58.9 | 66.4 / 58.9 | 71.7 / 68.4 | tia_loop (both configurations) |
+| offset after calibration, thr 0, 20 seeds (mV) | -1.5 to 1.5 | -0.01 to 0.47 | 0.07 to 0.47 | 0.05 to 0.55 | 0.03 to 0.41 | trim |
+| offset before calibration (code 32), 20 seeds, sigma (mV) | reported | 2.92 | 2.86 | 2.94 | 2.89 | trim |
+| DAC step at c0, 20 seeds (mV) | - | 0.46 to 0.54 | 0.46 to 0.58 | 0.52 to 0.64 | 0.38 to 0.48 | trim |
+| middle step (31 to 32) against its mean, 20 seeds (LSB) | plan: +-0.25 | -0.18 to 0.21 | -0.16 to 0.25 | -0.14 to 0.21 | **-0.21 to 0.32** | trim |
 | searches saturated or flagged, of 20 | - | 0 | 0 | 0 | 0 | trim |
 | calibration, reset release to done (cycles) | <= 64 | 59 | 59 | 59 | 59 | channel |
 | calibrated code c0, no mismatch | equal to the DC search | 32 | 33 | 33 | 32 | channel |
 | output pulses for one 8 fC hit after calibration | exactly 1 | 1 | 1 | 1 | 1 | channel |
-| a 2 fC hit at 24 steps fires (1) | - | 1 | 0 | 0 | 1 | channel |
-| quiescent power after calibration (mW) | <= 8 at tt | 4.16 | 3.75 | 3.81 | 4.51 | channel |
-| time of arrival, hit to hit_out at the board, half supply (ns) | - | 11.11 | 13.63 | 14.96 | 8.24 | channel |
-| fe_out movement caused by the output, 8 and 2 fC hits (mV) | plan: 1 | 0.19 | 0.13 | 0.10 | 0.30 | channel |
-| fe_out from its level 25 ns after a 60 fC peak (mV) | <= 3 | 0.37 | 0.41 | 0.35 | 0.33 | recovery |
+| output pulses for a 2 fC hit at 18 steps | one | 1 | 1 | 1 | 1 | channel |
+| quiescent power after calibration (mW) | <= 8 at tt | 6.08 | 5.44 | 5.55 | 6.62 | channel |
+| time of arrival, hit to hit_out at the board, half supply (ns) | - | 10.84 | 13.35 | 14.62 | 8.03 | channel |
+| fe_out movement caused by the output, 8 and 2 fC hits (mV) | plan: 1 | 0.34 | 0.44 | 0.23 | 0.60 | channel |
+| fe_out from its level 25 ns after a 60 fC peak (mV) | <= 3 | 0.49 | 0.52 | 0.50 | 0.48 | recovery |
 | output pulses for one 60 fC hit | exactly 1 | 1 | 1 | 1 | 1 | recovery |
-| fe_out movement caused by the output, 60 fC (mV) | plan: 1 | 0.22 | 0.12 | 0.19 | 0.38 | recovery |
+| fe_out movement caused by the output, 60 fC (mV) | plan: 1 | 0.25 | 0.39 | 0.11 | 0.50 | recovery |
 
 The drawn core passes DRC (KLayout and Magic) and LVS (netgen) in the same run; its areas are
-flotac_tia 2,766 um2, flotac_sf 280 um2 and flotac_disc 9,751 um2 (12,797 um2 in all), with 335,
-75 and 897 fF of extracted wiring capacitance. The threshold pins count DAC steps, whose size follows
-the bench current and the resistor, so the 24 steps of the channel bench are more than 2 fC at the
-ss corners, where the frontend bench finds 22 and 20.
+flotac_tia 3,009 um2, flotac_sf 280 um2 and flotac_disc 9,751 um2 (13,040 um2 in all). The threshold
+pins count DAC steps, whose size follows the bench current and the resistor, so 2 fC is 20 to 28
+steps over the corners; the channel and recovery benches use 18, two below the least. The offset
+samples are a new draw of 20 seeds: the drawn TIA's added devices shift the mismatch sequence, and the
+draw before (CI of 2026-12-20, same discriminator) gave a sigma of 1.95 to 2.06 mV. The bold entry
+misses the plan's budget (signoff/pending).
+
+![core layout](doc/core_layout.png)
+
+doc/core_layout.png: flotac_tia, flotac_sf and flotac_disc as drawn by layout/core.tcl
+(`make doc/core_layout.png`).
 
 ![channel at tt](doc/channel_tt.png)
 

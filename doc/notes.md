@@ -282,6 +282,28 @@ above 30 MHz through the cal switches' resistance; with the core extracted it re
 ss_hot). The difference between the two was not broken down; widening the cal switches to 32 um
 took the schematic figure to 135 uV in a copy of the deck, and is kept in reserve.
 
+**The comparator's return moves fe_out.** In the channel at tt (CI of 2026-12-21, core extracted,
+doc/channel_tt.png) fe_out rises 4 mV and falls 6 mV around 9 to 10 ns after the 8 fC hit, where the
+signal falls back through the threshold and the comparator switches back; the driver-off repeat shows
+the same movement to 0.1 mV, so it is the discriminator's own switching reaching the front end, not
+the output's return. It comes after the decision and gives no second pulse at any corner or crossing;
+its path was not broken down.
+
+**Mismatch samples move with the netlist.** The offset before calibration read a sigma of 2.92 mV at
+tt over 20 seeds (CI of 2026-12-21) against 2.05 mV the day before, with the discriminator and DAC
+unchanged: the drawn TIA's added fingers take their own mismatch draws first, so every later device
+gets other samples for the same seeds. Both are draws from one population (budget 3 mV); the DAC's
+middle step of one ff_cold seed in the new draw (+0.32 LSB) is beyond the plan's 0.25 LSB. With a
+unit sigma of 1.4 % that step, where 63 units change sides, has a sigma of about 0.11 LSB, so about
+2 % of seeds fall beyond 0.25 LSB; the budget needs better-matched units (signoff/pending).
+
+**CI wall time.** The whole CI took 2201 s on 8 cores (1701 s the day before): the trim bench's 80
+mismatch samples ran 2 to 4 minutes each (four 16.5 us ramps of the bench current and the search's
+operating points per sample) and the channel runs up to 8 minutes with the larger extracted TIA. One
+ramp of the trim deck took 20.2 s with the new TIA against 17.6 s with the old (plain ngspice, tt,
+alone on the machine), so the larger netlist alone does not explain the growth; how the runs shared
+the 8 cores was not measured. Left open in signoff/pending.
+
 ## Margins
 
 Every binding row keeps at least 20 % of its limit at every locked corner (CI figures in the README)
