@@ -44,7 +44,7 @@ def main(argv):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    index = view.show_layout(layout, False)
+    view.show_layout(layout, False)
     view.active_cellview().cell = top
     view.load_layer_props(layer_file)
     view.max_hier()
@@ -52,7 +52,6 @@ def main(argv):
     view.save_image(out, WIDTH_PX, HEIGHT_PX)
     if not os.path.isfile(out):
         raise SystemExit(f"klayout wrote no picture at {out}")
-    del index
 
 
 if __name__ == "__main__":
