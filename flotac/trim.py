@@ -29,7 +29,9 @@ LEVELS = [FE_OUT, "v(bl)"] + [f"v(xfrontend.{node})" for node in ("rs_top", "rs_
 # trip point ramp: bench current from bl, up and back
 RAMP_SLOPE_MV_US = 2.0
 RAMP_HOLD_S = 0.5e-6
-WINDOWS_MV = (8.0, 30.0)
+# each trip is first looked for within 3 mV of its guess (the guesses of 80 samples were within
+# 1.4 mV), and only then over 30 mV
+WINDOWS_MV = (3.0, 30.0)
 LSB_GUESS_MV = 0.5
 PROBE_CURRENT = 1e-6
 
@@ -251,11 +253,14 @@ def main():
             c0 = min(calibration.trip, (1 << BITS) - 1)
             resistance = trim.bl_resistance()
             neighbour = c0 + 1 if c0 + 1 < 1 << BITS else c0 - 1
-            trips = {}
-            for code in (c0, neighbour, CODE_UNTRIMMED, CODE_BELOW_MIDDLE):
+            # the trip at c0 lies within a step above zero; the step measured between c0 and its
+            # neighbour then places the trips at the untrimmed codes
+            trips = {c0: trim.trip(c0, 0.5 * LSB_GUESS_MV, resistance)}
+            trips[neighbour] = trim.trip(neighbour, trips[c0] + (neighbour - c0) * LSB_GUESS_MV, resistance)
+            step = (trips[neighbour] - trips[c0]) / (neighbour - c0)
+            for code in (CODE_UNTRIMMED, CODE_BELOW_MIDDLE):
                 if code not in trips:
-                    guess = (code - c0 + 0.5) * LSB_GUESS_MV
-                    trips[code] = trim.trip(code, guess, resistance)
+                    trips[code] = trim.trip(code, trips[c0] + (code - c0) * step, resistance)
             session.run(["alter @ibl[pwl] = [ 0 0 1 0 ]"])
             levels = trim.op(LEVELS)
         finally:

@@ -302,7 +302,12 @@ mismatch samples ran 2 to 4 minutes each (four 16.5 us ramps of the bench curren
 operating points per sample) and the channel runs up to 8 minutes with the larger extracted TIA. One
 ramp of the trim deck took 20.2 s with the new TIA against 17.6 s with the old (plain ngspice, tt,
 alone on the machine), so the larger netlist alone does not explain the growth; how the runs shared
-the 8 cores was not measured. Left open in signoff/pending.
+the 8 cores was not measured. Each trim sample also solves eleven operating points, each needing
+ngspice's gmin stepping. The trim bench now looks for each trip within 3 mV of its guess before it
+widens to 30 mV (the guesses of the 80 CI samples were within 1.4 mV), and places the trips at codes
+32 and 31 from the step it has just measured between c0 and its neighbour: 107 to 122 s a sample
+against 144 s (20 samples at tt, 8 at a time), with every figure within 0.02 mV of the CI run's
+(offset after calibration identical).
 
 ## Margins
 
