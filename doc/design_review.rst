@@ -159,7 +159,7 @@ part that would carry the test does not exist yet and the case stands in signoff
      - medium
      - units L = 16 um (L = 20 um fails the model's parameter check at ss)
      - trim, step_mid_mv (code 31 to 32), 20 seeds, every corner
-     - open: the middle step lies within -0.21 to +0.32 LSB of its mean over 20 seeds; one seed at
+     - open: the middle step lies within -0.22 to +0.26 LSB of its mean over 20 seeds; one seed at
        ff_cold is beyond +-0.25 (CI); the unit sigma is about 1.4 %, which puts 3 sigma of the 31-to-32
        step near 0.33 LSB; signoff/pending
    * - R3-10

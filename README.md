@@ -44,7 +44,7 @@ the 5 pF pad load return to the board's ground.
 
 All figures are from the CI run of `make test` on a clean clone (`signoff run` on
 signoff/flotac.toml and signoff/core.toml, benches named in the last column), on 2026-12-21
-(2201 s wall time on 8 cores). The
+(1863 s wall time on 8 cores). The
 core cells (flotac_tia, flotac_sf, flotac_disc) are drawn and extracted (capacitance) in every run;
 the other cells are schematics with estimated wire loads. signoff labels the rows of
 signoff/flotac.toml "on the schematic", although the core cells in those runs are the extracted
@@ -73,8 +73,8 @@ calibrated trip). Corners are the locked ones: tt 1.8 V 27 C; ss_cold ss 1.7 V -
 | TIA loop phase margin at 6 / 3.4 pF (deg) | >= 45 | 68.7 / 63.0 | 66.4 / 58.9 | 66.4 / 58.9 | 71.7 / 68.4 | tia_loop (both configurations) |
 | offset after calibration, thr 0, 20 seeds (mV) | -1.5 to 1.5 | -0.01 to 0.47 | 0.07 to 0.47 | 0.05 to 0.55 | 0.03 to 0.41 | trim |
 | offset before calibration (code 32), 20 seeds, sigma (mV) | reported | 2.92 | 2.86 | 2.94 | 2.89 | trim |
-| DAC step at c0, 20 seeds (mV) | - | 0.46 to 0.54 | 0.46 to 0.58 | 0.52 to 0.64 | 0.38 to 0.48 | trim |
-| middle step (31 to 32) against its mean, 20 seeds (LSB) | plan: +-0.25 | -0.18 to 0.21 | -0.16 to 0.25 | -0.14 to 0.21 | **-0.21 to 0.32** | trim |
+| DAC step at c0, 20 seeds (mV) | - | 0.44 to 0.56 | 0.46 to 0.60 | 0.52 to 0.64 | 0.38 to 0.48 | trim |
+| middle step (31 to 32) against its mean, 20 seeds (LSB) | plan: +-0.25 | -0.22 to 0.25 | -0.16 to 0.24 | -0.17 to 0.21 | **-0.21 to 0.26** | trim |
 | searches saturated or flagged, of 20 | - | 0 | 0 | 0 | 0 | trim |
 | calibration, reset release to done (cycles) | <= 64 | 59 | 59 | 59 | 59 | channel |
 | calibrated code c0, no mismatch | equal to the DC search | 32 | 33 | 33 | 32 | channel |

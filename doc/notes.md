@@ -293,7 +293,8 @@ its path was not broken down.
 tt over 20 seeds (CI of 2026-12-21) against 2.05 mV the day before, with the discriminator and DAC
 unchanged: the drawn TIA's added fingers take their own mismatch draws first, so every later device
 gets other samples for the same seeds. Both are draws from one population (budget 3 mV); the DAC's
-middle step of one ff_cold seed in the new draw (+0.32 LSB) is beyond the plan's 0.25 LSB. With a
+middle step of one ff_cold seed in the new draw (+0.32 LSB, +0.26 LSB with the trim bench's later
+trip search, whose ramp resolves a trip to about 0.02 mV) is beyond the plan's 0.25 LSB. With a
 unit sigma of 1.4 % that step, where 63 units change sides, has a sigma of about 0.11 LSB, so about
 2 % of seeds fall beyond 0.25 LSB; the budget needs better-matched units (signoff/pending).
 
@@ -307,7 +308,7 @@ ngspice's gmin stepping. The trim bench now looks for each trip within 3 mV of i
 widens to 30 mV (the guesses of the 80 CI samples were within 1.4 mV), and places the trips at codes
 32 and 31 from the step it has just measured between c0 and its neighbour: 107 to 122 s a sample
 against 144 s (20 samples at tt, 8 at a time), with every figure within 0.02 mV of the CI run's
-(offset after calibration identical).
+(offset after calibration identical). The whole CI then took 1863 s, still above 30 minutes.
 
 ## Margins
 
