@@ -807,7 +807,7 @@ mult=1}
 C {lab_pin.sym} 0 1190 0 0 {name=l166 lab=avdd}
 C {lab_pin.sym} 0 1250 0 0 {name=l167 lab=rep}
 C {lab_pin.sym} -20 1220 0 0 {name=l168 lab=avss}
-T {68 times tia degeneration} -60 1270 0 0 0.2 0.2 {}
+T {one finger's share of the tia degeneration: 120 fingers on 81 ohm} -60 1270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1220 0 0 {name=C2 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 1190 0 0 {name=l169 lab=avdd}
 C {lab_pin.sym} 300 1250 0 0 {name=l170 lab=vbp_tia}
@@ -816,7 +816,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 600 1220 0 0 {name=Rfil_tia L=9 model=res_
 C {lab_pin.sym} 600 1190 0 0 {name=l901 lab=vbp_rep}
 C {lab_pin.sym} 600 1250 0 0 {name=l902 lab=vbp_tia}
 C {lab_pin.sym} 580 1220 0 0 {name=l903 lab=avss}
-T {10 kohm, with c2 a 2 MHz filter for the replica noise, settled to 0.1 mV by 2 us} 630 1260 0 0 0.2 0.2 {}
+T {10 kohm, with c2 a 4 MHz filter for the replica noise, settled to 0.1 mV by 2 us} 630 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 1220 0 0 {name=Rfil_cas L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 1190 0 0 {name=l904 lab=vcas_gen}
 C {lab_pin.sym} 900 1250 0 0 {name=l905 lab=vcas}

@@ -160,4 +160,4 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -580 0 0 {name=Cf model=cap_mim_m3_1 W=4.
 C {lab_pin.sym} 1100 -610 0 0 {name=l33 lab=fb}
 C {lab_pin.sym} 1100 -550 0 0 {name=l34 lab=in}
 T {feedback 50 f, tau 1.5 ns} 1040 -530 0 0 0.2 0.2 {}
-T {no gain-node capacitor: the loop is fastest and keeps the most phase with the node's own 30 fF} 460 -310 0 0 0.2 0.2 {}
+T {no gain-node capacitor: the loop is fastest and keeps the most phase with the node's own wiring, 20 fF extracted} 460 -310 0 0 0.2 0.2 {}
