@@ -29,9 +29,11 @@ LEVELS = [FE_OUT, "v(bl)"] + [f"v(xfrontend.{node})" for node in ("rs_top", "rs_
 # trip point ramp: bench current from bl, up and back
 RAMP_SLOPE_MV_US = 2.0
 RAMP_HOLD_S = 0.5e-6
-# each trip is first looked for within 3 mV of its guess (the guesses of 80 samples were within
-# 1.4 mV), and only then over 30 mV
-WINDOWS_MV = (3.0, 30.0)
+# each trip is first looked for near its guess, and only then over 30 mV; a guess one step away
+# from a measured trip is good to a step's mismatch, while the untrimmed code's guess, up to 16
+# steps from c0, was up to 1.4 mV off over 80 samples
+WINDOWS_NEAR_MV = (1.0, 30.0)
+WINDOWS_FAR_MV = (3.0, 30.0)
 LSB_GUESS_MV = 0.5
 PROBE_CURRENT = 1e-6
 
@@ -178,19 +180,20 @@ class Trim:
         return self.decisions[code]
 
     def bl_resistance(self):
+        """Resistance from bl's probe current to fe_out minus bl, and the levels without it."""
         self.session.run([f"alter @ibl[pwl] = [ 0 {PROBE_CURRENT} 1 {PROBE_CURRENT} ]"])
         shifted = self.op([FE_OUT, "v(bl)"])
         self.session.run(["alter @ibl[pwl] = [ 0 0 1 0 ]"])
-        quiet = self.op([FE_OUT, "v(bl)"])
+        quiet = self.op(LEVELS)
         shift = (shifted[FE_OUT] - shifted["v(bl)"]) - (quiet[FE_OUT] - quiet["v(bl)"])
         if shift <= 0:
             raise BenchError("bench current from bl does not lower bl")
-        return shift / PROBE_CURRENT
+        return shift / PROBE_CURRENT, quiet
 
-    def trip(self, code, guess_mv, resistance):
+    def trip(self, code, guess_mv, resistance, windows):
         """fe_out minus bl in mV at which the comparator switches at this code, cal low."""
         self.set_code(code, cal=False)
-        for window in WINDOWS_MV:
+        for window in windows:
             low = (guess_mv - window) * 1e-3 / resistance
             high = (guess_mv + window) * 1e-3 / resistance
             ramp = 2 * window / RAMP_SLOPE_MV_US * 1e-6
@@ -209,7 +212,7 @@ class Trim:
             result = trip_from_ramp(t[keep], diff[keep], table["v(comp)"][keep], 0.5 * self.vdd, turn)
             if result is not None:
                 return result
-        raise BenchError(f"no trip within {WINDOWS_MV[-1]} mV of {guess_mv:.1f} mV at code {code}")
+        raise BenchError(f"no trip within {windows[-1]} mV of {guess_mv:.1f} mV at code {code}")
 
 
 def figures(calibration, trips):
@@ -251,18 +254,20 @@ def main():
             trim = Trim(session, vdd, workdir)
             calibration = rule.search(trim.fires)
             c0 = min(calibration.trip, (1 << BITS) - 1)
-            resistance = trim.bl_resistance()
+            resistance, levels = trim.bl_resistance()
             neighbour = c0 + 1 if c0 + 1 < 1 << BITS else c0 - 1
             # the trip at c0 lies within a step above zero; the step measured between c0 and its
-            # neighbour then places the trips at the untrimmed codes
-            trips = {c0: trim.trip(c0, 0.5 * LSB_GUESS_MV, resistance)}
-            trips[neighbour] = trim.trip(neighbour, trips[c0] + (neighbour - c0) * LSB_GUESS_MV, resistance)
+            # neighbour then places the trip at the untrimmed code, and that trip the one below it
+            trips = {c0: trim.trip(c0, 0.5 * LSB_GUESS_MV, resistance, WINDOWS_NEAR_MV)}
+            trips[neighbour] = trim.trip(neighbour, trips[c0] + (neighbour - c0) * LSB_GUESS_MV,
+                                         resistance, WINDOWS_NEAR_MV)
             step = (trips[neighbour] - trips[c0]) / (neighbour - c0)
-            for code in (CODE_UNTRIMMED, CODE_BELOW_MIDDLE):
-                if code not in trips:
-                    trips[code] = trim.trip(code, trips[c0] + (code - c0) * step, resistance)
-            session.run(["alter @ibl[pwl] = [ 0 0 1 0 ]"])
-            levels = trim.op(LEVELS)
+            if CODE_UNTRIMMED not in trips:
+                trips[CODE_UNTRIMMED] = trim.trip(CODE_UNTRIMMED, trips[c0] + (CODE_UNTRIMMED - c0) * step,
+                                                  resistance, WINDOWS_FAR_MV)
+            if CODE_BELOW_MIDDLE not in trips:
+                trips[CODE_BELOW_MIDDLE] = trim.trip(CODE_BELOW_MIDDLE, trips[CODE_UNTRIMMED] - step,
+                                                     resistance, WINDOWS_NEAR_MV)
         finally:
             session.close()
 
