@@ -96,7 +96,8 @@ let trip_code = highest + 1
 alter vcal dc = 0
 
 * threshold for 2 fC: the largest step count above the trip at which a 2 fC hit still fires
-alter @isens[pwl] = [ 0 0 $&start 0 4.6e-9 $&peak_2fc 5.2e-9 0 ]
+* the trials start the hit after 1 ns, since each starts from its own operating point
+alter @isens[pwl] = [ 0 0 1e-9 0 1.6e-9 $&peak_2fc 2.2e-9 0 ]
 while fails_high - fires_low gt 1
   let thr = floor((fires_low + fails_high) / 2)
   let rest = trip_code + thr
@@ -107,7 +108,7 @@ while fails_high - fires_low gt 1
     let rest = rest - weight * floor(rest / weight)
     let weight = weight / 2
   end
-  tran 20p 14n
+  tran 20p 11n
   if vecmax(v(comp)) gt half
     let const.fires_low = const.thr
   else
