@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists logic layout deps test sim clean
+.PHONY: all netlists logic layout deps test sim flow logic-bench clean
 
 all: netlists logic layout
 
@@ -35,6 +35,13 @@ build/flotac_cal_cosim.so: rtl/flotac_cal_cosim.v rtl/flotac_cal.sv
 	rm -rf $@ build/flotac_cal_cosim_obj_dir
 	cd build && ngspice vlnggen ../rtl/flotac_cal_cosim.v ../rtl/flotac_cal.sv
 	@test -f $@ || { echo "vlnggen wrote no library for flotac_cal"; exit 1; }
+
+# the calibration logic through the stock flow, and its bench around the model
+flow:
+	SIGNOFF_DIR=build/flow python3 -m flotac.flow
+
+logic-bench:
+	SIGNOFF_DIR=build/logic python3 -m flotac.logic
 
 deps:
 	python3 -m pip install -q -r requirements.txt
