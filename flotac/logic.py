@@ -109,11 +109,18 @@ def simulate(name, sources, workdir):
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"]).resolve() / "logic"
     workdir.mkdir(parents=True, exist_ok=True)
+    errors = []
     try:
         failures, failing = parse_bench(simulate("logic_bench", BENCH, workdir))
+    except LogicError as error:
+        errors.append(error)
+    try:
         unknowns = parse_reset(simulate("reset_test", RESET, workdir))
     except LogicError as error:
-        print(f"logic: {error}", file=sys.stderr)
+        errors.append(error)
+    if errors:
+        for error in errors:
+            print(f"logic: {error}", file=sys.stderr)
         return 1
     for line in failing:
         print(f"# {line}")

@@ -120,8 +120,9 @@ module flotac_logic_lane #(
         rst_n = 1'b1;
     endtask
 
+    // level-sensitive, so that it cannot race the count on the same edge
     task automatic run_to(input int edge_count);
-        while (edges < edge_count) @(posedge clk);
+        wait (edges >= edge_count);
         #5;
     endtask
 

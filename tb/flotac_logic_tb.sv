@@ -90,13 +90,16 @@ module flotac_logic_tb;
         int unknowns;
     } outcome_t;
 
-    task automatic report(input string name, input string problems);
+    task automatic report(input string name, input outcome_t run, input string problems);
+        string result;
         cases = cases + 1;
+        if (run.err === 1'b1) result = $sformatf("err at edge %0d, code %0d", run.err_edge, run.code);
+        else result = $sformatf("done at edge %0d, code %0d", run.done_edge, run.code);
         if (problems.len() == 0) begin
-            $display("ok %s", name);
+            $display("ok %s (%s)", name, result);
         end else begin
             failures = failures + 1;
-            $display("FAIL %s:%s", name, problems);
+            $display("FAIL %s (%s):%s", name, result, problems);
         end
     endtask
 
@@ -165,7 +168,7 @@ module flotac_logic_tb;
     task automatic plain(input string name, input real position, input int thr_value);
         quiet.start(position, thr_value);
         quiet.run_to(RUN_EDGES);
-        report(name, exact(quiet_outcome(), position, thr_value));
+        report(name, quiet_outcome(), exact(quiet_outcome(), position, thr_value));
     endtask
 
     // hits on the first `reads` reads of a trial, each timed to reach the comparator's output
@@ -186,7 +189,7 @@ module flotac_logic_tb;
         quiet.run_to(RUN_EDGES);
         problems = near(quiet_outcome(), position, 0, VERIFY_TOLERANCE, 1'b1);
         if (!quiet.disturbed(first, last, position)) problems = {problems, " no hit was read;"};
-        report(name, problems);
+        report(name, quiet_outcome(), problems);
     endtask
 
     // reset asserted between edges at `edge`, held for three cycles, released
@@ -206,7 +209,7 @@ module flotac_logic_tb;
         repeat (3) @(posedge clk);
         quiet.release_reset();
         quiet.run_to(RUN_EDGES);
-        report(name, {problems, exact(quiet_outcome(), position, thr_value)});
+        report(name, quiet_outcome(), {problems, exact(quiet_outcome(), position, thr_value)});
     endtask
 
     // after err the trip moves into range and the comparator fires on hits: done stays low
@@ -224,7 +227,7 @@ module flotac_logic_tb;
         if (quiet.done !== 1'b0 || quiet.err !== 1'b1 || quiet.done_after_err != 0)
             problems = {problems, $sformatf(" at edge %0d done %b err %b;", HOLD_EDGES, quiet.done,
                                             quiet.err)};
-        report(name, {problems, general(quiet_outcome())});
+        report(name, quiet_outcome(), {problems, general(quiet_outcome())});
     endtask
 
     // channels with the cal-mode noise, one seed each, run beside the quiet one; with a code
@@ -255,7 +258,7 @@ module flotac_logic_tb;
                 run.err_edge = lane.err_edge;
                 run.done_after_err = lane.done_after_err;
                 run.unknowns = lane.unknowns;
-                report($sformatf("noise seed %0d trip %.2f", 1000 + 17 * seed, position),
+                report($sformatf("noise seed %0d trip %.2f", 1000 + 17 * seed, position), run,
                        near(run, position, NOISE_THR, NOISE_TOLERANCE, 1'b0));
             end
             noise_finished = noise_finished + 1;
