@@ -17,9 +17,9 @@ module flotac_frontend_model #(
     output real bl_mv
 );
     localparam real SENSOR_NS = 1.2;
-    localparam real FINE_NS = 0.005;
+    localparam real FINE_NS = 0.01;
     localparam real COARSE_NS = BL_TAU_NS / 50.0;
-    localparam real QUIET_MV = 1.0e-6;
+    localparam real QUIET_MV = 1.0e-4;
     localparam int SLOTS = 8;
 
     real start_ns [SLOTS];
@@ -36,6 +36,8 @@ module flotac_frontend_model #(
     real drive_last = 0.0;
     real fe_last = 0.0;
     real t_last = 0.0;
+    real pulse_end = -1.0;
+    real corner;
     real step_ns;
     event kick;
 
@@ -50,29 +52,27 @@ module flotac_frontend_model #(
 
     function automatic real sensor(input real t);
         real sum = 0.0;
+        if (t >= pulse_end)
+            return 0.0;
         for (int k = 0; k < SLOTS; k++)
             sum += charge[k] * triangle(t - start_ns[k]);
         return sum;
     endfunction
 
-    // next corner of a sensor pulse after t, or a negative value if none is ahead
+    // next corner of a sensor pulse after t, or a negative value if none is ahead; corners lie
+    // on the 1 ps grid, so one within half a step of t has been reached
     function automatic real next_corner(input real t);
         real found = -1.0;
-        real corner;
+        real at;
+        if (t >= pulse_end)
+            return -1.0;
         for (int k = 0; k < SLOTS; k++)
             for (int j = 0; j < 3; j++) begin
-                corner = start_ns[k] + 0.5 * SENSOR_NS * j;
-                if (charge[k] != 0.0 && corner > t && (found < 0.0 || corner < found))
-                    found = corner;
+                at = start_ns[k] + 0.5 * SENSOR_NS * j;
+                if (charge[k] != 0.0 && at > t + 0.0005 && (found < 0.0 || at < found))
+                    found = at;
             end
         return found;
-    endfunction
-
-    function automatic bit pulse_ahead(input real t);
-        for (int k = 0; k < SLOTS; k++)
-            if (charge[k] != 0.0 && t < start_ns[k] + SENSOR_NS)
-                return 1'b1;
-        return 1'b0;
     endfunction
 
     // first-order low-pass over h, input linear from u0 to u1 (exact)
@@ -91,16 +91,15 @@ module flotac_frontend_model #(
         return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
     endfunction
 
+    function automatic real magnitude(input real x);
+        return x < 0.0 ? -x : x;
+    endfunction
+
     function automatic bit fast();
-        return pulse_ahead(t_last) || x1 > QUIET_MV || x1 < -QUIET_MV || x2 > QUIET_MV ||
-               x2 < -QUIET_MV || x3 > QUIET_MV || x3 < -QUIET_MV;
+        return t_last < pulse_end || magnitude(x1) + magnitude(x2) + magnitude(x3) > QUIET_MV;
     endfunction
 
-    function automatic bit busy();
-        return fast() || bl - fe_last > QUIET_MV || fe_last - bl > QUIET_MV;
-    endfunction
-
-    // three poles: the transimpedance, then the two poles of the loop
+    // the sensor's charge through three poles, the last two being the loop's, then the baseline
     task automatic advance(input real now);
         real h = now - t_last;
         real drive = scale * sensor(now);
@@ -123,8 +122,12 @@ module flotac_frontend_model #(
     // peak of the response to 1 fC with unit transimpedance, on the same steps
     function automatic real unit_peak();
         real peak = 0.0;
-        real y1 = 0.0, y2 = 0.0, y3 = 0.0, n1, n2, n3, u0 = 0.0, u1;
-        for (int n = 1; n * FINE_NS < SENSOR_NS + 40.0 * (TAU1_NS + TAU2_NS + TAU3_NS); n++) begin
+        real y1 = 0.0;
+        real y2 = 0.0;
+        real y3 = 0.0;
+        real u0 = 0.0;
+        real n1, n2, n3, u1;
+        for (int n = 1; n * FINE_NS < SENSOR_NS + 20.0 * (TAU1_NS + TAU2_NS + TAU3_NS); n++) begin
             u1 = triangle(n * FINE_NS);
             n1 = low_pass(y1, u0, u1, TAU1_NS, FINE_NS);
             n2 = low_pass(y2, y1, n1, TAU2_NS, FINE_NS);
@@ -149,22 +152,27 @@ module flotac_frontend_model #(
         bl_mv = 0.0;
     end
 
+    // pulse start on the 1 ps grid, so that the steps land on its corners
     always @(posedge hit) begin
-        start_ns[slot] = $realtime + DELAY_NS;
+        start_ns[slot] = $rtoi(($realtime + DELAY_NS) * 1000.0 + 0.5) / 1000.0;
         charge[slot] = charge_fc;
+        if (start_ns[slot] + SENSOR_NS > pulse_end)
+            pulse_end = start_ns[slot] + SENSOR_NS;
         slot = (slot + 1) % SLOTS;
         noise_next = NOISE_ON ? 1.0e-3 * NOISE_UV * gauss() : 0.0;
         ->kick;
     end
 
-    // steps of 5 ps while a pulse is under way, landing on every corner of the sensor's
-    // triangle, then coarse steps while the baseline settles, then idle until the next hit
+    // fine steps while a pulse is under way, landing on every corner of the sensor's triangle,
+    // then coarse steps while the baseline settles, then idle until the next hit; a hit cuts
+    // the step short
     /* verilator lint_off ZERODLY */
     always begin
-        if (busy()) begin
+        if (fast() || magnitude(bl - fe_last) > QUIET_MV) begin
             step_ns = fast() ? FINE_NS : COARSE_NS;
-            if (next_corner(t_last) > 0.0 && next_corner(t_last) - t_last < step_ns)
-                step_ns = next_corner(t_last) - t_last;
+            corner = next_corner(t_last);
+            if (corner > 0.0 && corner - t_last < step_ns)
+                step_ns = corner - t_last;
             fork
                 #(step_ns);
                 @(kick);
@@ -184,8 +192,6 @@ module flotac_frontend_model #(
             noise_mv = 0.0;
             noise_next = 0.0;
             fe_last = 0.0;
-            for (int k = 0; k < SLOTS; k++)
-                charge[k] = 0.0;
         end
         fe_mv = fe_last;
         bl_mv = bl;
