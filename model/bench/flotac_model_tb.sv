@@ -16,6 +16,7 @@ module flotac_model_tb;
     real charge;
     int code;
     int first;
+    int misses;
 
     flotac_channel_model #(.NOISE_ON(1'b0)) channel (
         .hit(hit), .charge_fc(charge_fc), .d(d), .cal(1'b0), .eq(1'b0), .trim_mv(0.0),
@@ -49,7 +50,8 @@ module flotac_model_tb;
             $finish;
         end
         if ($value$plusargs("first=%d", first)) begin
-            for (int n = 0, misses = 0; n < COUNTS && misses < 4; n++) begin
+            misses = 0;
+            for (int n = 0; n < COUNTS && misses < 4; n++) begin
                 shoot(first + n, charge);
                 $display("fires %0d %0d", n, t_comp >= 0.0);
                 misses = t_comp >= 0.0 ? 0 : misses + 1;
