@@ -29,6 +29,7 @@ ROUTE_METRICS = ("detailedroute__route__drc_errors", "detailedroute__antenna__vi
 # a timer with no path reports an infinite slack, which is never a pass
 SLACK_LIMIT_NS = 1e3
 SLACK = re.compile(r"^(setup|hold)_slack_ns = (\S+)\s*$")
+UNTIMED = re.compile(r"^Warning: There (is|are) \d+ ")
 
 
 class FlowError(RuntimeError):
@@ -36,9 +37,12 @@ class FlowError(RuntimeError):
 
 
 def parse_slack(text):
-    """Setup and hold slack in ns from one OpenSTA session's log; each exactly once."""
+    """Setup and hold slack in ns from one OpenSTA session's log; each exactly once, and no path
+    left untimed by the constraints (check_setup)."""
     found = {}
     for line in text.splitlines():
+        if UNTIMED.match(line.strip()):
+            raise FlowError(f"constraints leave paths untimed: {line.strip()}")
         match = SLACK.match(line.strip())
         if not match:
             continue

@@ -57,6 +57,8 @@ def test_negative_slack_is_read_with_its_sign():
     "setup_slack_ns = fourteen\nhold_slack_ns = 0.1993\n",
     "setup_slack_ns = 1e+30\nhold_slack_ns = 0.1993\n",
     "setup_slack_ns = 14.3989\nsetup_slack_ns = 12.0\nhold_slack_ns = 0.1993\n",
+    "Warning: There are 2 unconstrained endpoints.\n" + TIMING_LOG,
+    "Warning: There is 1 input port missing set_input_delay.\n" + TIMING_LOG,
 ])
 def test_missing_or_garbled_slack_fails(text):
     with pytest.raises(flow.FlowError):
