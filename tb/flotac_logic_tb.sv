@@ -192,7 +192,7 @@ module flotac_logic_tb;
         report(name, quiet_outcome(), problems);
     endtask
 
-    // reset asserted 2 ns after edge `edge_count`, held for three cycles, released
+    // reset asserted 7 ns after edge `edge_count`, held for three cycles, released
     task automatic reset_at(input string name, input real position, input int thr_value,
                             input int edge_count);
         string problems;
