@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists logic layout deps test sim clean
+.PHONY: all netlists logic layout deps test sim clean records record-power
 
 all: netlists logic layout
 
@@ -54,6 +54,37 @@ doc/channel_tt.png: build/channel_tt.png
 # the committed picture of the drawn core, from its GDS (layout/picture.py, KLayout)
 doc/core_layout.png: layout/picture.py $(DRAWN:%=build/layout/%.gds)
 	$(PYTHON_EXE) layout/picture.py $@ $(DRAWN:%=build/layout/%.gds)
+
+# records: sweeps too long for CI, run by hand and committed with the run that made them; each
+# reruns its simulations, two at a time
+RECORDS := benches/records.toml
+CHARGES := 2e-15,3e-15,4e-15,6e-15,8e-15,12e-15,20e-15,30e-15
+PULSE_CHARGES := 1e-15,2e-15,4e-15,8e-15,15e-15,30e-15,60e-15
+VALUES ?= build/signoff/flotac/spec/values.csv
+
+records: doc/jitter_charge.png doc/pulses_fe.png record-power
+
+doc/records/jitter_charge.csv: all
+	signoff sim signoff/flotac.toml frontend --corner tt -j 2 --at cdet=6e-12 --at charge=$(CHARGES) --out build/records/jitter_charge
+	python3 -m flotac.records jitter build/records/jitter_charge $@ --made-by "make doc/jitter_charge.png: signoff sim signoff/flotac.toml frontend --corner tt --at cdet=6e-12 --at charge=$(CHARGES)"
+
+doc/jitter_charge.png: doc/records/jitter_charge.csv
+	python3 -m flotac.record_plots jitter $< $@
+
+doc/records/pulses_fe.csv: all
+	signoff sim $(RECORDS) pulses_fe --corner tt -j 2 --at cdet=6e-12 --at charge=$(PULSE_CHARGES) --out build/records/pulses_fe
+	python3 -m flotac.records pulses build/records/pulses_fe $@ --made-by "make doc/pulses_fe.png: signoff sim $(RECORDS) pulses_fe --corner tt --at cdet=6e-12 --at charge=$(PULSE_CHARGES)"
+
+doc/pulses_fe.png: doc/records/pulses_fe.csv
+	python3 -m flotac.record_plots pulses build/records/pulses_fe $@
+
+record-power doc/records/power.csv: all
+	signoff sim $(RECORDS) power channel --corner tt -j 2 --out build/records/power
+	python3 -m flotac.records power build/records/power doc/records/power.csv --made-by "make record-power: signoff sim $(RECORDS) power channel --corner tt"
+
+# VALUES is a values.csv from a signoff run of signoff/flotac.toml; its trim logs are read beside it
+doc/offset_trim.png: $(VALUES)
+	python3 -m flotac.offset_trim $(VALUES) doc/records/offset_trim.csv $@
 
 clean:
 	rm -rf build

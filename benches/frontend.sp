@@ -1,8 +1,9 @@
-flotac front end: calibrated trip, threshold for 2 fC, 8 fC hit, jitter estimate at the comparator
+flotac front end: calibrated trip, threshold for 2 fC, timed hit (8 fC), jitter estimate at the comparator
 
 .include ../spice/flotac_channel.spice
 
 .param cdet=6e-12
+.param charge=8e-15
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
@@ -13,6 +14,8 @@ cb avdd ibias 10p
 cdet in 0 {cdet}
 vsens in sensor dc 0
 isens sensor 0 dc 0 ac 1 pwl(0 0 1 0)
+* the timed hit's charge, read once from the operating point
+vcharge charge 0 {charge}
 
 * code bits, cal and eq from the control section
 vd6 d6 0 0
@@ -64,11 +67,12 @@ let noise_in = 0
 let noise_cal = 0
 let start = 4e-9
 let peak_2fc = 2 * 2e-15 / 1.2e-9
-let peak_8fc = 2 * 8e-15 / 1.2e-9
+let peak_hit = 0
 
 op
 let const.vsupply = v(avdd)
 let const.half = 0.5 * v(avdd)
+let const.peak_hit = 2 * v(charge) / 1.2e-9
 destroy all
 setplot const
 
@@ -169,7 +173,7 @@ destroy all
 setplot const
 alter vcal dc = 0
 
-* 8 fC hit at the threshold for 2 fC
+* timed hit at the threshold for 2 fC
 let rest = trip_code + thr_2fc
 let weight = 64
 foreach pin vd6 vd5 vd4 vd3 vd2 vd1 vd0
@@ -178,7 +182,7 @@ foreach pin vd6 vd5 vd4 vd3 vd2 vd1 vd0
   let rest = rest - weight * floor(rest / weight)
   let weight = weight / 2
 end
-alter @isens[pwl] = [ 0 0 $&start 0 4.6e-9 $&peak_8fc 5.2e-9 0 ]
+alter @isens[pwl] = [ 0 0 $&start 0 4.6e-9 $&peak_hit 5.2e-9 0 ]
 tran 5p 24n
 let fe = v(xchannel.xfrontend.fe_out)
 let o1 = v(xchannel.xfrontend.xdisc.o1p) - v(xchannel.xfrontend.xdisc.o1n)

@@ -1,0 +1,295 @@
+import numpy as np
+import pytest
+
+from flotac import fe_pulse, offset_trim, records
+
+HIT = 10e-9
+STEP = 5e-12
+
+
+def pulse_case(amplitude=0.1, rise=1e-9, lift=0.017, lift_at=20e-9, tau=100e-9, stop=300e-9):
+    """fe_out: a linear rise of `rise` to amplitude, then an exponential return; bl: a linear rise
+    to `lift` over `lift_at`, then an exponential return with tau."""
+    time = np.arange(0.0, stop, STEP)
+    since = time - HIT
+    fe = np.where(since < 0, 0.0, np.where(since < rise, amplitude * since / rise,
+                                          amplitude * np.exp(-(since - rise) / 3e-9)))
+    bl = np.where(since < 0, 0.0, np.where(since < lift_at, lift * since / lift_at,
+                                          lift * np.exp(-(since - lift_at) / tau)))
+    return time, 0.28 + fe, 0.28 + bl
+
+
+# front-end pulse
+
+def test_pulse_known_answer():
+    time, fe, bl = pulse_case()
+    pulse = fe_pulse.measure(time, fe, bl, HIT)
+    assert pulse.peak_mv == pytest.approx(100.0, abs=0.1)
+    assert pulse.peak_ns == pytest.approx(1.0, abs=0.01)
+    # a linear edge spends 80 % of its time between 10 and 90 %
+    assert pulse.rise_ns == pytest.approx(0.8, abs=0.01)
+    assert pulse.bl_lift_mv == pytest.approx(17.0, abs=0.05)
+    assert pulse.bl_lift_ns == pytest.approx(20.0, abs=0.01)
+    assert pulse.bl_later_mv == pytest.approx(17.0 * np.exp(-1), abs=0.05)
+
+
+def test_pulse_scales_with_amplitude_and_rise():
+    time, fe, bl = pulse_case(amplitude=0.2, rise=2e-9, lift=0.005)
+    pulse = fe_pulse.measure(time, fe, bl, HIT)
+    assert pulse.peak_mv == pytest.approx(200.0, abs=0.2)
+    assert pulse.rise_ns == pytest.approx(1.6, abs=0.01)
+    assert pulse.bl_lift_mv == pytest.approx(5.0, abs=0.05)
+
+
+def test_pulse_against_its_own_level():
+    time, fe, bl = pulse_case()
+    pulse = fe_pulse.measure(time, fe + 0.05, bl - 0.02, HIT)
+    assert pulse.peak_mv == pytest.approx(100.0, abs=0.1)
+    assert pulse.bl_lift_mv == pytest.approx(17.0, abs=0.05)
+
+
+def test_falling_pulse_fails():
+    time, fe, bl = pulse_case()
+    with pytest.raises(fe_pulse.MeasureError):
+        fe_pulse.measure(time, 0.56 - fe, bl, HIT)
+
+
+def test_short_record_fails():
+    time, fe, bl = pulse_case(stop=100e-9)
+    with pytest.raises(fe_pulse.MeasureError, match="ends before"):
+        fe_pulse.measure(time, fe, bl, HIT)
+
+
+def test_garbled_waveform_fails():
+    time, fe, bl = pulse_case()
+    fe[100] = np.nan
+    with pytest.raises(fe_pulse.MeasureError):
+        fe_pulse.measure(time, fe, bl, HIT)
+    with pytest.raises(fe_pulse.MeasureError):
+        fe_pulse.measure(time, fe[:-5], bl, HIT)
+    with pytest.raises(fe_pulse.MeasureError):
+        fe_pulse.measure(time, fe, bl, time[1])
+
+
+def test_pulse_post_script(tmp_path, monkeypatch, capsys):
+    time, fe, bl = pulse_case()
+    lines = [f"time {fe_pulse.FRONT_END} {fe_pulse.BASELINE}"]
+    lines += [f"{t:.9e} {f:.9e} {b:.9e}" for t, f, b in zip(time[::10], fe[::10], bl[::10])]
+    (tmp_path / "pulse.txt").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert fe_pulse.main(["--hit", "10e-9"]) == 0
+    printed = records.read_figures(capsys.readouterr().out, records.PULSE_FIGURES)
+    assert printed["peak_mv"] == pytest.approx(100.0, abs=0.5)
+    (tmp_path / "pulse.txt").write_text(f"time {fe_pulse.FRONT_END}\n0 0.28\n1e-9 0.28\n")
+    with pytest.raises(fe_pulse.MeasureError):
+        fe_pulse.main(["--hit", "10e-9"])
+
+
+# figures from logs
+
+def test_figures_known_answer():
+    text = "jitter_ps = 27.2183\nhit_charge = 8e-15 from= 3e-09\ncode = 32\n"
+    assert records.read_figures(text, ["jitter_ps", "code"]) == {"jitter_ps": 27.2183, "code": 32.0}
+
+
+def test_figures_missing_twice_or_garbled_fail():
+    with pytest.raises(records.RecordError, match="found 0"):
+        records.read_figures("code = 32\n", ["jitter_ps"])
+    with pytest.raises(records.RecordError, match="found 2"):
+        records.read_figures("code = 32\ncode = 33\n", ["code"])
+    with pytest.raises(records.RecordError, match="not a number"):
+        records.read_figures("code = thirty\n", ["code"])
+    with pytest.raises(records.RecordError, match="not finite"):
+        records.read_figures("code = nan\n", ["code"])
+
+
+def frontend_run(out, charge, measured=None, jitter=27.0, drop=None):
+    folder = out / "spec" / "frontend" / f"tt_cdet_6e-12_charge_{charge:g}"
+    folder.mkdir(parents=True)
+    figures = {name: 1.0 for name in records.JITTER_FIGURES}
+    figures["jitter_ps"] = jitter
+    if drop:
+        del figures[drop]
+    lines = [f"hit_charge          =  {measured or charge:e} from=  3e-09 to=  8e-09"]
+    lines += [f"{name} = {value}" for name, value in figures.items()]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    (folder / "cells.spice").write_text("* flotac_tia, extracted by Magic\n* flotac_dac\n")
+    return folder
+
+
+def test_jitter_rows_sorted_by_charge(tmp_path):
+    frontend_run(tmp_path, 2e-15, jitter=90.0)
+    frontend_run(tmp_path, 12e-15, jitter=20.0)
+    frontend_run(tmp_path, 3e-15, jitter=60.0)
+    rows, folders = records.jitter_rows(tmp_path)
+    assert [row["charge_fc"] for row in rows] == pytest.approx([2, 3, 12])
+    assert [row["jitter_ps"] for row in rows] == [90.0, 60.0, 20.0]
+    assert records.netlist_words(folders).startswith("extracted core (flotac_tia)")
+
+
+def test_jitter_rows_refuse_a_hit_of_another_charge(tmp_path):
+    frontend_run(tmp_path, 2e-15, measured=8e-15)
+    with pytest.raises(records.RecordError, match="not 2e-15"):
+        records.jitter_rows(tmp_path)
+
+
+def test_jitter_rows_missing_runs_or_figures_fail(tmp_path):
+    with pytest.raises(records.RecordError, match="no runs"):
+        records.jitter_rows(tmp_path)
+    frontend_run(tmp_path, 4e-15, drop="thr_2fc")
+    with pytest.raises(records.RecordError, match="thr_2fc"):
+        records.jitter_rows(tmp_path)
+
+
+def test_swept_value_and_corner_from_folder_name():
+    assert records.swept("ss_cold_cdet_6e-12_charge_3e-15", "charge") == pytest.approx(3e-15)
+    assert records.swept("tt_charge_6e-14_cdet_6e-12", "charge") == pytest.approx(6e-14)
+    assert records.corner_of("ss_cold_cdet_6e-12") == "ss_cold"
+    assert records.corner_of("ff_cold") == "ff_cold"
+    with pytest.raises(records.RecordError):
+        records.swept("tt_cdet_6e-12", "charge")
+    with pytest.raises(records.RecordError):
+        records.corner_of("nokit_cdet_6e-12")
+
+
+def power_runs(out, figures, channel_power=6.08, fallback=False):
+    power = out / "spec" / "power" / "tt"
+    channel = out / "spec" / "channel" / "tt"
+    for folder in (power, channel):
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("* flotac_disc, extracted by Magic\n")
+    lines = [f"{name} = {value}" for name, value in figures.items()]
+    if fallback:
+        lines.append("Transient op finished successfully")
+    (power / "run.log").write_text("\n".join(lines) + "\n")
+    (channel / "run.log").write_text(f"power_mw = {channel_power}\n")
+
+
+def power_figures():
+    currents = dict(zip(records.BLOCKS, (2550.0, 250.0, 0.0, 400.0, 10.0, 120.0, 0.5, 2.0)))
+    figures = {}
+    for block, current in currents.items():
+        figures[f"{block}_ua"] = current
+        figures[f"{block}_mw"] = 0 if block == "baseline" else 1.8e-3 * current
+    figures["sum_mw"] = 1.8e-3 * sum(currents.values())
+    return figures
+
+
+def test_power_rows_known_answer(tmp_path):
+    power_runs(tmp_path, power_figures())
+    rows, _ = records.power_rows(tmp_path)
+    table = {row["block"]: row for row in rows}
+    assert table["TIA"]["power_mw"] == pytest.approx(4.59)
+    assert table["sum"]["current_ua"] == pytest.approx(3332.5)
+    assert table["sum"]["power_mw"] == pytest.approx(5.9985)
+    assert table["channel bench power_mw"]["power_mw"] == 6.08
+
+
+def test_power_rows_fail_on_fallback_or_missing_block(tmp_path):
+    power_runs(tmp_path / "a", power_figures(), fallback=True)
+    with pytest.raises(records.RecordError, match="operating point"):
+        records.power_rows(tmp_path / "a")
+    figures = power_figures()
+    del figures["dac_mw"]
+    power_runs(tmp_path / "b", figures)
+    with pytest.raises(records.RecordError, match="dac_mw"):
+        records.power_rows(tmp_path / "b")
+
+
+def test_record_round_trip_and_garbled(tmp_path):
+    path = tmp_path / "record.csv"
+    records.write_record(path, "make x: a run", ["charge_fc", "jitter_ps"],
+                         [{"charge_fc": 2, "jitter_ps": 91.5}, {"charge_fc": 8, "jitter_ps": 27.2}])
+    columns, first = records.read_record(path, ["charge_fc", "jitter_ps"])
+    assert first == "make x: a run"
+    assert columns["jitter_ps"].tolist() == [91.5, 27.2]
+    path.write_text("charge_fc,jitter_ps\n2,91.5\n8,27.2\n")
+    with pytest.raises(records.RecordError):
+        records.read_record(path, ["charge_fc", "jitter_ps"])
+    path.write_text("make x: a run\ncharge_fc,jitter_ps\n2,ninety\n")
+    with pytest.raises(records.RecordError, match="not a number"):
+        records.read_record(path, ["charge_fc", "jitter_ps"])
+    path.write_text("make x: a run\ncharge_fc,jitter_ps\n2\n")
+    with pytest.raises(records.RecordError, match="too few"):
+        records.read_record(path, ["charge_fc", "jitter_ps"])
+    with pytest.raises(records.RecordError, match="cannot read"):
+        records.read_record(tmp_path / "none.csv", ["charge_fc"])
+
+
+# offset before and after calibration
+
+def values_file(path, rows, header="row,where,value,unit,netlist"):
+    lines = [header] + [f"{row},{where},{value},mV,schematic" for row, where, value in rows]
+    lines.insert(1, "jitter_8fc_6pf,tt cdet=6e-12,27.2,ps,schematic")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def offset_rows(corner, befores, afters):
+    rows = []
+    for sample, (before, after) in enumerate(zip(befores, afters), start=1):
+        rows.append(("offset_before_trim", f"{corner} sample {sample}", before))
+        rows.append(("offset_after_trim", f"{corner} sample {sample}", after))
+    return rows
+
+
+def test_offsets_known_answer(tmp_path):
+    path = values_file(tmp_path / "values.csv", offset_rows("tt", [1.0, -3.0, 5.0], [0.2, -0.4, 1.6])
+                       + offset_rows("ff_cold", [2.0, 4.0], [0.1, 0.3]))
+    offsets, netlists = offset_trim.read_offsets(path)
+    assert netlists == ["schematic"]
+    assert offsets["tt"][2] == (-3.0, -0.4)
+    rows = offset_trim.summary(offsets)
+    assert [row["corner"] for row in rows] == ["tt", "ff_cold"]
+    tt = rows[0]
+    assert tt["before_mean_mv"] == pytest.approx(1.0)
+    assert tt["before_sigma_mv"] == pytest.approx(4.0)
+    assert (tt["after_min_mv"], tt["after_max_mv"]) == (-0.4, 1.6)
+    assert tt["after_worst_mv"] == 1.6
+    assert tt["after_within_budget"] == 2
+
+
+def test_worst_offset_either_order_and_sign():
+    assert offset_trim.worst([0.3, -1.2]) == -1.2
+    assert offset_trim.worst([-1.2, 0.3]) == -1.2
+    assert offset_trim.worst([1.4, -0.2]) == 1.4
+    assert offset_trim.worst([-0.2, 1.4]) == 1.4
+    with pytest.raises(records.RecordError):
+        offset_trim.worst([])
+
+
+def test_offsets_missing_or_garbled_fail(tmp_path):
+    rows = offset_rows("tt", [1.0, 2.0], [0.1, 0.2])
+    with pytest.raises(records.RecordError, match="differ"):
+        offset_trim.read_offsets(values_file(tmp_path / "a.csv", rows[:-1]))
+    with pytest.raises(records.RecordError, match="not a number"):
+        offset_trim.read_offsets(values_file(tmp_path / "b.csv", rows[:-1] + [(rows[-1][0], rows[-1][1], "x")]))
+    with pytest.raises(records.RecordError, match="where"):
+        offset_trim.read_offsets(values_file(tmp_path / "c.csv", [("offset_after_trim", "nokit sample 1", 0.1)]))
+    with pytest.raises(records.RecordError, match="not a values.csv"):
+        offset_trim.read_offsets(values_file(tmp_path / "d.csv", rows, header="name,value"))
+    with pytest.raises(records.RecordError, match="no offset_before_trim"):
+        offset_trim.read_offsets(values_file(tmp_path / "e.csv", []))
+    with pytest.raises(records.RecordError, match="twice"):
+        offset_trim.read_offsets(values_file(tmp_path / "f.csv", rows + rows[:1]))
+    with pytest.raises(records.RecordError, match="cannot read"):
+        offset_trim.read_offsets(tmp_path / "none.csv")
+
+
+def test_steps_from_trim_logs(tmp_path):
+    path = values_file(tmp_path / "values.csv", offset_rows("ss_hot", [1.0, 2.0], [0.1, 0.2]))
+    offsets, _ = offset_trim.read_offsets(path)
+    trim = tmp_path / "trim"
+    for sample, (lsb, middle) in enumerate([(0.52, 0.50), (0.60, 0.70)], start=1):
+        folder = trim / f"ss_hot_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(
+            f"trials 32:0\noffset_after_mv = 0.1\ncode = 29\nlsb_mv = {lsb}\nstep_mid_mv = {middle}\nsat = 0\n")
+    steps = offset_trim.read_steps(trim, offsets)
+    row = offset_trim.summary(offsets, steps)[0]
+    assert row["lsb_mean_mv"] == pytest.approx(0.56)
+    assert (row["lsb_min_mv"], row["lsb_max_mv"]) == (0.52, 0.60)
+    assert (row["step_mid_min_mv"], row["step_mid_max_mv"]) == (0.50, 0.70)
+    (trim / "ss_hot_sample_2" / "command.log").write_text("trim failed: ngspice ended early\n")
+    with pytest.raises(records.RecordError, match="lsb_mv"):
+        offset_trim.read_steps(trim, offsets)
