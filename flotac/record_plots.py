@@ -7,6 +7,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from matplotlib import ticker
 import numpy as np
 
 from flotac.fe_pulse import BASELINE, FRONT_END, level_before
@@ -31,6 +32,13 @@ def jitter(record, target):
     right.set_xlabel("charge (fC)")
     right.set_ylabel("slope of o1 at the crossing (mV/ns)")
     right.grid(True, which="both", lw=0.3)
+    for axis in (left, right):
+        axis.xaxis.set_major_locator(ticker.FixedLocator(charge))
+        axis.xaxis.set_minor_locator(ticker.NullLocator())
+        axis.xaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
+        axis.yaxis.set_major_locator(ticker.LogLocator(subs=(1.0, 2.0, 5.0)))
+        axis.yaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
+        axis.yaxis.set_minor_formatter(ticker.NullFormatter())
     figure.suptitle(f"frontend bench, tt, 6 pF, extracted core, threshold for 2 fC "
                     f"({', '.join(str(t) for t in thresholds)} steps)", fontsize=9)
     figure.tight_layout()
