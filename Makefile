@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists logic layout deps test sim clean records record-power
+.PHONY: all netlists logic layout deps test sim clean records record-power record-calibration
 
 all: netlists logic layout
 
@@ -62,7 +62,7 @@ CHARGES := 2e-15,3e-15,4e-15,6e-15,8e-15,12e-15,20e-15,30e-15
 PULSE_CHARGES := 1e-15,2e-15,4e-15,8e-15,15e-15,30e-15,60e-15
 VALUES ?= build/signoff/flotac/spec/values.csv
 
-records: doc/jitter_charge.png doc/pulses_fe.png record-power
+records: doc/jitter_charge.png doc/pulses_fe.png record-power doc/walk_tot.png record-calibration
 
 doc/records/jitter_charge.csv: all
 	signoff sim signoff/flotac.toml frontend --corner tt -j 2 --at cdet=6e-12 --at charge=$(CHARGES) --out build/records/jitter_charge
@@ -82,8 +82,45 @@ record-power doc/records/power.csv: all
 	signoff sim $(RECORDS) power channel --corner tt -j 2 --out build/records/power
 	python3 -m flotac.records power build/records/power doc/records/power.csv --made-by "make record-power: signoff sim $(RECORDS) power channel --corner tt"
 
+# model records: the model at its corners' parameters (model/params/CORNER.svh), in Icarus
+MODEL := model/flotac_frontend_model.sv model/flotac_dac_model.sv model/flotac_disc_model.sv model/flotac_channel_model.sv
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold
+WALK_HITS := 3000
+CALIBRATION_OFFSETS := 20
+CALIBRATION_RUNS := 100
+
+build/records/walk/charges.txt: flotac/walk.py
+	@mkdir -p $(@D)
+	python3 -m flotac.walk charges $@ --count $(WALK_HITS) --seed 1
+
+# the hits run in two parts (make -j2), each with its own noise seed
+build/records/walk/charges_%.txt: build/records/walk/charges.txt
+	awk 'NR % 2 == $* % 2' $< > $@
+
+build/records/walk/walk_%.vvp: model/params/tt.svh $(MODEL) model/records/flotac_walk_record.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -P flotac_walk_record.SEED=$* -o $@ $^
+
+build/records/walk/hits_%.txt: build/records/walk/walk_%.vvp build/records/walk/charges_%.txt
+	vvp -n $< +charges=build/records/walk/charges_$*.txt +hits=$@.part
+	mv $@.part $@
+
+doc/walk_tot.png: build/records/walk/hits_1.txt build/records/walk/hits_2.txt
+	python3 -m flotac.walk record $^ --record doc/records/walk_tot.csv --picture $@ --expected $(WALK_HITS) --made-by "make doc/walk_tot.png: model/records/flotac_walk_record.sv in Icarus, model at tt (model/params/tt.svh), noise on, $(WALK_HITS) Landau hits (flotac/walk.py, seed 1), threshold TRIP_CODE + THR_2FC"
+
+build/records/calibration/%.vvp: model/params/%.svh $(MODEL) rtl/flotac_cal.sv model/records/flotac_calibration_record.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -P flotac_calibration_record.OFFSETS=$(CALIBRATION_OFFSETS) -P flotac_calibration_record.RUNS=$(CALIBRATION_RUNS) -o $@ $^
+
+build/records/calibration/%.txt: build/records/calibration/%.vvp
+	vvp -n $< +results=$@.part
+	mv $@.part $@
+
+record-calibration: $(MODEL_CORNERS:%=build/records/calibration/%.txt)
+	python3 -m flotac.calibration_record $^ --record doc/records/calibration.csv --expected $$(($(CALIBRATION_OFFSETS) * $(CALIBRATION_RUNS))) --made-by "make record-calibration: model/records/flotac_calibration_record.sv with rtl/flotac_cal.sv in Icarus, model at each corner (model/params/CORNER.svh), cal-mode noise on, thr 0, $(CALIBRATION_OFFSETS) trip positions over 4 steps, $(CALIBRATION_RUNS) calibrations each"
+
 # VALUES is a values.csv from a signoff run of signoff/flotac.toml; its trim logs are read beside it
-doc/offset_trim.png: $(VALUES)
+doc/offset_trim.png: $(VALUES) flotac/offset_trim.py
 	python3 -m flotac.offset_trim $(VALUES) doc/records/offset_trim.csv $@
 
 clean:

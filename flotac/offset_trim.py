@@ -149,12 +149,21 @@ def plot(offsets, steps, target, title):
                            label="code 31 to 32" if position == 0 else None)
         step_axis.set_xticks(range(len(corners)), corners)
         step_axis.set_ylabel("DAC step at fe_out (mV)")
-        step_axis.legend(loc="upper right", fontsize=8)
+        step_axis.legend(loc="best", fontsize=8)
         step_axis.set_title("DAC step, per seed", fontsize=9)
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
     plt.close(figure)
+
+
+def shown(path):
+    """The path from its run's build folder on, as any checkout of the project names it."""
+    parts = Path(path).parts
+    if "build" in parts:
+        index = len(parts) - 1 - parts[::-1].index("build")
+        return str(Path(*parts[index:]))
+    return str(path)
 
 
 def main(argv=None):
@@ -176,7 +185,7 @@ def main(argv=None):
         source = f"trim bench, {samples} runs; DAC step from the trim logs; {netlist}"
     else:
         source = f"trim bench, {samples} runs; no trim logs beside it, so no DAC step"
-    first = (f"make doc/offset_trim.png VALUES={args.values}: rows {BEFORE} and {AFTER} "
+    first = (f"make doc/offset_trim.png VALUES={shown(args.values)} (a signoff run of signoff/flotac.toml): rows {BEFORE} and {AFTER} "
              f"(values.csv netlist column: {', '.join(netlists)}); {source}")
     rows = summary(offsets, steps)
     write_record(args.record, first, list(rows[0]), rows)

@@ -21,7 +21,7 @@ MOST_PROBABLE_FC = 8.0
 SCALE_FC = 1.5
 LOWEST_FC = 1.0
 HIGHEST_FC = 60.0
-DEGREE = 3
+DEGREE = 5
 
 
 @dataclass
@@ -94,6 +94,19 @@ def read_hits(path):
     return hits, missed, asymptote[0]
 
 
+def read_parts(paths):
+    """Hits of several runs of the bench; their noiseless asymptotes must agree to the picosecond."""
+    hits, missed, asymptotes = [], [], []
+    for path in paths:
+        part_hits, part_missed, asymptote = read_hits(path)
+        hits += part_hits
+        missed += part_missed
+        asymptotes.append(asymptote)
+    if max(asymptotes) - min(asymptotes) > 0.001:
+        raise RecordError(f"asymptotic times of arrival differ between parts: {asymptotes}")
+    return hits, missed, asymptotes[0]
+
+
 def fit_walk(tot_ns, walk_ns, degree=DEGREE):
     """Least-squares polynomial of the walk in time over threshold, and the walk left after it."""
     tot_ns, walk_ns = np.asarray(tot_ns, dtype=float), np.asarray(walk_ns, dtype=float)
@@ -151,9 +164,10 @@ def main(argv=None):
     draw.add_argument("--count", type=int, default=3000)
     draw.add_argument("--seed", type=int, default=1)
     record = commands.add_parser("record", help="fit the bench's hits, write the CSV and the plot")
-    record.add_argument("hits")
-    record.add_argument("record")
-    record.add_argument("picture")
+    record.add_argument("hits", nargs="+", help="the bench's outputs, one for each part of the charges")
+    record.add_argument("--record", required=True)
+    record.add_argument("--picture", required=True)
+    record.add_argument("--expected", type=int, required=True, help="hits in all the parts")
     record.add_argument("--made-by", required=True)
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
 
@@ -162,7 +176,9 @@ def main(argv=None):
         Path(args.target).write_text("".join(f"{charge:.6f}\n" for charge in charges))
         return 0
 
-    hits, missed, asymptote = read_hits(args.hits)
+    hits, missed, asymptote = read_parts(args.hits)
+    if len(hits) + len(missed) != args.expected:
+        raise RecordError(f"{len(hits) + len(missed)} hits in the bench's outputs, expected {args.expected}")
     tot = np.array([hit.tot_ns for hit in hits])
     walk = np.array([hit.toa_ns for hit in hits]) - asymptote
     fit = fit_walk(tot, walk)

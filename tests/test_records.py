@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from flotac import fe_pulse, offset_trim, records
+from flotac import calibration_record, fe_pulse, offset_trim, records, walk
 
 HIT = 10e-9
 STEP = 5e-12
@@ -293,3 +293,154 @@ def test_steps_from_trim_logs(tmp_path):
     (trim / "ss_hot_sample_2" / "command.log").write_text("trim failed: ngspice ended early\n")
     with pytest.raises(records.RecordError, match="lsb_mv"):
         offset_trim.read_steps(trim, offsets)
+
+
+# walk against time over threshold
+
+def test_landau_charges_have_their_mode_and_range():
+    charges = walk.landau_charges(20000, seed=3)
+    assert charges.min() >= walk.LOWEST_FC and charges.max() <= walk.HIGHEST_FC
+    counts, edges = np.histogram(charges, bins=np.arange(1.0, 30.0, 0.5))
+    assert edges[np.argmax(counts)] + 0.25 == pytest.approx(walk.MOST_PROBABLE_FC, abs=0.5)
+    assert np.median(charges) > walk.MOST_PROBABLE_FC
+    assert np.array_equal(charges[:10], walk.landau_charges(20000, seed=3)[:10])
+
+
+def test_walk_fit_recovers_a_known_correction():
+    rng = np.random.default_rng(5)
+    tot = rng.uniform(3.0, 12.0, 2000)
+    truth = [0.002, -0.05, 0.2, 1.1]
+    walk_ns = np.polyval(truth, tot) + rng.normal(0.0, 0.010, len(tot))
+    fit = walk.fit_walk(tot, walk_ns)
+    grid = np.linspace(3.5, 11.5, 9)
+    assert fit.correction(grid) == pytest.approx(np.polyval(truth, grid), abs=0.002)
+    assert fit.left_rms_ps == pytest.approx(10.0, rel=0.05)
+    assert fit.walk_rms_ps > 5 * fit.left_rms_ps
+    assert fit.walk_range_ps == pytest.approx(1e3 * np.ptp(walk_ns))
+    assert fit.left_range_ps == pytest.approx(1e3 * np.ptp(walk_ns - np.polyval(truth, tot)), rel=0.1)
+
+
+def test_walk_fit_follows_an_exponential_walk_and_its_sign():
+    # a linear front end's walk falls about exponentially with time over threshold
+    tot = np.linspace(3.0, 8.0, 400)
+    walk_ns = 0.8 * np.exp(-(tot - 3.0) / 1.2)
+    fit = walk.fit_walk(tot, walk_ns)
+    assert fit.correction(3.0) == pytest.approx(0.8, abs=0.002)
+    assert fit.correction(8.0) == pytest.approx(0.8 * np.exp(-5 / 1.2), abs=0.002)
+    assert fit.left_rms_ps < 1.0
+    assert walk.fit_walk(tot, -walk_ns).correction(3.0) == pytest.approx(-0.8, abs=0.002)
+
+
+def test_walk_fit_refuses_too_few_or_garbled_points():
+    few = np.arange(1.0, walk.DEGREE + 2.0)
+    with pytest.raises(records.RecordError):
+        walk.fit_walk(few, 0.1 * few)
+    with pytest.raises(records.RecordError):
+        walk.fit_walk(np.linspace(1, 5, 10), np.r_[np.zeros(9), np.nan])
+
+
+def test_hits_file(tmp_path):
+    path = tmp_path / "hits.txt"
+    lines = ["asymptote 2.5", "miss 1.2"] + [f"hit {q} {2.5 + 1 / q} {q / 2}" for q in (3, 5, 8, 13, 30, 60, 9)]
+    path.write_text("\n".join(lines) + "\n")
+    hits, missed, asymptote = walk.read_hits(path)
+    assert (len(hits), missed, asymptote) == (7, [1.2], 2.5)
+    assert hits[2].toa_ns == pytest.approx(2.625) and hits[2].tot_ns == 4.0
+    path.write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(records.RecordError, match="asymptote"):
+        walk.read_hits(path)
+    path.write_text("\n".join(lines + ["hit 4 2.7"]) + "\n")
+    with pytest.raises(records.RecordError, match="cannot read"):
+        walk.read_hits(path)
+    path.write_text("\n".join(lines + ["hit 4 2.7 -1"]) + "\n")
+    with pytest.raises(records.RecordError, match="not positive"):
+        walk.read_hits(path)
+    with pytest.raises(records.RecordError, match="cannot read"):
+        walk.read_hits(tmp_path / "none.txt")
+
+
+def test_hits_of_two_parts(tmp_path):
+    first, second = tmp_path / "hits_1.txt", tmp_path / "hits_2.txt"
+    rows = [f"hit {q} {2.5 + 1 / q} {q / 2}" for q in (3, 5, 8, 13, 30, 60, 9)]
+    first.write_text("asymptote 2.5\n" + "\n".join(rows) + "\n")
+    second.write_text("asymptote 2.5\nmiss 1.1\n" + "\n".join(rows) + "\n")
+    hits, missed, asymptote = walk.read_parts([first, second])
+    assert (len(hits), missed, asymptote) == (14, [1.1], 2.5)
+    second.write_text("asymptote 2.51\n" + "\n".join(rows) + "\n")
+    with pytest.raises(records.RecordError, match="differ"):
+        walk.read_parts([first, second])
+
+
+# calibration over noise seeds
+
+PARAMS = "params 1.000000 0.500000 34 150.000 50.000"
+
+
+def calibration_file(path, runs, params=PARAMS):
+    lines = ([params] if params else []) + [
+        f"run {lane} {run} {trim:.6f} {code} {err} {done} 60" for lane, run, trim, code, err, done in runs]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_residual_known_answer(tmp_path):
+    # trim 2.65 mV puts the trip at code 35.3: code 36 leaves 0.35 mV, code 35 is 0.15 mV short
+    path = calibration_file(tmp_path / "tt.txt", [(0, 0, 2.65, 36, 0, 1), (0, 1, 2.65, 35, 1, 0),
+                                                  (1, 0, 1.0, 32, 0, 1), (1, 1, 1.0, 35, 0, 1)])
+    params, runs = calibration_record.read_runs(path)
+    assert calibration_record.true_trip_code(2.65, params) == pytest.approx(35.3)
+    assert [calibration_record.residual_mv(run, params) for run in runs] == pytest.approx([0.35, -0.15, 0.0, 1.5])
+    row = calibration_record.summary("tt", params, runs, expected=4)
+    assert (row["residual_min_mv"], row["residual_max_mv"]) == pytest.approx((-0.15, 1.5))
+    assert row["residual_worst_mv"] == pytest.approx(1.5)
+    assert row["residual_outside_budget"] == 0
+    assert (row["code_off_noiseless"], row["code_off_most"]) == (2, 3)
+    assert (row["err"], row["err_rate"], row["done"], row["neither"]) == (1, 0.25, 3, 0)
+    assert "within +-1.5 mV" in calibration_record.line(row)
+
+
+def test_residual_worst_either_order(tmp_path):
+    # codes 34, 37 and 32 at a trip of 35.3 leave -0.65, +0.85 and -1.65 mV
+    low, high, far = (0, 0, 2.65, 34, 0, 1), (0, 1, 2.65, 37, 0, 1), (0, 2, 2.65, 32, 0, 1)
+    for pair, expected, outside in (((low, high), 0.85, 0), ((far, high), -1.65, 1)):
+        for runs in (pair, pair[::-1]):
+            params, read = calibration_record.read_runs(calibration_file(tmp_path / "tt.txt", runs))
+            row = calibration_record.summary("tt", params, read)
+            assert row["residual_worst_mv"] == pytest.approx(expected)
+            assert row["residual_outside_budget"] == outside
+    assert "outside" in calibration_record.line(row)
+
+
+def test_err_upper_bound():
+    # no error in 2000 calibrations bounds the rate near 3 / 2000
+    assert calibration_record.err_upper(0, 2000) == pytest.approx(0.0015, rel=0.01)
+    assert calibration_record.err_upper(0, 200) > calibration_record.ERR_BUDGET
+    assert calibration_record.err_upper(10, 2000) > 10 / 2000
+    with pytest.raises(records.RecordError):
+        calibration_record.err_upper(3, 2)
+
+
+def test_calibration_file_missing_or_garbled_fails(tmp_path):
+    good = [(0, 0, 2.65, 36, 0, 1)]
+    with pytest.raises(records.RecordError, match="params"):
+        calibration_record.read_runs(calibration_file(tmp_path / "a.txt", good, params=None))
+    with pytest.raises(records.RecordError, match="params"):
+        calibration_record.read_runs(calibration_file(tmp_path / "b.txt", good, params=PARAMS + "\n" + PARAMS))
+    with pytest.raises(records.RecordError, match="out of range"):
+        calibration_record.read_runs(calibration_file(tmp_path / "c.txt", [(0, 0, 2.65, 36, 2, 1)]))
+    with pytest.raises(records.RecordError, match="no runs"):
+        calibration_record.read_runs(calibration_file(tmp_path / "d.txt", []))
+    path = calibration_file(tmp_path / "e.txt", good)
+    path.write_text(path.read_text() + "run 0 1 2.65 36 0\n")
+    with pytest.raises(records.RecordError, match="cannot read"):
+        calibration_record.read_runs(path)
+    with pytest.raises(records.RecordError, match="cannot read"):
+        calibration_record.read_runs(tmp_path / "none.txt")
+    params, runs = calibration_record.read_runs(calibration_file(tmp_path / "f.txt", good))
+    with pytest.raises(records.RecordError, match="expected 2000"):
+        calibration_record.summary("tt", params, runs, expected=2000)
+
+
+def test_values_path_shown_from_its_build_folder():
+    assert offset_trim.shown("/tmp/run/build/signoff/flotac/spec/values.csv") == "build/signoff/flotac/spec/values.csv"
+    assert offset_trim.shown("values.csv") == "values.csv"

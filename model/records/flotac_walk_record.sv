@@ -1,6 +1,8 @@
 `timescale 1ns / 1ps
 
-module flotac_walk_record;
+module flotac_walk_record #(
+    parameter int SEED = 1
+);
     import flotac_model_params::*;
 
     localparam real SPACING_NS = 1000.0;
@@ -9,7 +11,6 @@ module flotac_walk_record;
 
     string charges_name;
     string hits_name;
-    int seed;
     int charges_file;
     int hits_file;
     real charge;
@@ -30,12 +31,12 @@ module flotac_walk_record;
     real reference_bl_mv;
 
     // the hits' channel, noise on, threshold for 2 fC above the trip
-    flotac_channel_model #(.SEED(1), .NOISE_ON(1'b1)) channel (
+    flotac_channel_model #(.SEED(SEED), .NOISE_ON(1'b1)) channel (
         .hit(hit), .charge_fc(charge_fc), .d(CODE), .cal(1'b0), .eq(1'b0), .trim_mv(0.0),
         .comp(comp), .fe_mv(fe_mv), .bl_mv(bl_mv));
 
     // the asymptotic time of arrival, from a noiseless hit of very large charge
-    flotac_channel_model #(.SEED(2), .NOISE_ON(1'b0)) reference (
+    flotac_channel_model #(.SEED(SEED + 100), .NOISE_ON(1'b0)) reference (
         .hit(reference_hit), .charge_fc(ASYMPTOTE_FC), .d(CODE), .cal(1'b0), .eq(1'b0),
         .trim_mv(0.0), .comp(reference_comp), .fe_mv(reference_fe_mv), .bl_mv(reference_bl_mv));
 
