@@ -11,7 +11,7 @@ from matplotlib import ticker
 import numpy as np
 
 from flotac.fe_pulse import BASELINE, FRONT_END, level_before
-from flotac.records import RecordError, netlist_words, read_record, run_folders, swept
+from flotac.records import RecordError, netlist_words, pulse_rows, read_record, run_folders, swept
 from flotac.wrdata import read_wrdata
 
 HIT_S = 10e-9
@@ -57,7 +57,7 @@ def pulses(out, target):
         runs.append((swept(folder, "charge") * 1e15, vectors))
     runs.sort(key=lambda run: run[0])
 
-    figure, (front, base) = plt.subplots(1, 2, figsize=(8, 3.4))
+    figure, (front, peak, base) = plt.subplots(1, 3, figsize=(10, 3.4))
     colours = plt.cm.viridis(np.linspace(0, 0.9, len(runs)))
     for (charge, vectors), colour in zip(runs, colours):
         time = vectors["time"]
@@ -70,6 +70,15 @@ def pulses(out, target):
     front.set_xlabel("time after the hit (ns)")
     front.set_ylabel("fe_out above its level (mV)")
     front.legend(fontsize=7, loc="upper right")
+    rows, _ = pulse_rows(out)
+    charges = np.array([row["charge_fc"] for row in rows])
+    peaks = np.array([row["peak_mv"] for row in rows])
+    gain = np.interp(8.0, charges, peaks) / 8.0
+    peak.plot(charges, peaks, "o-", color="tab:blue", label="peak at fe_out")
+    peak.plot(charges, gain * charges, "--", color="grey", lw=0.8, label=f"{gain:.2f} mV/fC (8 fC)")
+    peak.set_xlabel("charge (fC)")
+    peak.set_ylabel("peak above its level (mV)")
+    peak.legend(fontsize=7, loc="upper left")
     base.set_xlabel("time after the hit (ns)")
     base.set_ylabel("bl above its level (mV)")
     figure.suptitle(f"pulses_fe bench, tt, 6 pF, {netlist_words(folders)}", fontsize=8)
