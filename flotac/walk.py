@@ -196,7 +196,8 @@ def main(argv=None):
     rows += [{"figure": f"correction_c{power}_ns", "value": value}
              for power, value in zip(range(DEGREE, -1, -1), fit.coefficients)]
     write_record(args.record, args.made_by, ["figure", "value"], rows)
-    plot(hits, asymptote, fit, args.picture, f"{args.made_by.split(':')[0]}; model at tt, noise on")
+    plot(hits, asymptote, fit, args.picture,
+         f"walk record bench, model at tt, noise on, {len(hits) + len(missed)} Landau hits, threshold for 2 fC")
     return 0
 
 
