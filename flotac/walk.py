@@ -193,6 +193,10 @@ def main(argv=None):
         {"figure": "left_rms_ps", "value": fit.left_rms_ps},
         {"figure": "left_range_ps", "value": fit.left_range_ps},
     ]
+    # the same fit against the true charge, which no real channel knows, gives the walk that noise
+    # alone leaves at a given charge
+    by_charge = fit_walk(np.log([hit.charge_fc for hit in hits]), walk)
+    rows.append({"figure": "left_by_charge_rms_ps", "value": by_charge.left_rms_ps})
     rows += [{"figure": f"correction_c{power}_ns", "value": value}
              for power, value in zip(range(DEGREE, -1, -1), fit.coefficients)]
     write_record(args.record, args.made_by, ["figure", "value"], rows)
