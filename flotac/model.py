@@ -66,10 +66,27 @@ LAW_PASSES = 3
 # a starting law near the circuit's, used only to find the code of the first fit
 LAW_START = {"delay_ns": 1.0, "area_mv_ns": 15.0}
 
-REAL_PARAMETERS = ("FE_GAIN_MV_FC", "FE_TAU1_NS", "FE_TAU2_NS", "FE_TAU3_NS", "FE_DELAY_NS",
+REAL_PARAMETERS = ("FE_GAIN_MV_FC", "FE_TAU1_NS", "FE_TAU2_NS", "FE_ZETA", "FE_DELAY_NS",
                    "FE_NOISE_UV", "BL_TAU_NS", "DISC_OFFSET_MV", "DISC_DELAY_NS",
                    "DISC_AREA_MV_NS", "CAL_NOISE_UV", "CAL_TAU_NS", "DAC_LSB_MV")
 INT_PARAMETERS = ("TRIP_CODE", "THR_2FC")
+MEANINGS = {
+    "FE_GAIN_MV_FC": "peak at fe_out per fC",
+    "FE_TAU1_NS": "the transimpedance's real pole",
+    "FE_TAU2_NS": "the loop's pair: one over its natural frequency",
+    "FE_ZETA": "the loop's pair: damping",
+    "FE_DELAY_NS": "dead time from the sensor to fe_out",
+    "FE_NOISE_UV": "fe_out noise, 1 kHz to 10 GHz, rms",
+    "BL_TAU_NS": "baseline low-pass",
+    "DISC_OFFSET_MV": "trip at code 32 referred to fe_out, against bl",
+    "DISC_DELAY_NS": "delay to comp at large overdrive",
+    "DISC_AREA_MV_NS": "overdrive-time area the comparator needs to fire",
+    "CAL_NOISE_UV": "cal-mode decision noise, whole band, input referred",
+    "CAL_TAU_NS": "correlation time of that noise",
+    "DAC_LSB_MV": "DAC step referred to fe_out",
+    "TRIP_CODE": "noiseless dc search's c0",
+    "THR_2FC": "largest step count at which the model's 2 fC hit fires",
+}
 
 
 def read_columns(path, scale, names):
@@ -112,46 +129,60 @@ def first_crossing(t, y, level, rising=True, after=None):
     return t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
 
 
-def poles(taus):
-    """Time constants as distinct poles (1e-3 apart at least); zero or negative ones drop out."""
-    kept = sorted((float(tau) for tau in taus if tau > 0.0), reverse=True)
-    for k in range(1, len(kept)):
-        kept[k] = min(kept[k], kept[k - 1] * (1.0 - 1e-3))
-    return kept
+def poles(tau1_ns, tau2_ns, zeta):
+    """Poles in 1/ns of the front end: a real one at tau1_ns and a pair of natural time constant
+    tau2_ns and damping zeta; coincident poles are moved 1e-4 apart."""
+    found = [complex(-1.0 / tau1_ns)]
+    if abs(zeta - 1.0) < 1e-4:
+        zeta = 1.0 + 1e-4
+    if zeta < 1.0:
+        found += [complex(-zeta, np.sqrt(1.0 - zeta * zeta)) / tau2_ns,
+                  complex(-zeta, -np.sqrt(1.0 - zeta * zeta)) / tau2_ns]
+    else:
+        found += [complex(-zeta + np.sqrt(zeta * zeta - 1.0)) / tau2_ns,
+                  complex(-zeta - np.sqrt(zeta * zeta - 1.0)) / tau2_ns]
+    for k in range(1, len(found)):
+        for j in range(k):
+            if abs(found[k] - found[j]) < 1e-4 * abs(found[j]):
+                found[k] *= 1.0 + 2e-4
+    return found
 
 
-def ramp_response(t, taus):
-    """Response of unit-gain poles to a unit ramp starting at t = 0."""
+def ramp_response(t, pole_list):
+    """Response of unit-gain poles (1/ns, complex ones in pairs) to a unit ramp from t = 0."""
     t = np.asarray(t, float)
     after = np.clip(t, 0.0, None)
-    taus = poles(taus)
-    y = after - sum(taus)
-    for k, tau in enumerate(taus):
-        weight = tau
-        for j, other in enumerate(taus):
+    y = after + sum(1.0 / pole for pole in pole_list) + 0j
+    for k, pole in enumerate(pole_list):
+        weight = -1.0 / pole
+        for j, other in enumerate(pole_list):
             if j != k:
-                weight *= tau / (tau - other)
-        y = y + weight * np.exp(-after / tau)
-    return np.where(t > 0.0, y, 0.0)
+                weight *= -other / (pole - other)
+        y = y + weight * np.exp(pole * after)
+    return np.where(t > 0.0, y.real, 0.0)
 
 
-def triangle_response(t, taus):
+def triangle_response(t, pole_list):
     """Response of the poles to the sensor's triangle of unit area starting at t = 0."""
     slope = 4.0 / SENSOR_NS ** 2
-    return slope * (ramp_response(t, taus) - 2.0 * ramp_response(t - 0.5 * SENSOR_NS, taus)
-                    + ramp_response(t - SENSOR_NS, taus))
+    return slope * (ramp_response(t, pole_list) - 2.0 * ramp_response(t - 0.5 * SENSOR_NS, pole_list)
+                    + ramp_response(t - SENSOR_NS, pole_list))
 
 
-def pulse_model(t, charge_fc, gain_mv_fc, delay_ns, taus):
+def pulse_model(t, charge_fc, gain_mv_fc, delay_ns, tau1_ns, tau2_ns, zeta):
     """fe_out above its level in mV for a hit at t = 0: peak gain_mv_fc per fC."""
-    unit = triangle_response(np.arange(0.0, SENSOR_NS + 30.0 * sum(taus), 0.002), taus).max()
-    return gain_mv_fc * charge_fc * triangle_response(np.asarray(t, float) - delay_ns, taus) / unit
+    pole_list = poles(tau1_ns, tau2_ns, zeta)
+    span = SENSOR_NS + 5.0 * (tau1_ns + tau2_ns / min(zeta, 1.0))
+    coarse = np.arange(0.0, span, 0.02)
+    top = coarse[np.argmax(triangle_response(coarse, pole_list))]
+    unit = triangle_response(np.arange(top - 0.02, top + 0.02, 0.0005), pole_list).max()
+    return gain_mv_fc * charge_fc * triangle_response(np.asarray(t, float) - delay_ns, pole_list) / unit
 
 
 def pulse_shape(fit):
     """The front end's pulse from the fit, sampled from the hit, as a fraction of its peak."""
-    t = np.arange(0.0, SENSOR_NS + 6.0 * sum(fit["taus_ns"]), PULSE_SAMPLE_NS)
-    pulse = pulse_model(t, 1.0, 1.0, fit["delay_ns"], fit["taus_ns"])
+    t = np.arange(0.0, SENSOR_NS + 10.0, PULSE_SAMPLE_NS)
+    pulse = pulse_model(t, 1.0, 1.0, fit["delay_ns"], fit["tau1_ns"], fit["tau2_ns"], fit["zeta"])
     return t, pulse / pulse.max()
 
 
@@ -166,8 +197,9 @@ def edge_times(t, y, peak):
 
 
 def fit_front_end(t_ns, fe_mv, charge_fc, start_ns):
-    """Gain, dead time and three time constants of the front end from one hit starting at
-    start_ns, matched at the rising edge's crossing times, the peak and the fall through half."""
+    """Gain, dead time, real pole and the loop's pair (natural time constant and damping) of the
+    front end from one hit starting at start_ns, matched at the rising edge's crossing times, the
+    peak and the fall through half."""
     t = np.asarray(t_ns, float) - start_ns
     fe = np.asarray(fe_mv, float)
     if len(t) < 10 or t[0] > 0.0:
@@ -176,34 +208,33 @@ def fit_front_end(t_ns, fe_mv, charge_fc, start_ns):
     keep = t >= 0.0
     t, fe = t[keep], fe[keep]
     peak = fe.max()
-    if not peak > 0.0:
-        raise BenchError("the front end shows no pulse")
+    if not peak > -fe.min():
+        raise BenchError("the front end shows no positive pulse")
     edges = edge_times(t, fe, peak)
     if edges is None:
         raise BenchError("the front end's pulse does not rise and fall through half within the run")
     rise, fall = edges
-    grid = np.arange(0.0, t[-1], 0.002)
+    grid = np.arange(0.0, t[-1], 0.005)
 
     def residuals(p):
-        gain, delay, taus = p[0], p[1], p[2:]
-        model = pulse_model(grid, charge_fc, gain, delay, taus)
+        model = pulse_model(grid, charge_fc, *p)
         found = edge_times(grid, model, model.max())
         if found is None:
             return np.full(len(FIT_LEVELS) + 2, 1e3)
         return np.concatenate([(found[0] - rise) * 1e3, [(found[1] - fall) * 1e3 * FALL_WEIGHT,
                                                          (model.max() / peak - 1.0) * 1e3]])
 
-    guesses = ([0.1, 1.0, 0.4, 0.3], [0.2, 0.8, 0.8, 0.1], [0.05, 1.5, 0.3, 0.2])
+    # dead time, real pole, the pair's natural time constant and damping
+    guesses = ([0.1, 2.0, 0.4, 0.6], [0.05, 3.0, 0.3, 0.4], [0.15, 1.0, 0.5, 1.2])
     best = None
-    for delay, *taus in guesses:
-        start = [peak / charge_fc, delay] + taus
-        result = least_squares(residuals, start, bounds=([0.0, 0.0, 0.005, 0.005, 0.005],
-                                                         [1e3, 2.0, 20.0, 20.0, 20.0]))
+    for guess in guesses:
+        result = least_squares(residuals, [peak / charge_fc] + guess,
+                               bounds=([0.0, 0.0, 0.01, 0.01, 0.1], [1e3, 2.0, 20.0, 5.0, 5.0]))
         if best is None or result.cost < best.cost:
             best = result
-    rise_error = np.abs(best.fun[:len(FIT_LEVELS)]).max()
-    return {"gain_mv_fc": best.x[0], "delay_ns": best.x[1],
-            "taus_ns": sorted(best.x[2:], reverse=True), "rise_err_ps": rise_error,
+    gain, delay, tau1, tau2, zeta = best.x
+    return {"gain_mv_fc": gain, "delay_ns": delay, "tau1_ns": tau1, "tau2_ns": tau2, "zeta": zeta,
+            "rise_err_ps": np.abs(best.fun[:len(FIT_LEVELS)]).max(),
             "fall_err_ps": abs(best.fun[len(FIT_LEVELS)]) / FALL_WEIGHT}
 
 
@@ -354,9 +385,9 @@ def params_text(params, first_line):
         value = float(params[name])
         if not np.isfinite(value):
             raise BenchError(f"parameter {name} is not finite")
-        lines.append(f"    localparam real {name} = {value:.6g};")
+        lines.append(f"    localparam real {name} = {value:.6g};".ljust(48) + f"// {MEANINGS[name]}")
     for name in INT_PARAMETERS:
-        lines.append(f"    localparam int {name} = {int(params[name])};")
+        lines.append(f"    localparam int {name} = {int(params[name])};".ljust(48) + f"// {MEANINGS[name]}")
     lines.append("endpackage")
     return "\n".join(lines) + "\n"
 
@@ -628,8 +659,8 @@ def main():
     fit = frontend["fit"]
     print(f"time frontend {time.monotonic() - started:.0f} s")
     params = {
-        "FE_GAIN_MV_FC": fit["gain_mv_fc"], "FE_TAU1_NS": fit["taus_ns"][0],
-        "FE_TAU2_NS": fit["taus_ns"][1], "FE_TAU3_NS": fit["taus_ns"][2],
+        "FE_GAIN_MV_FC": fit["gain_mv_fc"], "FE_TAU1_NS": fit["tau1_ns"],
+        "FE_TAU2_NS": fit["tau2_ns"], "FE_ZETA": fit["zeta"],
         "FE_DELAY_NS": fit["delay_ns"], "FE_NOISE_UV": frontend["noise_fe_uv"],
         "BL_TAU_NS": frontend["bl_tau_ns"], "CAL_NOISE_UV": frontend["noise_cal_uv"],
         "CAL_TAU_NS": frontend["cal_tau_ns"], "TRIP_CODE": frontend["trip_code"],
@@ -677,8 +708,8 @@ def main():
         "toa_err_ps": largest_difference(toa, toa_model),
         **{f"toa_{q:g}fc_ns": toa[q] for q in CHARGES_FC},
         **{f"toa_{q:g}fc_model_ns": toa_model[q] for q in CHARGES_FC},
-        "gain_mv_fc": fit["gain_mv_fc"], "tau1_ns": fit["taus_ns"][0], "tau2_ns": fit["taus_ns"][1],
-        "tau3_ns": fit["taus_ns"][2], "fe_delay_ns": fit["delay_ns"],
+        "gain_mv_fc": fit["gain_mv_fc"], "tau1_ns": fit["tau1_ns"], "tau2_ns": fit["tau2_ns"],
+        "zeta": fit["zeta"], "fe_delay_ns": fit["delay_ns"],
         "fit_rise_err_ps": fit["rise_err_ps"], "fit_fall_err_ps": fit["fall_err_ps"],
         "noise_fe_uv": frontend["noise_fe_uv"],
         "bl_tau_ns": frontend["bl_tau_ns"], "offset_mv": params["DISC_OFFSET_MV"],

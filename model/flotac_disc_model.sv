@@ -15,9 +15,9 @@ module flotac_disc_model #(
     input logic eq,
     output logic dout
 );
-    // inputs that change within 50 ps of their last change are the front end's samples of a
+    // inputs that change within 200 ps of their last change are the front end's samples of a
     // continuous pulse and are taken as linear in between; longer gaps are held values
-    localparam real SAMPLE_NS = 0.05;
+    localparam real SAMPLE_NS = 0.2;
     localparam real NOISE_STEP_NS = CAL_TAU_NS / 10.0;
     localparam real NOISE_KEEP = $exp(-NOISE_STEP_NS / CAL_TAU_NS);
 

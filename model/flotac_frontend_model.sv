@@ -4,7 +4,7 @@ module flotac_frontend_model #(
     parameter real GAIN_MV_FC = flotac_model_params::FE_GAIN_MV_FC,
     parameter real TAU1_NS = flotac_model_params::FE_TAU1_NS,
     parameter real TAU2_NS = flotac_model_params::FE_TAU2_NS,
-    parameter real TAU3_NS = flotac_model_params::FE_TAU3_NS,
+    parameter real ZETA = flotac_model_params::FE_ZETA,
     parameter real DELAY_NS = flotac_model_params::FE_DELAY_NS,
     parameter real NOISE_UV = flotac_model_params::FE_NOISE_UV,
     parameter real BL_TAU_NS = flotac_model_params::BL_TAU_NS,
@@ -18,6 +18,8 @@ module flotac_frontend_model #(
 );
     localparam real SENSOR_NS = 1.2;
     localparam real FINE_NS = 0.01;
+    localparam real DECAY_NS = 0.1;
+    localparam real PAST_PEAK_NS = 3.0;
     localparam real COARSE_NS = BL_TAU_NS / 50.0;
     localparam real QUIET_MV = 1.0e-4;
     localparam int SLOTS = 8;
@@ -29,7 +31,7 @@ module flotac_frontend_model #(
     real scale = 1.0;
     real x1 = 0.0;
     real x2 = 0.0;
-    real x3 = 0.0;
+    real v2 = 0.0;
     real bl = 0.0;
     real noise_mv = 0.0;
     real noise_next = 0.0;
@@ -37,6 +39,8 @@ module flotac_frontend_model #(
     real fe_last = 0.0;
     real t_last = 0.0;
     real pulse_end = -1.0;
+    real fine_end = -1.0;
+    real peak_ns = 0.0;
     real corner;
     real step_ns;
     event kick;
@@ -85,6 +89,19 @@ module flotac_frontend_model #(
         return a * y0 + (1.0 - a) * u0 + (u1 - u0) * (1.0 - tau / h * (1.0 - a));
     endfunction
 
+    // second-order section (natural time constant TAU2_NS, damping ZETA) over h by the
+    // trapezoidal rule, input linear from u0 to u1; the fine step is a thirtieth of its period
+    task automatic pair(inout real position, inout real speed, input real u0, input real u1,
+                        input real h);
+        real w = 1.0 / TAU2_NS;
+        real determinant = 1.0 + h * ZETA * w + 0.25 * h * h * w * w;
+        real next_position = position + 0.5 * h * speed;
+        real next_speed = (1.0 - h * ZETA * w) * speed
+                          - 0.5 * h * w * w * position + 0.5 * h * w * w * (u0 + u1);
+        position = ((1.0 + h * ZETA * w) * next_position + 0.5 * h * next_speed) / determinant;
+        speed = (next_speed - 0.5 * h * w * w * next_position) / determinant;
+    endtask
+
     function automatic real gauss();
         real u1 = (real'($random(seed) & 32'h7fffffff) + 1.0) / 2147483649.0;
         real u2 = (real'($random(seed) & 32'h7fffffff) + 1.0) / 2147483649.0;
@@ -96,58 +113,57 @@ module flotac_frontend_model #(
     endfunction
 
     function automatic bit fast();
-        return t_last < pulse_end || magnitude(x1) + magnitude(x2) + magnitude(x3) > QUIET_MV;
+        return t_last < pulse_end || magnitude(x1) + magnitude(x2) + magnitude(TAU2_NS * v2) > QUIET_MV;
     endfunction
 
-    // the sensor's charge through three poles, the last two being the loop's, then the baseline
+    // the sensor's charge through the transimpedance's pole and the loop's pair, then the
+    // baseline
     task automatic advance(input real now);
         real h = now - t_last;
         real drive = scale * sensor(now);
-        real y1, y2, y3, fe;
+        real y1, fe;
         if (h <= 0.0)
             return;
         y1 = low_pass(x1, drive_last, drive, TAU1_NS, h);
-        y2 = low_pass(x2, x1, y1, TAU2_NS, h);
-        y3 = low_pass(x3, x2, y2, TAU3_NS, h);
-        fe = y3 + noise_mv;
+        pair(x2, v2, x1, y1, h);
+        fe = x2 + noise_mv;
         bl = low_pass(bl, fe_last, fe, BL_TAU_NS, h);
         x1 = y1;
-        x2 = y2;
-        x3 = y3;
         drive_last = drive;
         fe_last = fe;
         t_last = now;
     endtask
 
-    // peak of the response to 1 fC with unit transimpedance, on the same steps
-    function automatic real unit_peak();
-        real peak = 0.0;
+    // peak of the response to 1 fC with unit transimpedance, on the same steps, and its time
+    task automatic unit_peak(output real peak, output real at_ns);
         real y1 = 0.0;
         real y2 = 0.0;
-        real y3 = 0.0;
+        real speed = 0.0;
         real u0 = 0.0;
-        real n1, n2, n3, u1;
-        for (int n = 1; n * FINE_NS < SENSOR_NS + 20.0 * (TAU1_NS + TAU2_NS + TAU3_NS); n++) begin
+        real n1, u1;
+        peak = 0.0;
+        at_ns = 0.0;
+        for (int n = 1; n * FINE_NS < SENSOR_NS + 10.0 * (TAU1_NS + TAU2_NS); n++) begin
             u1 = triangle(n * FINE_NS);
             n1 = low_pass(y1, u0, u1, TAU1_NS, FINE_NS);
-            n2 = low_pass(y2, y1, n1, TAU2_NS, FINE_NS);
-            n3 = low_pass(y3, y2, n2, TAU3_NS, FINE_NS);
+            pair(y2, speed, y1, n1, FINE_NS);
             y1 = n1;
-            y2 = n2;
-            y3 = n3;
             u0 = u1;
-            if (y3 > peak)
-                peak = y3;
+            if (y2 > peak) begin
+                peak = y2;
+                at_ns = n * FINE_NS;
+            end
         end
-        return peak;
-    endfunction
+    endtask
 
-    initial begin
+    initial begin : setup
+        real peak;
         for (int k = 0; k < SLOTS; k++) begin
             start_ns[k] = 0.0;
             charge[k] = 0.0;
         end
-        scale = GAIN_MV_FC / unit_peak();
+        unit_peak(peak, peak_ns);
+        scale = GAIN_MV_FC / peak;
         fe_mv = 0.0;
         bl_mv = 0.0;
     end
@@ -158,18 +174,23 @@ module flotac_frontend_model #(
         charge[slot] = charge_fc;
         if (start_ns[slot] + SENSOR_NS > pulse_end)
             pulse_end = start_ns[slot] + SENSOR_NS;
+        if (start_ns[slot] + peak_ns + PAST_PEAK_NS > fine_end)
+            fine_end = start_ns[slot] + peak_ns + PAST_PEAK_NS;
         slot = (slot + 1) % SLOTS;
         noise_next = NOISE_ON ? 1.0e-3 * NOISE_UV * gauss() : 0.0;
         ->kick;
     end
 
-    // fine steps while a pulse is under way, landing on every corner of the sensor's triangle,
-    // then coarse steps while the baseline settles, then idle until the next hit; a hit cuts
-    // the step short
+    // fine steps while a pulse rises and peaks (and the comparator decides), landing on every
+    // corner of the sensor's triangle, longer ones while it decays, coarse ones while the
+    // baseline settles, then idle until the next hit; a hit cuts the step short
     /* verilator lint_off ZERODLY */
     always begin
         if (fast() || magnitude(bl - fe_last) > QUIET_MV) begin
-            step_ns = fast() ? FINE_NS : COARSE_NS;
+            if (t_last < fine_end)
+                step_ns = FINE_NS;
+            else
+                step_ns = fast() ? DECAY_NS : COARSE_NS;
             corner = next_corner(t_last);
             if (corner > 0.0 && corner - t_last < step_ns)
                 step_ns = corner - t_last;
@@ -183,12 +204,12 @@ module flotac_frontend_model #(
         advance($realtime);
         if (noise_next != noise_mv) begin
             noise_mv = noise_next;
-            fe_last = x3 + noise_mv;
+            fe_last = x2 + noise_mv;
         end
         if (!fast()) begin
             x1 = 0.0;
             x2 = 0.0;
-            x3 = 0.0;
+            v2 = 0.0;
             noise_mv = 0.0;
             noise_next = 0.0;
             fe_last = 0.0;

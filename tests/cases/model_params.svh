@@ -2,9 +2,9 @@
 // round values for hand-computed answers, not a corner of the circuit
 package flotac_model_params;
     localparam real FE_GAIN_MV_FC = 10.0;
-    localparam real FE_TAU1_NS = 1.0;
-    localparam real FE_TAU2_NS = 0.5;
-    localparam real FE_TAU3_NS = 0.0;
+    localparam real FE_TAU1_NS = 2.0;
+    localparam real FE_TAU2_NS = 0.4;
+    localparam real FE_ZETA = 0.5;
     localparam real FE_DELAY_NS = 0.2;
     localparam real FE_NOISE_UV = 1000.0;
     localparam real BL_TAU_NS = 100.0;

@@ -1,0 +1,106 @@
+`timescale 1ns / 1ps
+
+// checks of the model on tests/cases/model_params.svh, printed as "name = value"
+module model_tb;
+    logic hit = 1'b0;
+    real charge_fc = 3.0;
+    logic [6:0] d = 7'd127;
+    logic cal = 1'b0;
+    logic eq = 1'b0;
+    real trim_mv = 0.0;
+    logic comp;
+    real fe_mv;
+    real bl_mv;
+
+    real sig_mv = 0.0;
+    real ref_mv = 0.0;
+    logic dout;
+
+    logic noisy_hit = 1'b0;
+    real noisy_fe_mv;
+    real noisy_bl_mv;
+
+    logic [6:0] code = 7'd0;
+    real shift_mv;
+
+    real peak = 0.0;
+    real t_peak = 0.0;
+    real t_hit = 0.0;
+    real t_step = 0.0;
+    real t_out = 0.0;
+    real sum = 0.0;
+    real squares = 0.0;
+    real before_start;
+    int fired_below;
+    int fired_at;
+
+    flotac_channel_model #(.NOISE_ON(1'b0)) channel (
+        .hit(hit), .charge_fc(charge_fc), .d(d), .cal(cal), .eq(eq), .trim_mv(trim_mv),
+        .comp(comp), .fe_mv(fe_mv), .bl_mv(bl_mv));
+    flotac_disc_model #(.NOISE_ON(1'b0)) disc (
+        .sig_mv(sig_mv), .ref_mv(ref_mv), .cal(1'b0), .eq(1'b0), .dout(dout));
+    flotac_frontend_model #(.SEED(7)) noisy (
+        .hit(noisy_hit), .charge_fc(0.0), .fe_mv(noisy_fe_mv), .bl_mv(noisy_bl_mv));
+    flotac_dac_model dac (.d(code), .shift_mv(shift_mv));
+
+    always @(fe_mv)
+        if (fe_mv > peak) begin
+            peak = fe_mv;
+            t_peak = $realtime;
+        end
+    always @(posedge dout) t_out = $realtime;
+
+    initial begin
+        // dac
+        code = 7'd40;
+        #1 $display("shift_40_mv = %.6f", shift_mv);
+        code = 7'd0;
+        #1 $display("shift_0_mv = %.6f", shift_mv);
+        code = 7'd127;
+        #1 $display("shift_127_mv = %.6f", shift_mv);
+
+        // front end: one 3 fC hit, comparator quiet at code 127
+        #97 t_hit = $realtime;
+        hit = 1'b1;
+        #0.19 before_start = fe_mv;
+        #0.81 hit = 1'b0;
+        #199;
+        $display("fe_before_start_mv = %.6f", before_start);
+        $display("fe_peak_mv = %.6f", peak);
+        $display("fe_peak_after_hit_ns = %.6f", t_peak - t_hit);
+        $display("bl_after_200ns_mv = %.6f", bl_mv);
+
+        // comparator: steps of overdrive 2 mV up, then 1 mV down, then 8 mV up (offset 1 mV)
+        t_step = $realtime;
+        sig_mv = 3.0;
+        #20 $display("disc_delay_2mv_ns = %.6f", t_out - t_step);
+        t_step = $realtime;
+        sig_mv = 0.0;
+        @(negedge dout) $display("disc_fall_1mv_ns = %.6f", $realtime - t_step);
+        #20 t_step = $realtime;
+        sig_mv = 9.0;
+        #20 $display("disc_delay_8mv_ns = %.6f", t_out - t_step);
+
+        // channel at dc: a 3.25 mV trim moves the trip (the lowest code that does not fire)
+        // from code 30 to code 37 (offset 1 mV, 0.5 mV steps)
+        trim_mv = 3.25;
+        d = 7'd36;
+        #100 fired_below = comp;
+        d = 7'd37;
+        #100 fired_at = comp;
+        $display("trim_fires_36 = %0d", fired_below);
+        $display("trim_fires_37 = %0d", fired_at);
+
+        // front-end noise: the sample of each hit, held while the hit lasts (no charge here)
+        for (int k = 0; k < 50; k++) begin
+            noisy_hit = 1'b1;
+            #0.1 sum += noisy_fe_mv;
+            squares += noisy_fe_mv * noisy_fe_mv;
+            #0.9 noisy_hit = 1'b0;
+            #19;
+        end
+        $display("fe_noise_mean_mv = %.6f", sum / 50.0);
+        $display("fe_noise_rms_mv = %.6f", $sqrt(squares / 50.0));
+        $finish;
+    end
+endmodule
