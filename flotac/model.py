@@ -15,7 +15,7 @@ import numpy as np
 from scipy.optimize import least_squares, minimize_scalar
 
 from flotac import search as rule
-from flotac.trim import BenchError, Session, Trim, code_bits, crossing, parse_value, read_table
+from flotac.trim import BenchError, Session, Trim, code_bits, parse_value, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 FRONTEND_DECK = ROOT / "benches" / "model_frontend.sp"
@@ -45,8 +45,8 @@ FIT_LEVELS = (0.01, 0.02, 0.03, 0.05, 0.07, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 
               0.95)
 FALL_WEIGHT = 1.0 / 3.0
 
-# discriminator: trips at the untrimmed code and near trip + thr_2fc of every corner (53 to 60),
-# where the channel is timed
+# discriminator: dc trips at the untrimmed code and at one near the codes where the channel is
+# timed (49 to 57 over the corners), for the offset and the DAC step
 CODE_UNTRIMMED = 32
 CODE_STEP = 56
 TRIP_WINDOW_MV = 40.0
@@ -54,12 +54,14 @@ TRIP_GUESS_MV = 6.0
 TRIP_RESOLUTION_MV = 2e-3
 SOURCE_OHM = 100.0
 
-# the comparator's law is fitted on the front end's own pulse shape, from the quiet level up to
-# peak overdrives past those of the timed hits (33 to 334 mV at tt), at the code where the
-# channel is timed: the law's area follows the threshold by about 2 % a step, which moves a 4 fC
-# arrival by about 12 ps, so the fit is repeated until the model's threshold for 2 fC comes back
-# to the code of the fit
-OVERDRIVES_MV = (24.0, 48.0, 96.0, 192.0, 384.0)
+# the comparator's law is fitted on the front end's own pulses (from its fit) of the timed
+# charges, from the quiet level, at the code where the channel is timed: the law's area grows by
+# about 2.4 % a step of threshold at every corner, which moves a 4 fC arrival by about 12 ps, so
+# the fit is repeated at the code where the model's threshold for 2 fC, with the area grown that
+# way, comes back to the code of the law; when it falls between two codes, the law is fitted on
+# the pulses of both
+LAW_CHARGES_FC = CHARGES_FC
+AREA_PER_CODE = 0.024
 PULSE_SAMPLE_NS = 0.02
 PULSE_TAIL_NS = 3.0
 LAW_PASSES = 3
@@ -578,39 +580,37 @@ class Discriminator:
             stepped = self.trip(CODE_STEP, -TRIP_WINDOW_MV, TRIP_WINDOW_MV)
         return untrimmed, (stepped - untrimmed) / (CODE_STEP - CODE_UNTRIMMED)
 
-    def law(self, fit, code, threshold_mv):
-        """Delay and area of the comparator's law from the front end's pulses at this code, whose
-        threshold is threshold_mv above the quiet level. The overdrive is taken at sig against
-        bl's level before the pulse, because the model's baseline does not carry the
+    def pulses(self, fit, code, threshold_mv):
+        """The front end's pulses of LAW_CHARGES_FC at this code, whose threshold is threshold_mv
+        above the quiet level, as (t_ns, overdrive_mv, comp_rise_ns). The overdrive is taken at
+        sig against bl's level before the pulse, because the model's baseline does not carry the
         discriminator's kick."""
         half = 0.5 * self.vdd
         t_pulse, shape = pulse_shape(fit)
         self.session.run(code_commands(code, self.vdd))
-        runs, delays = [], []
-        for overdrive in OVERDRIVES_MV:
+        runs = []
+        for charge in LAW_CHARGES_FC:
             self.runs += 1
             name = f"pulse{self.runs}.txt"
-            low = self.level_v
+            height = fit["gain_mv_fc"] * charge
+            if height <= threshold_mv:
+                raise BenchError(f"a {charge} fC pulse does not reach the threshold at code {code}")
             top = int(np.argmax(shape))
-            cross = np.interp(threshold_mv / (overdrive + threshold_mv), shape[:top + 1], t_pulse[:top + 1])
+            cross = np.interp(threshold_mv / height, shape[:top + 1], t_pulse[:top + 1])
             stop = HIT_NS + cross + PULSE_TAIL_NS
             keep = t_pulse <= stop - HIT_NS
-            points = low + (overdrive + threshold_mv) * 1e-3 * shape[keep]
-            pwl = pwl_command("vsig", [0.0] + list(HIT_NS + t_pulse[keep]), [low] + list(points))
-            self.session.run([f"alter vsig dc = {low:.9f}", pwl, f"tran 10p {stop:.3f}n 0 10p",
+            points = self.level_v + height * 1e-3 * shape[keep]
+            pwl = pwl_command("vsig", [0.0] + list(HIT_NS + t_pulse[keep]), [self.level_v] + list(points))
+            self.session.run([f"alter vsig dc = {self.level_v:.9f}", pwl, f"tran 10p {stop:.3f}n 0 10p",
                               f"wrdata {name} v(sig) v(bl) v(comp)", "destroy all"])
             table = read_table(self.workdir / name, ["time", "v(sig)", "v(bl)", "v(comp)"])
             t = table["time"] * 1e9
             overdrive_mv = (table["v(sig)"] - table["v(bl)"][0]) * 1e3 - threshold_mv
             rise = first_crossing(t, table["v(comp)"], half, after=HIT_NS)
-            crossed = first_crossing(t, overdrive_mv, 0.0, after=HIT_NS)
-            if rise is None or crossed is None or table["v(comp)"][0] > half:
-                raise BenchError(f"the pulse of {overdrive} mV overdrive does not fire the comparator")
+            if rise is None or table["v(comp)"][0] > half:
+                raise BenchError(f"the {charge} fC pulse does not fire the comparator at code {code}")
             runs.append((t, overdrive_mv, rise))
-            delays.append(rise - crossed)
-        law = fit_comparator(runs)
-        law["delays_ns"] = delays
-        return law
+        return runs
 
 
 class Model:
@@ -641,6 +641,18 @@ class Model:
         self.compile(path)
         fired = parse_sweep(self.run(f"+charge={THRESHOLD_CHARGE_FC}", f"+first={params['TRIP_CODE']}"))
         return largest_firing(fired)
+
+
+def agreeing_code(model, params, law, code, following, sweep):
+    """The code between following and code (following first) at which the law of code, its area
+    grown by AREA_PER_CODE a step, gives a threshold for 2 fC that comes back to that code; else
+    following."""
+    step = 1 if code > following else -1
+    for candidate in range(following, code, step):
+        trial = dict(params, DISC_AREA_MV_NS=law["area_mv_ns"] * (1.0 + AREA_PER_CODE * (candidate - code)))
+        if params["TRIP_CODE"] + model.threshold(trial, sweep) == candidate:
+            return candidate
+    return following
 
 
 def main():
@@ -674,16 +686,25 @@ def main():
     with bench.disc(frontend["level_v"]) as disc:
         params["DISC_OFFSET_MV"], params["DAC_LSB_MV"] = disc.trips()
         threshold = model.threshold(params, sweep)
-        for _ in range(LAW_PASSES):
-            law_code = params["TRIP_CODE"] + threshold
-            law = disc.law(fit, law_code, params["DISC_OFFSET_MV"]
-                           + (law_code - CODE_UNTRIMMED) * params["DAC_LSB_MV"])
+        runs = {}
+        codes = [params["TRIP_CODE"] + threshold]
+        while True:
+            code = codes[-1]
+            if code in codes[:-1]:
+                used = sorted(set(codes[-2:]))
+            else:
+                used = [code]
+                runs[code] = disc.pulses(fit, code, params["DISC_OFFSET_MV"]
+                                         + (code - CODE_UNTRIMMED) * params["DAC_LSB_MV"])
+            law = fit_comparator([run for each in used for run in runs[each]])
             params["DISC_DELAY_NS"], params["DISC_AREA_MV_NS"] = law["delay_ns"], law["area_mv_ns"]
             threshold = model.threshold(params, sweep)
-            print(f"law at code {law_code}: delay {law['delay_ns']:.4f} ns, area "
-                  f"{law['area_mv_ns']:.3f} mV ns, then thr_2fc {threshold}")
-            if params["TRIP_CODE"] + threshold == law_code:
+            print(f"law from code {' and '.join(map(str, used))}: delay {law['delay_ns']:.4f} ns, "
+                  f"area {law['area_mv_ns']:.3f} mV ns, then thr_2fc {threshold}")
+            following = params["TRIP_CODE"] + threshold
+            if following == code or len(used) > 1 or len(codes) == LAW_PASSES:
                 break
+            codes.append(agreeing_code(model, params, law, code, following, sweep))
     params["THR_2FC"] = threshold
     code = params["TRIP_CODE"] + threshold
     if code > CODE_QUIET:
@@ -702,8 +723,6 @@ def main():
     print(f"time channel {time.monotonic() - started:.0f} s")
 
     print("parameters " + " ".join(f"{name}={params[name]:.6g}" for name in REAL_PARAMETERS + INT_PARAMETERS))
-    print("comparator after the crossing " + " ".join(f"{v:g} mV {d:.4f} ns" for v, d in
-                                                       zip(OVERDRIVES_MV, law["delays_ns"])))
     figures = {
         "toa_err_ps": largest_difference(toa, toa_model),
         **{f"toa_{q:g}fc_ns": toa[q] for q in CHARGES_FC},
@@ -715,7 +734,7 @@ def main():
         "bl_tau_ns": frontend["bl_tau_ns"], "offset_mv": params["DISC_OFFSET_MV"],
         "lsb_mv": params["DAC_LSB_MV"], "disc_delay_ns": law["delay_ns"],
         "disc_area_mv_ns": law["area_mv_ns"], "disc_fit_err_ps": law["err_ps"],
-        "law_code": law_code, "noise_cal_uv": frontend["noise_cal_uv"],
+        "law_code": float(np.mean(used)), "noise_cal_uv": frontend["noise_cal_uv"],
         "cal_tau_ns": frontend["cal_tau_ns"], "trip_code": params["TRIP_CODE"],
         "thr_2fc": params["THR_2FC"], "code": code, "minutes": (time.monotonic() - started) / 60.0,
     }

@@ -312,3 +312,31 @@ def test_model_lints_clean(tmp_path):
                             capture_output=True, text=True, cwd=tmp_path)
     assert result.returncode == 0
     assert "%Warning" not in result.stderr and "%Error" not in result.stderr
+
+
+class FakeModel:
+    """Threshold for 2 fC falling by one count for every 4 % of area, as a law's would."""
+
+    def threshold(self, params, path):
+        return int(round(30.0 - (params["DISC_AREA_MV_NS"] / 12.0 - 1.0) * 25.0))
+
+
+def test_agreeing_code_between_the_two():
+    params = {"TRIP_CODE": 32, "DISC_AREA_MV_NS": 12.0}
+    law = {"area_mv_ns": 12.0}
+    # at code 54 the law's threshold of 30 points to code 62; grown by 2.4 % a step, the area
+    # agrees at code 59 (threshold 27)
+    assert model.agreeing_code(FakeModel(), params, law, 54, 62, None) == 59
+    # from above: at code 64 an area of 13.44 gives threshold 27 (code 59); shrunk by 2.4 % a
+    # step, it agrees first at code 61 (area 12.47, threshold 29), searching up from 59
+    assert model.agreeing_code(FakeModel(), params, {"area_mv_ns": 12.0 * 1.12}, 64, 59, None) == 61
+
+
+def test_agreeing_code_falls_back_to_the_following_code():
+    class Jump:
+        # from 20 to 18 counts at an area of 12.5: codes 51 and 52 both disagree
+        def threshold(self, params, path):
+            return 20 if params["DISC_AREA_MV_NS"] < 12.5 else 18
+
+    assert model.agreeing_code(Jump(), {"TRIP_CODE": 32, "DISC_AREA_MV_NS": 12.0}, {"area_mv_ns": 12.0},
+                               50, 52, None) == 52
