@@ -90,16 +90,18 @@ module flotac_frontend_model #(
     endfunction
 
     // second-order section (natural time constant TAU2_NS, damping ZETA) over h by the
-    // trapezoidal rule, input linear from u0 to u1; the fine step is a thirtieth of its period
+    // trapezoidal rule, input linear from u0 to u1; the fine and decay steps are short against
+    // its period (2 ns and more)
     task automatic pair(inout real position, inout real speed, input real u0, input real u1,
                         input real h);
         real w = 1.0 / TAU2_NS;
         real determinant = 1.0 + h * ZETA * w + 0.25 * h * h * w * w;
-        real next_position = position + 0.5 * h * speed;
-        real next_speed = (1.0 - h * ZETA * w) * speed
-                          - 0.5 * h * w * w * position + 0.5 * h * w * w * (u0 + u1);
-        position = ((1.0 + h * ZETA * w) * next_position + 0.5 * h * next_speed) / determinant;
-        speed = (next_speed - 0.5 * h * w * w * next_position) / determinant;
+        real explicit_position = position + 0.5 * h * speed;
+        real explicit_speed = (1.0 - h * ZETA * w) * speed
+                              - 0.5 * h * w * w * position + 0.5 * h * w * w * (u0 + u1);
+        position = ((1.0 + h * ZETA * w) * explicit_position + 0.5 * h * explicit_speed)
+                   / determinant;
+        speed = (explicit_speed - 0.5 * h * w * w * explicit_position) / determinant;
     endtask
 
     function automatic real gauss();

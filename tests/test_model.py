@@ -304,6 +304,16 @@ def test_front_end_noise_per_hit(checks):
     assert abs(checks["fe_noise_mean_mv"]) < 0.3
 
 
+def test_cal_noise_and_its_restart(checks):
+    # 150 uV rms with cal high; eq shorts the part held on the cal capacitor
+    assert checks["cal_noise_rms_mv"] == pytest.approx(0.15, rel=0.2)
+    assert abs(checks["cal_noise_mean_mv"]) < 0.05
+    assert checks["cal_noise_in_eq_mv"] == 0.0
+    # it starts again from zero (2 ns on, before its first 5 ns step) and moves after
+    assert checks["cal_noise_after_eq_mv"] == 0.0
+    assert checks["cal_noise_later_mv"] != 0.0
+
+
 def test_model_lints_clean(tmp_path):
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not installed")

@@ -20,6 +20,10 @@ module model_tb;
     real noisy_fe_mv;
     real noisy_bl_mv;
 
+    logic quiet_cal = 1'b0;
+    logic quiet_eq = 1'b0;
+    logic quiet_out;
+
     logic [6:0] code = 7'd0;
     real shift_mv;
 
@@ -41,6 +45,8 @@ module model_tb;
         .sig_mv(sig_mv), .ref_mv(ref_mv), .cal(1'b0), .eq(1'b0), .dout(dout));
     flotac_frontend_model #(.SEED(7)) noisy (
         .hit(noisy_hit), .charge_fc(0.0), .fe_mv(noisy_fe_mv), .bl_mv(noisy_bl_mv));
+    flotac_disc_model #(.SEED(11)) quiet (
+        .sig_mv(0.0), .ref_mv(100.0), .cal(quiet_cal), .eq(quiet_eq), .dout(quiet_out));
     flotac_dac_model dac (.d(code), .shift_mv(shift_mv));
 
     always @(fe_mv)
@@ -101,6 +107,24 @@ module model_tb;
         end
         $display("fe_noise_mean_mv = %.6f", sum / 50.0);
         $display("fe_noise_rms_mv = %.6f", $sqrt(squares / 50.0));
+
+        // cal-mode noise: read every 200 ns (four correlation times) with cal high, then
+        // restarted by eq and held at zero while eq is high
+        sum = 0.0;
+        squares = 0.0;
+        quiet_cal = 1'b1;
+        #1000;
+        for (int k = 0; k < 300; k++) begin
+            #200 sum += quiet.noise_mv;
+            squares += quiet.noise_mv * quiet.noise_mv;
+        end
+        $display("cal_noise_mean_mv = %.6f", sum / 300.0);
+        $display("cal_noise_rms_mv = %.6f", $sqrt(squares / 300.0));
+        quiet_eq = 1'b1;
+        #20 $display("cal_noise_in_eq_mv = %.6f", quiet.noise_mv);
+        quiet_eq = 1'b0;
+        #2 $display("cal_noise_after_eq_mv = %.6f", quiet.noise_mv);
+        #200 $display("cal_noise_later_mv = %.6f", quiet.noise_mv);
         $finish;
     end
 endmodule
