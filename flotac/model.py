@@ -15,7 +15,7 @@ import numpy as np
 from scipy.optimize import least_squares, minimize_scalar
 
 from flotac import search as rule
-from flotac.trim import BenchError, Session, Trim, code_bits, crossing, parse_value, read_table
+from flotac.trim import BenchError, Session, Trim, code_bits, parse_value, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 FRONTEND_DECK = ROOT / "benches" / "model_frontend.sp"
@@ -45,8 +45,8 @@ FIT_LEVELS = (0.01, 0.02, 0.03, 0.05, 0.07, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 
               0.95)
 FALL_WEIGHT = 1.0 / 3.0
 
-# discriminator: trips at the untrimmed code and near trip + thr_2fc of every corner (53 to 60),
-# where the channel is timed
+# discriminator: dc trips at the untrimmed code and at one near the codes where the channel is
+# timed (49 to 57 over the corners), for the offset and the DAC step
 CODE_UNTRIMMED = 32
 CODE_STEP = 56
 TRIP_WINDOW_MV = 40.0
@@ -54,22 +54,41 @@ TRIP_GUESS_MV = 6.0
 TRIP_RESOLUTION_MV = 2e-3
 SOURCE_OHM = 100.0
 
-# the comparator's law is fitted on the front end's own pulse shape, from the quiet level up to
-# peak overdrives past those of the timed hits (33 to 334 mV at tt), at the code where the
-# channel is timed: the law's area follows the threshold by about 2 % a step, which moves a 4 fC
-# arrival by about 12 ps, so the fit is repeated until the model's threshold for 2 fC comes back
-# to the code of the fit
-OVERDRIVES_MV = (24.0, 48.0, 96.0, 192.0, 384.0)
+# the comparator's law is fitted on the front end's own pulses (from its fit) of the timed
+# charges, from the quiet level, at the code where the channel is timed: the law's area grows by
+# about 2.4 % a step of threshold at every corner, which moves a 4 fC arrival by about 12 ps, so
+# the fit is repeated at the code where the model's threshold for 2 fC, with the area grown that
+# way, comes back to the code of the law; when it falls between two codes, the law is fitted on
+# the pulses of both
+LAW_CHARGES_FC = CHARGES_FC
+AREA_PER_CODE = 0.024
 PULSE_SAMPLE_NS = 0.02
 PULSE_TAIL_NS = 3.0
 LAW_PASSES = 3
 # a starting law near the circuit's, used only to find the code of the first fit
 LAW_START = {"delay_ns": 1.0, "area_mv_ns": 15.0}
 
-REAL_PARAMETERS = ("FE_GAIN_MV_FC", "FE_TAU1_NS", "FE_TAU2_NS", "FE_TAU3_NS", "FE_DELAY_NS",
+REAL_PARAMETERS = ("FE_GAIN_MV_FC", "FE_TAU1_NS", "FE_TAU2_NS", "FE_ZETA", "FE_DELAY_NS",
                    "FE_NOISE_UV", "BL_TAU_NS", "DISC_OFFSET_MV", "DISC_DELAY_NS",
                    "DISC_AREA_MV_NS", "CAL_NOISE_UV", "CAL_TAU_NS", "DAC_LSB_MV")
 INT_PARAMETERS = ("TRIP_CODE", "THR_2FC")
+MEANINGS = {
+    "FE_GAIN_MV_FC": "peak at fe_out per fC",
+    "FE_TAU1_NS": "the transimpedance's real pole",
+    "FE_TAU2_NS": "the loop's pair: one over its natural frequency",
+    "FE_ZETA": "the loop's pair: damping",
+    "FE_DELAY_NS": "dead time from the sensor to fe_out",
+    "FE_NOISE_UV": "fe_out noise, 1 kHz to 10 GHz, rms",
+    "BL_TAU_NS": "baseline low-pass",
+    "DISC_OFFSET_MV": "trip at code 32 referred to fe_out, against bl",
+    "DISC_DELAY_NS": "delay to comp at large overdrive",
+    "DISC_AREA_MV_NS": "overdrive-time area the comparator needs to fire",
+    "CAL_NOISE_UV": "cal-mode decision noise, whole band, input referred",
+    "CAL_TAU_NS": "correlation time of that noise",
+    "DAC_LSB_MV": "DAC step referred to fe_out",
+    "TRIP_CODE": "noiseless dc search's c0",
+    "THR_2FC": "largest step count at which the model's 2 fC hit fires",
+}
 
 
 def read_columns(path, scale, names):
@@ -112,46 +131,60 @@ def first_crossing(t, y, level, rising=True, after=None):
     return t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
 
 
-def poles(taus):
-    """Time constants as distinct poles (1e-3 apart at least); zero or negative ones drop out."""
-    kept = sorted((float(tau) for tau in taus if tau > 0.0), reverse=True)
-    for k in range(1, len(kept)):
-        kept[k] = min(kept[k], kept[k - 1] * (1.0 - 1e-3))
-    return kept
+def poles(tau1_ns, tau2_ns, zeta):
+    """Poles in 1/ns of the front end: a real one at tau1_ns and a pair of natural time constant
+    tau2_ns and damping zeta; coincident poles are moved 1e-4 apart."""
+    found = [complex(-1.0 / tau1_ns)]
+    if abs(zeta - 1.0) < 1e-4:
+        zeta = 1.0 + 1e-4
+    if zeta < 1.0:
+        found += [complex(-zeta, np.sqrt(1.0 - zeta * zeta)) / tau2_ns,
+                  complex(-zeta, -np.sqrt(1.0 - zeta * zeta)) / tau2_ns]
+    else:
+        found += [complex(-zeta + np.sqrt(zeta * zeta - 1.0)) / tau2_ns,
+                  complex(-zeta - np.sqrt(zeta * zeta - 1.0)) / tau2_ns]
+    for k in range(1, len(found)):
+        for j in range(k):
+            if abs(found[k] - found[j]) < 1e-4 * abs(found[j]):
+                found[k] *= 1.0 + 2e-4
+    return found
 
 
-def ramp_response(t, taus):
-    """Response of unit-gain poles to a unit ramp starting at t = 0."""
+def ramp_response(t, pole_list):
+    """Response of unit-gain poles (1/ns, complex ones in pairs) to a unit ramp from t = 0."""
     t = np.asarray(t, float)
     after = np.clip(t, 0.0, None)
-    taus = poles(taus)
-    y = after - sum(taus)
-    for k, tau in enumerate(taus):
-        weight = tau
-        for j, other in enumerate(taus):
+    y = after + sum(1.0 / pole for pole in pole_list) + 0j
+    for k, pole in enumerate(pole_list):
+        weight = -1.0 / pole
+        for j, other in enumerate(pole_list):
             if j != k:
-                weight *= tau / (tau - other)
-        y = y + weight * np.exp(-after / tau)
-    return np.where(t > 0.0, y, 0.0)
+                weight *= -other / (pole - other)
+        y = y + weight * np.exp(pole * after)
+    return np.where(t > 0.0, y.real, 0.0)
 
 
-def triangle_response(t, taus):
+def triangle_response(t, pole_list):
     """Response of the poles to the sensor's triangle of unit area starting at t = 0."""
     slope = 4.0 / SENSOR_NS ** 2
-    return slope * (ramp_response(t, taus) - 2.0 * ramp_response(t - 0.5 * SENSOR_NS, taus)
-                    + ramp_response(t - SENSOR_NS, taus))
+    return slope * (ramp_response(t, pole_list) - 2.0 * ramp_response(t - 0.5 * SENSOR_NS, pole_list)
+                    + ramp_response(t - SENSOR_NS, pole_list))
 
 
-def pulse_model(t, charge_fc, gain_mv_fc, delay_ns, taus):
+def pulse_model(t, charge_fc, gain_mv_fc, delay_ns, tau1_ns, tau2_ns, zeta):
     """fe_out above its level in mV for a hit at t = 0: peak gain_mv_fc per fC."""
-    unit = triangle_response(np.arange(0.0, SENSOR_NS + 30.0 * sum(taus), 0.002), taus).max()
-    return gain_mv_fc * charge_fc * triangle_response(np.asarray(t, float) - delay_ns, taus) / unit
+    pole_list = poles(tau1_ns, tau2_ns, zeta)
+    span = SENSOR_NS + 5.0 * (tau1_ns + tau2_ns / min(zeta, 1.0))
+    coarse = np.arange(0.0, span, 0.02)
+    top = coarse[np.argmax(triangle_response(coarse, pole_list))]
+    unit = triangle_response(np.arange(top - 0.02, top + 0.02, 0.0005), pole_list).max()
+    return gain_mv_fc * charge_fc * triangle_response(np.asarray(t, float) - delay_ns, pole_list) / unit
 
 
 def pulse_shape(fit):
     """The front end's pulse from the fit, sampled from the hit, as a fraction of its peak."""
-    t = np.arange(0.0, SENSOR_NS + 6.0 * sum(fit["taus_ns"]), PULSE_SAMPLE_NS)
-    pulse = pulse_model(t, 1.0, 1.0, fit["delay_ns"], fit["taus_ns"])
+    t = np.arange(0.0, SENSOR_NS + 10.0, PULSE_SAMPLE_NS)
+    pulse = pulse_model(t, 1.0, 1.0, fit["delay_ns"], fit["tau1_ns"], fit["tau2_ns"], fit["zeta"])
     return t, pulse / pulse.max()
 
 
@@ -166,8 +199,9 @@ def edge_times(t, y, peak):
 
 
 def fit_front_end(t_ns, fe_mv, charge_fc, start_ns):
-    """Gain, dead time and three time constants of the front end from one hit starting at
-    start_ns, matched at the rising edge's crossing times, the peak and the fall through half."""
+    """Gain, dead time, real pole and the loop's pair (natural time constant and damping) of the
+    front end from one hit starting at start_ns, matched at the rising edge's crossing times, the
+    peak and the fall through half."""
     t = np.asarray(t_ns, float) - start_ns
     fe = np.asarray(fe_mv, float)
     if len(t) < 10 or t[0] > 0.0:
@@ -176,34 +210,33 @@ def fit_front_end(t_ns, fe_mv, charge_fc, start_ns):
     keep = t >= 0.0
     t, fe = t[keep], fe[keep]
     peak = fe.max()
-    if not peak > 0.0:
-        raise BenchError("the front end shows no pulse")
+    if not peak > -fe.min():
+        raise BenchError("the front end shows no positive pulse")
     edges = edge_times(t, fe, peak)
     if edges is None:
         raise BenchError("the front end's pulse does not rise and fall through half within the run")
     rise, fall = edges
-    grid = np.arange(0.0, t[-1], 0.002)
+    grid = np.arange(0.0, t[-1], 0.005)
 
     def residuals(p):
-        gain, delay, taus = p[0], p[1], p[2:]
-        model = pulse_model(grid, charge_fc, gain, delay, taus)
+        model = pulse_model(grid, charge_fc, *p)
         found = edge_times(grid, model, model.max())
         if found is None:
             return np.full(len(FIT_LEVELS) + 2, 1e3)
         return np.concatenate([(found[0] - rise) * 1e3, [(found[1] - fall) * 1e3 * FALL_WEIGHT,
                                                          (model.max() / peak - 1.0) * 1e3]])
 
-    guesses = ([0.1, 1.0, 0.4, 0.3], [0.2, 0.8, 0.8, 0.1], [0.05, 1.5, 0.3, 0.2])
+    # dead time, real pole, the pair's natural time constant and damping
+    guesses = ([0.1, 2.0, 0.4, 0.6], [0.05, 3.0, 0.3, 0.4], [0.15, 1.0, 0.5, 1.2])
     best = None
-    for delay, *taus in guesses:
-        start = [peak / charge_fc, delay] + taus
-        result = least_squares(residuals, start, bounds=([0.0, 0.0, 0.005, 0.005, 0.005],
-                                                         [1e3, 2.0, 20.0, 20.0, 20.0]))
+    for guess in guesses:
+        result = least_squares(residuals, [peak / charge_fc] + guess,
+                               bounds=([0.0, 0.0, 0.01, 0.01, 0.1], [1e3, 2.0, 20.0, 5.0, 5.0]))
         if best is None or result.cost < best.cost:
             best = result
-    rise_error = np.abs(best.fun[:len(FIT_LEVELS)]).max()
-    return {"gain_mv_fc": best.x[0], "delay_ns": best.x[1],
-            "taus_ns": sorted(best.x[2:], reverse=True), "rise_err_ps": rise_error,
+    gain, delay, tau1, tau2, zeta = best.x
+    return {"gain_mv_fc": gain, "delay_ns": delay, "tau1_ns": tau1, "tau2_ns": tau2, "zeta": zeta,
+            "rise_err_ps": np.abs(best.fun[:len(FIT_LEVELS)]).max(),
             "fall_err_ps": abs(best.fun[len(FIT_LEVELS)]) / FALL_WEIGHT}
 
 
@@ -354,9 +387,9 @@ def params_text(params, first_line):
         value = float(params[name])
         if not np.isfinite(value):
             raise BenchError(f"parameter {name} is not finite")
-        lines.append(f"    localparam real {name} = {value:.6g};")
+        lines.append(f"    localparam real {name} = {value:.6g};".ljust(48) + f"// {MEANINGS[name]}")
     for name in INT_PARAMETERS:
-        lines.append(f"    localparam int {name} = {int(params[name])};")
+        lines.append(f"    localparam int {name} = {int(params[name])};".ljust(48) + f"// {MEANINGS[name]}")
     lines.append("endpackage")
     return "\n".join(lines) + "\n"
 
@@ -547,39 +580,37 @@ class Discriminator:
             stepped = self.trip(CODE_STEP, -TRIP_WINDOW_MV, TRIP_WINDOW_MV)
         return untrimmed, (stepped - untrimmed) / (CODE_STEP - CODE_UNTRIMMED)
 
-    def law(self, fit, code, threshold_mv):
-        """Delay and area of the comparator's law from the front end's pulses at this code, whose
-        threshold is threshold_mv above the quiet level. The overdrive is taken at sig against
-        bl's level before the pulse, because the model's baseline does not carry the
+    def pulses(self, fit, code, threshold_mv):
+        """The front end's pulses of LAW_CHARGES_FC at this code, whose threshold is threshold_mv
+        above the quiet level, as (t_ns, overdrive_mv, comp_rise_ns). The overdrive is taken at
+        sig against bl's level before the pulse, because the model's baseline does not carry the
         discriminator's kick."""
         half = 0.5 * self.vdd
         t_pulse, shape = pulse_shape(fit)
         self.session.run(code_commands(code, self.vdd))
-        runs, delays = [], []
-        for overdrive in OVERDRIVES_MV:
+        runs = []
+        for charge in LAW_CHARGES_FC:
             self.runs += 1
             name = f"pulse{self.runs}.txt"
-            low = self.level_v
+            height = fit["gain_mv_fc"] * charge
+            if height <= threshold_mv:
+                raise BenchError(f"a {charge} fC pulse does not reach the threshold at code {code}")
             top = int(np.argmax(shape))
-            cross = np.interp(threshold_mv / (overdrive + threshold_mv), shape[:top + 1], t_pulse[:top + 1])
+            cross = np.interp(threshold_mv / height, shape[:top + 1], t_pulse[:top + 1])
             stop = HIT_NS + cross + PULSE_TAIL_NS
             keep = t_pulse <= stop - HIT_NS
-            points = low + (overdrive + threshold_mv) * 1e-3 * shape[keep]
-            pwl = pwl_command("vsig", [0.0] + list(HIT_NS + t_pulse[keep]), [low] + list(points))
-            self.session.run([f"alter vsig dc = {low:.9f}", pwl, f"tran 10p {stop:.3f}n 0 10p",
+            points = self.level_v + height * 1e-3 * shape[keep]
+            pwl = pwl_command("vsig", [0.0] + list(HIT_NS + t_pulse[keep]), [self.level_v] + list(points))
+            self.session.run([f"alter vsig dc = {self.level_v:.9f}", pwl, f"tran 10p {stop:.3f}n 0 10p",
                               f"wrdata {name} v(sig) v(bl) v(comp)", "destroy all"])
             table = read_table(self.workdir / name, ["time", "v(sig)", "v(bl)", "v(comp)"])
             t = table["time"] * 1e9
             overdrive_mv = (table["v(sig)"] - table["v(bl)"][0]) * 1e3 - threshold_mv
             rise = first_crossing(t, table["v(comp)"], half, after=HIT_NS)
-            crossed = first_crossing(t, overdrive_mv, 0.0, after=HIT_NS)
-            if rise is None or crossed is None or table["v(comp)"][0] > half:
-                raise BenchError(f"the pulse of {overdrive} mV overdrive does not fire the comparator")
+            if rise is None or table["v(comp)"][0] > half:
+                raise BenchError(f"the {charge} fC pulse does not fire the comparator at code {code}")
             runs.append((t, overdrive_mv, rise))
-            delays.append(rise - crossed)
-        law = fit_comparator(runs)
-        law["delays_ns"] = delays
-        return law
+        return runs
 
 
 class Model:
@@ -612,6 +643,18 @@ class Model:
         return largest_firing(fired)
 
 
+def agreeing_code(model, params, law, code, following, sweep):
+    """The code between following and code (following first) at which the law of code, its area
+    grown by AREA_PER_CODE a step, gives a threshold for 2 fC that comes back to that code; else
+    following."""
+    step = 1 if code > following else -1
+    for candidate in range(following, code, step):
+        trial = dict(params, DISC_AREA_MV_NS=law["area_mv_ns"] * (1.0 + AREA_PER_CODE * (candidate - code)))
+        if params["TRIP_CODE"] + model.threshold(trial, sweep) == candidate:
+            return candidate
+    return following
+
+
 def main():
     started = time.monotonic()
     workdir = Path(os.environ["SIGNOFF_DIR"])
@@ -628,8 +671,8 @@ def main():
     fit = frontend["fit"]
     print(f"time frontend {time.monotonic() - started:.0f} s")
     params = {
-        "FE_GAIN_MV_FC": fit["gain_mv_fc"], "FE_TAU1_NS": fit["taus_ns"][0],
-        "FE_TAU2_NS": fit["taus_ns"][1], "FE_TAU3_NS": fit["taus_ns"][2],
+        "FE_GAIN_MV_FC": fit["gain_mv_fc"], "FE_TAU1_NS": fit["tau1_ns"],
+        "FE_TAU2_NS": fit["tau2_ns"], "FE_ZETA": fit["zeta"],
         "FE_DELAY_NS": fit["delay_ns"], "FE_NOISE_UV": frontend["noise_fe_uv"],
         "BL_TAU_NS": frontend["bl_tau_ns"], "CAL_NOISE_UV": frontend["noise_cal_uv"],
         "CAL_TAU_NS": frontend["cal_tau_ns"], "TRIP_CODE": frontend["trip_code"],
@@ -643,16 +686,25 @@ def main():
     with bench.disc(frontend["level_v"]) as disc:
         params["DISC_OFFSET_MV"], params["DAC_LSB_MV"] = disc.trips()
         threshold = model.threshold(params, sweep)
-        for _ in range(LAW_PASSES):
-            law_code = params["TRIP_CODE"] + threshold
-            law = disc.law(fit, law_code, params["DISC_OFFSET_MV"]
-                           + (law_code - CODE_UNTRIMMED) * params["DAC_LSB_MV"])
+        runs = {}
+        codes = [params["TRIP_CODE"] + threshold]
+        while True:
+            code = codes[-1]
+            if code in codes[:-1]:
+                used = sorted(set(codes[-2:]))
+            else:
+                used = [code]
+                runs[code] = disc.pulses(fit, code, params["DISC_OFFSET_MV"]
+                                         + (code - CODE_UNTRIMMED) * params["DAC_LSB_MV"])
+            law = fit_comparator([run for each in used for run in runs[each]])
             params["DISC_DELAY_NS"], params["DISC_AREA_MV_NS"] = law["delay_ns"], law["area_mv_ns"]
             threshold = model.threshold(params, sweep)
-            print(f"law at code {law_code}: delay {law['delay_ns']:.4f} ns, area "
-                  f"{law['area_mv_ns']:.3f} mV ns, then thr_2fc {threshold}")
-            if params["TRIP_CODE"] + threshold == law_code:
+            print(f"law from code {' and '.join(map(str, used))}: delay {law['delay_ns']:.4f} ns, "
+                  f"area {law['area_mv_ns']:.3f} mV ns, then thr_2fc {threshold}")
+            following = params["TRIP_CODE"] + threshold
+            if following == code or len(used) > 1 or len(codes) == LAW_PASSES:
                 break
+            codes.append(agreeing_code(model, params, law, code, following, sweep))
     params["THR_2FC"] = threshold
     code = params["TRIP_CODE"] + threshold
     if code > CODE_QUIET:
@@ -671,20 +723,18 @@ def main():
     print(f"time channel {time.monotonic() - started:.0f} s")
 
     print("parameters " + " ".join(f"{name}={params[name]:.6g}" for name in REAL_PARAMETERS + INT_PARAMETERS))
-    print("comparator after the crossing " + " ".join(f"{v:g} mV {d:.4f} ns" for v, d in
-                                                       zip(OVERDRIVES_MV, law["delays_ns"])))
     figures = {
         "toa_err_ps": largest_difference(toa, toa_model),
         **{f"toa_{q:g}fc_ns": toa[q] for q in CHARGES_FC},
         **{f"toa_{q:g}fc_model_ns": toa_model[q] for q in CHARGES_FC},
-        "gain_mv_fc": fit["gain_mv_fc"], "tau1_ns": fit["taus_ns"][0], "tau2_ns": fit["taus_ns"][1],
-        "tau3_ns": fit["taus_ns"][2], "fe_delay_ns": fit["delay_ns"],
+        "gain_mv_fc": fit["gain_mv_fc"], "tau1_ns": fit["tau1_ns"], "tau2_ns": fit["tau2_ns"],
+        "zeta": fit["zeta"], "fe_delay_ns": fit["delay_ns"],
         "fit_rise_err_ps": fit["rise_err_ps"], "fit_fall_err_ps": fit["fall_err_ps"],
         "noise_fe_uv": frontend["noise_fe_uv"],
         "bl_tau_ns": frontend["bl_tau_ns"], "offset_mv": params["DISC_OFFSET_MV"],
         "lsb_mv": params["DAC_LSB_MV"], "disc_delay_ns": law["delay_ns"],
         "disc_area_mv_ns": law["area_mv_ns"], "disc_fit_err_ps": law["err_ps"],
-        "law_code": law_code, "noise_cal_uv": frontend["noise_cal_uv"],
+        "law_code": float(np.mean(used)), "noise_cal_uv": frontend["noise_cal_uv"],
         "cal_tau_ns": frontend["cal_tau_ns"], "trip_code": params["TRIP_CODE"],
         "thr_2fc": params["THR_2FC"], "code": code, "minutes": (time.monotonic() - started) / 60.0,
     }
