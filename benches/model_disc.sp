@@ -41,7 +41,7 @@ vd2 d2 0 0
 vd1 d1 0 0
 vd0 d0 0 0
 vcal cal 0 0
-veq eq 0 0
+veq eq 0 dc 0 pwl(0 0 1 0)
 
 * wire loads as in the front end
 cw_sig sig avss 25f

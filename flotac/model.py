@@ -65,12 +65,22 @@ AREA_PER_CODE = 0.024
 PULSE_SAMPLE_NS = 0.02
 PULSE_TAIL_NS = 3.0
 LAW_PASSES = 3
+# in cal mode the comparator decides the small overdrives of the search and the verify; while eq
+# is high it holds a state of its own (set by the stages after the shorted first stage), so the
+# law is the time after eq falls to leave that state for these overdrives the other way; an
+# overdrive that already flips the state during eq (0.5 mV at tt) or is not decided by the end of
+# the run (0.1 mV at ss_cold) is left out, and two must remain
+CAL_OVERDRIVES_MV = (0.1, 0.15, 0.25, 0.5)
+CAL_EQ_NS = 25.0
+CAL_STOP_NS = 120.0
+
 # a starting law near the circuit's, used only to find the code of the first fit
 LAW_START = {"delay_ns": 1.0, "area_mv_ns": 15.0}
 
 REAL_PARAMETERS = ("FE_GAIN_MV_FC", "FE_TAU1_NS", "FE_TAU2_NS", "FE_ZETA", "FE_DELAY_NS",
                    "FE_NOISE_UV", "BL_TAU_NS", "DISC_OFFSET_MV", "DISC_DELAY_NS",
-                   "DISC_AREA_MV_NS", "CAL_NOISE_UV", "CAL_TAU_NS", "DAC_LSB_MV")
+                   "DISC_AREA_MV_NS", "CAL_DELAY_NS", "CAL_AREA_MV_NS", "CAL_NOISE_UV",
+                   "CAL_TAU_NS", "DAC_LSB_MV")
 INT_PARAMETERS = ("TRIP_CODE", "THR_2FC")
 MEANINGS = {
     "FE_GAIN_MV_FC": "peak at fe_out per fC",
@@ -83,6 +93,8 @@ MEANINGS = {
     "DISC_OFFSET_MV": "trip at code 32 referred to fe_out, against bl",
     "DISC_DELAY_NS": "delay to comp at large overdrive",
     "DISC_AREA_MV_NS": "overdrive-time area the comparator needs to fire",
+    "CAL_DELAY_NS": "cal mode: delay to comp after the area is reached",
+    "CAL_AREA_MV_NS": "cal mode: overdrive-time area after eq falls",
     "CAL_NOISE_UV": "cal-mode decision noise, whole band, input referred",
     "CAL_TAU_NS": "correlation time of that noise",
     "DAC_LSB_MV": "DAC step referred to fe_out",
@@ -334,6 +346,27 @@ def fit_comparator(runs):
     return {"delay_ns": delay, "area_mv_ns": area, "err_ps": float(np.abs(found - delay).max() * 1e3)}
 
 
+def fit_cal_law(overdrives_mv, decisions_ns):
+    """Delay and area of the law t = delay + area / overdrive for steps held from t = 0, by least
+    squares; the delay is not negative (the area alone is fitted where it would be)."""
+    overdrive = np.asarray(overdrives_mv, dtype=float)
+    decision = np.asarray(decisions_ns, dtype=float)
+    if len(overdrive) < 2 or len(overdrive) != len(decision):
+        raise BenchError("the cal-mode law needs two steps at least")
+    if np.any(overdrive <= 0.0) or np.any(decision <= 0.0) or not np.all(np.isfinite(decision)):
+        raise BenchError("the cal-mode steps need positive overdrives and decision times")
+    inverse = 1.0 / overdrive
+    area, delay = np.polyfit(inverse, decision, 1)
+    if delay < 0.0:
+        delay = 0.0
+        area = float(np.dot(inverse, decision) / np.dot(inverse, inverse))
+    if area <= 0.0:
+        raise BenchError("the cal-mode decision time does not fall with overdrive")
+    residual = decision - (delay + area * inverse)
+    return {"delay_ns": float(delay), "area_mv_ns": float(area),
+            "err_ps": float(np.abs(residual).max() * 1e3)}
+
+
 def trip_by_bisection(fires, low_mv, high_mv, resolution_mv):
     """The input at which fires(input) turns true, between low_mv (false) and high_mv (true)."""
     if fires(low_mv) or not fires(high_mv):
@@ -580,6 +613,42 @@ class Discriminator:
             stepped = self.trip(CODE_STEP, -TRIP_WINDOW_MV, TRIP_WINDOW_MV)
         return untrimmed, (stepped - untrimmed) / (CODE_STEP - CODE_UNTRIMMED)
 
+    def cal_steps(self, offset_mv):
+        """Cal-mode law at code 32: the comparator's state while eq is high at the trip itself,
+        then the time after eq falls to leave that state for CAL_OVERDRIVES_MV the other way."""
+        self.session.run(code_commands(CODE_UNTRIMMED, self.vdd)
+                         + [f"alter vcal dc = {self.vdd}",
+                            f"alter @veq[pwl] = [ 0 {self.vdd} {CAL_EQ_NS * 1e-9:.4e} {self.vdd} "
+                            f"{(CAL_EQ_NS + 0.2) * 1e-9:.4e} 0 ]"])
+        t, comp = self.cal_run(offset_mv)
+        held = bool(comp[t <= CAL_EQ_NS][-1] > 0.5 * self.vdd)
+        sense = -1.0 if held else 1.0
+        overdrives, times = [], []
+        for overdrive in CAL_OVERDRIVES_MV:
+            t, comp = self.cal_run(offset_mv + sense * overdrive)
+            during = comp[t <= CAL_EQ_NS] > 0.5 * self.vdd
+            leave = first_crossing(t, comp, 0.5 * self.vdd, rising=not held, after=CAL_EQ_NS)
+            if np.all(during == held) and leave is not None:
+                overdrives.append(overdrive)
+                times.append(leave - CAL_EQ_NS - 0.1)
+        if len(times) < 2:
+            raise BenchError(f"cal mode: fewer than two of {CAL_OVERDRIVES_MV} mV leave the state held "
+                             f"in eq ({int(held)}) after eq falls")
+        self.session.run(["alter vcal dc = 0", "alter @veq[pwl] = [ 0 0 1 0 ]",
+                          f"alter vsig dc = {self.level_v:.9f}",
+                          f"alter @vsig[pwl] = [ 0 {self.level_v:.9f} 1 {self.level_v:.9f} ]"])
+        return {**fit_cal_law(overdrives, times), "held": int(held), "steps": len(times)}
+
+    def cal_run(self, difference_mv):
+        """comp in cal mode with sig held difference_mv above bl, eq high until CAL_EQ_NS."""
+        self.runs += 1
+        name = f"cal{self.runs}.txt"
+        volts = self.level_v + difference_mv * 1e-3 - (self.level_v - self.bl_v)
+        self.session.run([f"alter vsig dc = {volts:.9f}", f"alter @vsig[pwl] = [ 0 {volts:.9f} 1 {volts:.9f} ]",
+                          f"tran 0.1n {CAL_STOP_NS}n", f"wrdata {name} v(comp)", "destroy all"])
+        table = read_table(self.workdir / name, ["time", "v(comp)"])
+        return table["time"] * 1e9, table["v(comp)"]
+
     def pulses(self, fit, code, threshold_mv):
         """The front end's pulses of LAW_CHARGES_FC at this code, whose threshold is threshold_mv
         above the quiet level, as (t_ns, overdrive_mv, comp_rise_ns). The overdrive is taken at
@@ -685,6 +754,8 @@ def main():
     sweep = workdir / "params_sweep.svh"
     with bench.disc(frontend["level_v"]) as disc:
         params["DISC_OFFSET_MV"], params["DAC_LSB_MV"] = disc.trips()
+        cal_law = disc.cal_steps(params["DISC_OFFSET_MV"])
+        params["CAL_DELAY_NS"], params["CAL_AREA_MV_NS"] = cal_law["delay_ns"], cal_law["area_mv_ns"]
         threshold = model.threshold(params, sweep)
         runs = {}
         codes = [params["TRIP_CODE"] + threshold]
@@ -734,7 +805,10 @@ def main():
         "bl_tau_ns": frontend["bl_tau_ns"], "offset_mv": params["DISC_OFFSET_MV"],
         "lsb_mv": params["DAC_LSB_MV"], "disc_delay_ns": law["delay_ns"],
         "disc_area_mv_ns": law["area_mv_ns"], "disc_fit_err_ps": law["err_ps"],
-        "law_code": float(np.mean(used)), "noise_cal_uv": frontend["noise_cal_uv"],
+        "law_code": float(np.mean(used)), "cal_delay_ns": cal_law["delay_ns"],
+        "cal_area_mv_ns": cal_law["area_mv_ns"], "cal_fit_err_ps": cal_law["err_ps"],
+        "cal_held": cal_law["held"], "cal_steps": cal_law["steps"],
+        "noise_cal_uv": frontend["noise_cal_uv"],
         "cal_tau_ns": frontend["cal_tau_ns"], "trip_code": params["TRIP_CODE"],
         "thr_2fc": params["THR_2FC"], "code": code, "minutes": (time.monotonic() - started) / 60.0,
     }

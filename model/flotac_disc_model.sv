@@ -4,6 +4,8 @@ module flotac_disc_model #(
     parameter real OFFSET_MV = flotac_model_params::DISC_OFFSET_MV,
     parameter real DELAY_NS = flotac_model_params::DISC_DELAY_NS,
     parameter real AREA_MV_NS = flotac_model_params::DISC_AREA_MV_NS,
+    parameter real CAL_DELAY_NS = flotac_model_params::CAL_DELAY_NS,
+    parameter real CAL_AREA_MV_NS = flotac_model_params::CAL_AREA_MV_NS,
     parameter real CAL_NOISE_UV = flotac_model_params::CAL_NOISE_UV,
     parameter real CAL_TAU_NS = flotac_model_params::CAL_TAU_NS,
     parameter int SEED = 2,
@@ -40,6 +42,15 @@ module flotac_disc_model #(
         return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
     endfunction
 
+    // with the cal capacitor in, the first stage decides small overdrives by its own law
+    function automatic real area_needed();
+        return cal ? CAL_AREA_MV_NS : AREA_MV_NS;
+    endfunction
+
+    function automatic real delay();
+        return cal ? CAL_DELAY_NS : DELAY_NS;
+    endfunction
+
     function automatic real overdrive();
         return sig_mv - ref_mv - OFFSET_MV + noise_mv;
     endfunction
@@ -70,11 +81,11 @@ module flotac_disc_model #(
             span = stop - start;
             far_end = far_end < 0.0 ? 0.0 : far_end;
             piece = 0.5 * (near_end + far_end) * span;
-            if (area + piece < AREA_MV_NS * (1.0 - 1.0e-12)) begin
+            if (area + piece < area_needed() * (1.0 - 1.0e-12)) begin
                 area = stop < t1 ? 0.0 : area + piece;
                 return;
             end
-            remaining = AREA_MV_NS - area;
+            remaining = area_needed() - area;
             quadratic = span > 0.0 ? (far_end - near_end) / (2.0 * span) : 0.0;
             discriminant = near_end * near_end + 4.0 * quadratic * remaining;
             root = 2.0 * remaining / (near_end + $sqrt(discriminant > 0.0 ? discriminant : 0.0));
@@ -83,7 +94,7 @@ module flotac_disc_model #(
             start = t_fire;
             decided = !decided;
             area = 0.0;
-            dout <= #(t_fire + DELAY_NS - $realtime) decided;
+            dout <= #(t_fire + delay() - $realtime) decided;
         end
     endtask
 
@@ -104,7 +115,7 @@ module flotac_disc_model #(
         plan = plan + 1;
         sense = decided ? -1.0 : 1.0;
         if (!eq && sense * level > 0.0) begin
-            wait_ns = (AREA_MV_NS - area) / (sense * level);
+            wait_ns = (area_needed() - area) / (sense * level);
             wake <= #(wait_ns > 0.001 ? wait_ns : 0.001) plan;
         end
     endtask

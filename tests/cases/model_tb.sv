@@ -27,6 +27,10 @@ module model_tb;
     logic [6:0] code = 7'd0;
     real shift_mv;
 
+    logic step_eq = 1'b1;
+    real step_sig_mv = 0.0;
+    logic cal_out;
+
     real peak = 0.0;
     real t_peak = 0.0;
     real t_hit = 0.0;
@@ -48,6 +52,8 @@ module model_tb;
     flotac_disc_model #(.SEED(11)) quiet (
         .sig_mv(0.0), .ref_mv(100.0), .cal(quiet_cal), .eq(quiet_eq), .dout(quiet_out));
     flotac_dac_model dac (.d(code), .shift_mv(shift_mv));
+    flotac_disc_model #(.NOISE_ON(1'b0)) cal_disc (
+        .sig_mv(step_sig_mv), .ref_mv(0.0), .cal(1'b1), .eq(step_eq), .dout(cal_out));
 
     always @(fe_mv)
         if (fe_mv > peak) begin
@@ -125,6 +131,23 @@ module model_tb;
         quiet_eq = 1'b0;
         #2 $display("cal_noise_after_eq_mv = %.6f", quiet.noise_mv);
         #200 $display("cal_noise_later_mv = %.6f", quiet.noise_mv);
+
+        // cal mode: steps held while eq is high, decided after eq falls by the cal law
+        // (0.5 ns + 1 mV ns / overdrive, offset 1 mV)
+        step_sig_mv = 1.5;
+        #10 step_eq = 1'b0;
+        t_step = $realtime;
+        @(posedge cal_out) $display("cal_delay_half_mv_ns = %.6f", $realtime - t_step);
+        step_eq = 1'b1;
+        step_sig_mv = 0.0;
+        #10 step_eq = 1'b0;
+        t_step = $realtime;
+        @(negedge cal_out) $display("cal_fall_1mv_ns = %.6f", $realtime - t_step);
+        step_eq = 1'b1;
+        step_sig_mv = 1.25;
+        #10 step_eq = 1'b0;
+        t_step = $realtime;
+        @(posedge cal_out) $display("cal_delay_quarter_mv_ns = %.6f", $realtime - t_step);
         $finish;
     end
 endmodule

@@ -349,3 +349,80 @@ high passives and fast transistors the DAC step is largest, so 2 fC is only 20 s
 ss_hot; the channel's 18 steps fire it. Before the input branch was raised the same crossings gave
 the table of the review repairs (git history of this file), where the channel's 26 steps did not fire
 2 fC at ff_cold_highrc.
+
+## Model
+
+**Two real poles fitted the front end poorly.** A fit of the front end's 4 fC pulse with two real
+poles converged to equal poles and left 38 ps at the pulse's foot (model bench, tt). The loop's pair
+is underdamped (zeta 0.44 to 0.74 over the corners), so the model is a real pole and a damped pair,
+which brings the worst fitted rising-edge crossing under 2 ps at every corner.
+
+**The area law did not follow fast steps.** Fitted on 100 ps steps of overdrive, the comparator's
+law left residuals up to 187 ps and toa_err_ps read 170 ps at tt: the step delay falls roughly as
+V^-0.7, not as 1/V. The law is now fitted on the discriminator block driven by the front end's own
+fitted pulses of 4, 8 and 30 fC (residuals 0.6 to 3.7 ps).
+
+**A law fitted at one code ran 20 to 26 ps late.** The fitted area grows about 2.4 % a step of
+threshold, about 12 ps at 4 fC. The law is fitted at the code where the channel is timed, predicted
+from that growth; where the model's 2 fC threshold falls between two codes, on the pulses of both.
+The model's thr_2fc is still 3 to 4 steps below the frontend bench's (20 / 18 / 16 / 25 against
+24 / 21 / 20 / 28), because a law fitted on the timed charges needs less area at the small
+overdrive of a 2 fC hit than the circuit does.
+
+**Long pulse commands were dropped.** ngspice's pipe silently ignored an `alter @vsig[pwl]` line of
+about 10,000 characters. The bench refuses commands over 8,000 characters.
+
+**The model stalled in Icarus.** A hit after a long idle time placed the triangle's corners a hair
+off the 1 ps grid, the step rounded to zero and Icarus looped (memory grew to 4.5 GB). Pulse starts
+are rounded to 1 ps and a corner within 0.5 ps counts as reached.
+
+**Cal mode decided by the wrong law.** With the tt package the logic bench failed one case: a trip
+half a step above code 0 set err, because the low verify at code 0 (0.25 mV of overdrive) was still
+undecided when it was read. The model used the area law fitted without the cal capacitor (15 mV ns,
+so 60 ns for 0.25 mV). A copy of the trim deck at tt without mismatch, in cal mode with eq released
+at 25 ns, decided 0.25 mV in 8.4 ns and 0.1 mV in 21.4 ns, about 2.1 mV ns. The model bench now
+measures a cal-mode law at code 32 (CAL_AREA_MV_NS, CAL_DELAY_NS), and the discriminator model uses it
+while cal is high. While eq is high the comparator holds a state set by its later stages (low at tt,
+high at ss_cold), so the law is measured as the time after eq falls to leave that state; the model
+applies it both ways and keeps its decision through eq.
+
+**Noise in the walk record.** The model adds one Gaussian sample of FE_NOISE_UV (fe_out, 1 kHz to
+10 GHz) a hit, held through the pulse. The trailing edge falls slowly, so that sample moves the time
+over threshold by about 0.4 ns at a fixed charge while the leading edge moves 20 to 25 ps, and the
+ToT correction leaves 84 ps rms (doc/records/walk.csv). Part of that band is below bl's corner and
+does not reach the comparator, whose inputs see 1.33 mV (frontend, noise_in_uv, tt). The record is
+kept as run; a noise sample taken at the comparator's inputs, with the trailing edge given its own,
+is not built.
+
+## Logic bench and flow
+
+**Hits landed one cycle late.** The bench waited on `@(posedge clk)` while another block counted
+the edges, and the two raced. The bench waits with `wait (edges >= N)`.
+
+**`$isunknown` on a concatenation.** In this Icarus it returns 1 every time. The reset test uses
+`(^{...}) === 1'bx`.
+
+**Saturation at 127 cannot act.** c0 is at most 64 and thr at most 63, so c0 + thr never exceeds
+127 and the RTL's saturation does nothing; the bench covers the top sums instead (126 with a good
+trip, 127 with trip 64 and err).
+
+**One hit cannot move a search decision.** An 8 fC pulse is over threshold for about 7 ns, so it
+reaches one of a trial's three reads; the bench's hit cases place hits on two reads, and a case fails
+if a hit is read where the code must not fire and no err follows.
+
+## CI time
+
+**Trim trips near a measured trip.** The trips one step from a measured trip (c0's neighbour, and
+code 31 after code 32) are looked for within 1 mV of their guess, and the levels are read at the
+resistance probe's operating point, not in an operating point of their own. One trim sample at tt
+spent about 17 s loading the netlist (750 kit devices with their parameter expressions), 2.3 s a
+operating point (eleven, each with gmin stepping) and 8 s a ramp (four); figures were within
+0.02 mV of the run before, the resolution of the ramp's 20 ns steps at 2 mV/us. A `.dc` sweep of
+the bench current was timed as a replacement for the ramps and gained nothing: each sweep starts with
+an operating point of its own, and a point costs about 30 to 50 ms.
+
+**Frontend trials.** The seven 2 fC trials of the threshold search start their hit after 1 ns and
+end at 11 ns (4 and 14 ns before); figures are unchanged at tt. Breakpoints every 5 ps only around
+the 8 fC hit, with 50 ps steps elsewhere, saved little (4,100 time points against 4,800) and missed
+a 27 mV dip of the gain node's headroom after 6.2 ns when the fine window was shortened, so the timed
+hit keeps its 5 ps steps.
