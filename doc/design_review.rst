@@ -54,15 +54,16 @@ part that would carry the test does not exist yet and the case stands in signoff
        about 15 % of calibrations miss +-1.5 mV; noiseless benches cannot show it
      - medium
      - superseded by R3-5 and R4-3 (cal-mode pole, equalising, three reads)
-     - frontend, noise_cal_uv; the model's noise-seed record
-     - see R3-5; model not built
+     - frontend, noise_cal_uv; the model's noise-seed record (make record-calibration)
+     - covered: see R3-5
    * - DR-5
      - A hit during calibration lifts bl by several codes and can set a wrong bit unseen
      - medium
      - a verify pair after the search and an err output; calibration runs without beam
      - tests/test_cal_rtl.py (hit during a trial, trips out of range on both sides),
-       tests/test_search.py; the logic bench
-     - covered by the tests; logic bench not built
+       tests/test_search.py; the logic bench (hits on one, two and three reads of a trial, 8 to
+       60 fC, and at the high verify)
+     - covered: no silent wrong code in any hit case, failures 0 (logic, CI)
    * - DR-6
      - At the low-resistor corner the LSB is 0.4 mV, so codes 1 to 63 span +-12.4 mV, 3.1 sigma of a
        4 mV offset, and one of 20 seeds saturates in about 4 % of corners
@@ -86,6 +87,15 @@ part that would carry the test does not exist yet and the case stands in signoff
        the extracted netlists
      - CI, rows jitter_8fc_6pf and rise_8fc_6pf
      - fixed: the rows simulate the extracted core (CI); signoff still labels them "on the schematic" because the other cells are not drawn
+   * - R2-3
+     - The model decided cal-mode overdrives by the law fitted without the cal capacitor (15 mV ns at
+       tt), so a trip half a step above code 0 left the low verify at code 0 (0.25 mV) undecided at
+       its read and set err
+     - medium
+     - a cal-mode law measured at code 32 after eq falls (2.1 mV ns at tt, about 6 at ss), used by
+       the discriminator model while cal is high
+     - logic bench, case trip 1 thr 37; model bench, cal_area_mv_ns
+     - fixed: failures 0 (logic, CI)
    * - R3-1
      - The jitter figure takes noise and slope at the comparator's inputs and leaves out the input
        pair's noise and the first stage's band limit: 38.7 against 31.8 ps at tt
@@ -127,7 +137,7 @@ part that would carry the test does not exist yet and the case stands in signoff
      - W = 16 um lvt switches, a 2 pF cal capacitor (about 3 MHz), filtered TIA bias; with R4-3's
        equalising and three reads
      - frontend, noise_cal_uv (whole band, input-referred); the model's noise-seed record
-     - covered: 123 to 143 uV single read (CI); the model record of false err is not built
+     - covered: 123 to 143 uV single read (CI); @CALREC@
    * - R3-6
      - The comparator's tail leaves saturation at ss_hot (Vds 0.145 V against Vdsat 0.151 V)
      - medium
@@ -152,8 +162,8 @@ part that would carry the test does not exist yet and the case stands in signoff
      - medium
      - done only with err low; a failed calibration holds until reset
      - tests/test_cal_rtl.py (failed calibration holds until reset, both out-of-range sides),
-       tests/test_logic_cosim.py
-     - fixed
+       tests/test_logic_cosim.py; the logic bench (done held low after err)
+     - fixed; logic bench failures 0 (CI)
    * - R3-9
      - DAC unit sinks W = 0.42 um, L = 8 um: unit sigma 4.96 %, one seed's DNL -0.26 LSB
      - medium
@@ -168,8 +178,9 @@ part that would carry the test does not exist yet and the case stands in signoff
      - medium
      - steps under 10 ps from 0.1 ns before each hit to 4 ns after it, 500 ps through the output pulse,
        a 10 ns lead-in in recovery
-     - channel toa_ns against a run at 10 ps through the pad edge (0.1 ps apart, tt); CI wall time
-     - fixed; the model bench is not built
+     - channel toa_ns against a run at 10 ps through the pad edge (0.1 ps apart, tt); the model
+       bench's transistor channel at 10 ps; CI wall time
+     - fixed; model against transistors @TOA@
    * - R4-1
      - A 2 fC code rounded up from the peak never fires
      - high
@@ -189,10 +200,12 @@ part that would carry the test does not exist yet and the case stands in signoff
        reads a trial with a majority vote: 59 cycles
      - frontend noise_cal_uv; tests/test_search.py (majority against one read),
        tests/test_cal_rtl.py; channel c0 against the DC search's
-     - covered: noise as R3-5; the channel's c0 equals the DC search's at all four corners (32, 33, 33, 32; CI)
+     - covered: noise as R3-5; the channel's c0 equals the DC search's at all four corners (32, 33, 33, 32; CI);
+       the model record's codes as R3-5
    * - R4-4
      - Verify reads next to the trip fail about 5 % of good channels
      - medium
      - verify at max(c0 - 3, 0) and min(c0 + 2, 127)
-     - tests/test_search.py (no false err in 4,000 draws at 0.15 mV), tests/test_cal_rtl.py
-     - fixed
+     - tests/test_search.py (no false err in 4,000 draws at 0.15 mV), tests/test_cal_rtl.py; the
+       logic bench's noise cases; the model's noise-seed record
+     - fixed; @FALSEERR@

@@ -79,7 +79,7 @@ LAW_START = {"delay_ns": 1.0, "area_mv_ns": 15.0}
 
 REAL_PARAMETERS = ("FE_GAIN_MV_FC", "FE_TAU1_NS", "FE_TAU2_NS", "FE_ZETA", "FE_DELAY_NS",
                    "FE_NOISE_UV", "BL_TAU_NS", "DISC_OFFSET_MV", "DISC_DELAY_NS",
-                   "DISC_AREA_MV_NS", "CAL_DELAY_NS", "CAL_AREA_MV_NS", "CAL_NOISE_UV",
+                   "DISC_AREA_MV_NS", "CAL_AREA_MV_NS", "CAL_NOISE_UV",
                    "CAL_TAU_NS", "DAC_LSB_MV")
 INT_PARAMETERS = ("TRIP_CODE", "THR_2FC")
 MEANINGS = {
@@ -93,7 +93,6 @@ MEANINGS = {
     "DISC_OFFSET_MV": "trip at code 32 referred to fe_out, against bl",
     "DISC_DELAY_NS": "delay to comp at large overdrive",
     "DISC_AREA_MV_NS": "overdrive-time area the comparator needs to fire",
-    "CAL_DELAY_NS": "cal mode: delay to comp after the area is reached",
     "CAL_AREA_MV_NS": "cal mode: overdrive-time area after eq falls",
     "CAL_NOISE_UV": "cal-mode decision noise, whole band, input referred",
     "CAL_TAU_NS": "correlation time of that noise",
@@ -346,25 +345,22 @@ def fit_comparator(runs):
     return {"delay_ns": delay, "area_mv_ns": area, "err_ps": float(np.abs(found - delay).max() * 1e3)}
 
 
-def fit_cal_law(overdrives_mv, decisions_ns):
-    """Delay and area of the law t = delay + area / overdrive for steps held from t = 0, by least
-    squares; the delay is not negative (the area alone is fitted where it would be)."""
+def fit_cal_law(overdrives_mv, decisions_ns, delay_ns):
+    """Area of the law t = delay_ns + area / overdrive for steps held from t = 0, by least squares
+    (the delay is the comparator's own, from the fit without the cal capacitor)."""
     overdrive = np.asarray(overdrives_mv, dtype=float)
     decision = np.asarray(decisions_ns, dtype=float)
     if len(overdrive) < 2 or len(overdrive) != len(decision):
         raise BenchError("the cal-mode law needs two steps at least")
-    if np.any(overdrive <= 0.0) or np.any(decision <= 0.0) or not np.all(np.isfinite(decision)):
-        raise BenchError("the cal-mode steps need positive overdrives and decision times")
+    if np.any(overdrive <= 0.0) or not np.all(np.isfinite(decision)) or not delay_ns >= 0.0:
+        raise BenchError("the cal-mode steps need positive overdrives, decision times and a delay")
     inverse = 1.0 / overdrive
-    area, delay = np.polyfit(inverse, decision, 1)
-    if delay < 0.0:
-        delay = 0.0
-        area = float(np.dot(inverse, decision) / np.dot(inverse, inverse))
-    if area <= 0.0:
+    late = decision - delay_ns
+    area = float(np.dot(inverse, late) / np.dot(inverse, inverse))
+    if area <= 0.0 or np.polyfit(inverse, decision, 1)[0] <= 0.0:
         raise BenchError("the cal-mode decision time does not fall with overdrive")
-    residual = decision - (delay + area * inverse)
-    return {"delay_ns": float(delay), "area_mv_ns": float(area),
-            "err_ps": float(np.abs(residual).max() * 1e3)}
+    residual = late - area * inverse
+    return {"area_mv_ns": area, "err_ps": float(np.abs(residual).max() * 1e3)}
 
 
 def trip_by_bisection(fires, low_mv, high_mv, resolution_mv):
@@ -637,7 +633,7 @@ class Discriminator:
         self.session.run(["alter vcal dc = 0", "alter @veq[pwl] = [ 0 0 1 0 ]",
                           f"alter vsig dc = {self.level_v:.9f}",
                           f"alter @vsig[pwl] = [ 0 {self.level_v:.9f} 1 {self.level_v:.9f} ]"])
-        return {**fit_cal_law(overdrives, times), "held": int(held), "steps": len(times)}
+        return {"overdrives_mv": overdrives, "times_ns": times, "held": int(held)}
 
     def cal_run(self, difference_mv):
         """comp in cal mode with sig held difference_mv above bl, eq high until CAL_EQ_NS."""
@@ -754,8 +750,10 @@ def main():
     sweep = workdir / "params_sweep.svh"
     with bench.disc(frontend["level_v"]) as disc:
         params["DISC_OFFSET_MV"], params["DAC_LSB_MV"] = disc.trips()
-        cal_law = disc.cal_steps(params["DISC_OFFSET_MV"])
-        params["CAL_DELAY_NS"], params["CAL_AREA_MV_NS"] = cal_law["delay_ns"], cal_law["area_mv_ns"]
+        # the cal-mode steps, fitted with the starting delay until the law's own is known
+        cal_steps = disc.cal_steps(params["DISC_OFFSET_MV"])
+        params["CAL_AREA_MV_NS"] = fit_cal_law(cal_steps["overdrives_mv"], cal_steps["times_ns"],
+                                               params["DISC_DELAY_NS"])["area_mv_ns"]
         threshold = model.threshold(params, sweep)
         runs = {}
         codes = [params["TRIP_CODE"] + threshold]
@@ -776,6 +774,8 @@ def main():
             if following == code or len(used) > 1 or len(codes) == LAW_PASSES:
                 break
             codes.append(agreeing_code(model, params, law, code, following, sweep))
+    cal_law = fit_cal_law(cal_steps["overdrives_mv"], cal_steps["times_ns"], params["DISC_DELAY_NS"])
+    params["CAL_AREA_MV_NS"] = cal_law["area_mv_ns"]
     params["THR_2FC"] = threshold
     code = params["TRIP_CODE"] + threshold
     if code > CODE_QUIET:
@@ -805,9 +805,9 @@ def main():
         "bl_tau_ns": frontend["bl_tau_ns"], "offset_mv": params["DISC_OFFSET_MV"],
         "lsb_mv": params["DAC_LSB_MV"], "disc_delay_ns": law["delay_ns"],
         "disc_area_mv_ns": law["area_mv_ns"], "disc_fit_err_ps": law["err_ps"],
-        "law_code": float(np.mean(used)), "cal_delay_ns": cal_law["delay_ns"],
+        "law_code": float(np.mean(used)),
         "cal_area_mv_ns": cal_law["area_mv_ns"], "cal_fit_err_ps": cal_law["err_ps"],
-        "cal_held": cal_law["held"], "cal_steps": cal_law["steps"],
+        "cal_held": cal_steps["held"], "cal_steps": len(cal_steps["times_ns"]),
         "noise_cal_uv": frontend["noise_cal_uv"],
         "cal_tau_ns": frontend["cal_tau_ns"], "trip_code": params["TRIP_CODE"],
         "thr_2fc": params["THR_2FC"], "code": code, "minutes": (time.monotonic() - started) / 60.0,

@@ -4,7 +4,6 @@ module flotac_disc_model #(
     parameter real OFFSET_MV = flotac_model_params::DISC_OFFSET_MV,
     parameter real DELAY_NS = flotac_model_params::DISC_DELAY_NS,
     parameter real AREA_MV_NS = flotac_model_params::DISC_AREA_MV_NS,
-    parameter real CAL_DELAY_NS = flotac_model_params::CAL_DELAY_NS,
     parameter real CAL_AREA_MV_NS = flotac_model_params::CAL_AREA_MV_NS,
     parameter real CAL_NOISE_UV = flotac_model_params::CAL_NOISE_UV,
     parameter real CAL_TAU_NS = flotac_model_params::CAL_TAU_NS,
@@ -30,6 +29,7 @@ module flotac_disc_model #(
     real area = 0.0;
     logic decided = 1'b0;
     logic equalised = 1'b0;
+    logic calibrating = 1'b0;
     int plan = 0;
     int wake = 0;
     logic started = 1'b0;
@@ -42,13 +42,10 @@ module flotac_disc_model #(
         return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
     endfunction
 
-    // with the cal capacitor in, the first stage decides small overdrives by its own law
+    // with the cal capacitor in, the first stage decides small overdrives by an area of its own;
+    // the later stages, and so the delay, are the same in both modes
     function automatic real area_needed();
         return cal ? CAL_AREA_MV_NS : AREA_MV_NS;
-    endfunction
-
-    function automatic real delay();
-        return cal ? CAL_DELAY_NS : DELAY_NS;
     endfunction
 
     function automatic real overdrive();
@@ -94,7 +91,8 @@ module flotac_disc_model #(
             start = t_fire;
             decided = !decided;
             area = 0.0;
-            dout <= #(t_fire + delay() - $realtime) decided;
+            // a decision found late (the law changed with cal) reaches the output at once
+            dout <= #(t_fire + DELAY_NS > $realtime ? t_fire + DELAY_NS - $realtime : 0.0) decided;
         end
     endtask
 
@@ -105,6 +103,7 @@ module flotac_disc_model #(
         if (!equalised && now > t_last)
             decide(t_last, now, overdrive_last, now - t_last <= SAMPLE_NS ? level : overdrive_last);
         equalised = eq;
+        calibrating = cal;
         if (eq)
             area = 0.0;
         overdrive_last = level;
@@ -122,7 +121,8 @@ module flotac_disc_model #(
 
     // a wake planned before the last change is stale and changes nothing
     always begin
-        if (!started || wake == plan || overdrive() != overdrive_last || eq != equalised)
+        if (!started || wake == plan || overdrive() != overdrive_last || eq != equalised
+            || cal != calibrating)
             evaluate();
         started = 1'b1;
         @(sig_mv, ref_mv, noise_mv, cal, eq, wake);

@@ -294,38 +294,40 @@ def test_comparator_delay_law(checks):
 
 
 def test_cal_mode_law(checks):
-    # after eq falls: 0.5 ns + 1 mV ns / overdrive, rising and falling alike
-    assert checks["cal_delay_half_mv_ns"] == pytest.approx(2.5, abs=0.002)
-    assert checks["cal_fall_1mv_ns"] == pytest.approx(1.5, abs=0.002)
-    assert checks["cal_delay_quarter_mv_ns"] == pytest.approx(4.5, abs=0.002)
+    # after eq falls: 1.5 ns + 1 mV ns / overdrive, rising and falling alike
+    assert checks["cal_delay_half_mv_ns"] == pytest.approx(3.5, abs=0.002)
+    assert checks["cal_fall_1mv_ns"] == pytest.approx(2.5, abs=0.002)
+    assert checks["cal_delay_quarter_mv_ns"] == pytest.approx(5.5, abs=0.002)
+
+
+def test_cal_mode_law_follows_cal(checks):
+    # a decision found when cal rises (the smaller area already reached) is not lost
+    assert checks["cal_late_decision"] == 1
 
 
 def test_fit_cal_law_known_answer():
-    law = model.fit_cal_law([0.1, 0.15, 0.25], [0.3 + 2.1 / v for v in (0.1, 0.15, 0.25)])
+    law = model.fit_cal_law([0.1, 0.15, 0.25], [0.9 + 2.1 / v for v in (0.1, 0.15, 0.25)], 0.9)
     assert law["area_mv_ns"] == pytest.approx(2.1, rel=1e-6)
-    assert law["delay_ns"] == pytest.approx(0.3, abs=1e-6)
-    # overdrives in the other order give the same law
-    reverse = model.fit_cal_law([0.25, 0.15, 0.1], [0.3 + 2.1 / v for v in (0.25, 0.15, 0.1)])
+    assert law["err_ps"] == pytest.approx(0.0, abs=1e-6)
+    # overdrives in the other order give the same area
+    reverse = model.fit_cal_law([0.25, 0.15, 0.1], [0.9 + 2.1 / v for v in (0.25, 0.15, 0.1)], 0.9)
     assert reverse["area_mv_ns"] == pytest.approx(2.1, rel=1e-6)
-
-
-def test_fit_cal_law_delay_not_negative():
-    # times that would give a negative delay keep it at zero and fit the area alone
-    law = model.fit_cal_law([0.1, 0.25], [21.4, 8.4])
-    assert law["delay_ns"] == 0.0
-    assert law["area_mv_ns"] == pytest.approx(2.12, abs=0.03)
+    # the delay is taken off before the area is fitted
+    assert model.fit_cal_law([0.1, 0.25], [21.4, 8.4], 0.0)["area_mv_ns"] == pytest.approx(2.134, abs=0.002)
 
 
 def test_fit_cal_law_refuses_bad_input():
     with pytest.raises(BenchError):
-        model.fit_cal_law([0.1], [20.0])
+        model.fit_cal_law([0.1], [20.0], 1.0)
     with pytest.raises(BenchError):
-        model.fit_cal_law([0.1, -0.2], [20.0, 10.0])
+        model.fit_cal_law([0.1, -0.2], [20.0, 10.0], 1.0)
     with pytest.raises(BenchError):
-        model.fit_cal_law([0.1, 0.2], [20.0, float("nan")])
+        model.fit_cal_law([0.1, 0.2], [20.0, float("nan")], 1.0)
+    with pytest.raises(BenchError):
+        model.fit_cal_law([0.1, 0.2], [20.0, 10.0], -1.0)
     # a decision that grows with overdrive is not the law
     with pytest.raises(BenchError):
-        model.fit_cal_law([0.1, 0.2], [5.0, 10.0])
+        model.fit_cal_law([0.1, 0.2], [5.0, 10.0], 1.0)
 
 
 def test_trim_moves_the_trip(checks):

@@ -11,8 +11,7 @@ package flotac_model_params;
     localparam real DISC_OFFSET_MV = 0.215454;  // trip at code 32 referred to fe_out, against bl
     localparam real DISC_DELAY_NS = 0.882601;   // delay to comp at large overdrive
     localparam real DISC_AREA_MV_NS = 12.2842;  // overdrive-time area the comparator needs to fire
-    localparam real CAL_DELAY_NS = 9.19353;     // cal mode: delay to comp after the area is reached
-    localparam real CAL_AREA_MV_NS = 4.79854;   // cal mode: overdrive-time area after eq falls
+    localparam real CAL_AREA_MV_NS = 5.9441;    // cal mode: overdrive-time area after eq falls
     localparam real CAL_NOISE_UV = 122.223;     // cal-mode decision noise, whole band, input referred
     localparam real CAL_TAU_NS = 49.4902;       // correlation time of that noise
     localparam real DAC_LSB_MV = 0.425629;      // DAC step referred to fe_out

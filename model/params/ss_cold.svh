@@ -11,8 +11,7 @@ package flotac_model_params;
     localparam real DISC_OFFSET_MV = -0.119019; // trip at code 32 referred to fe_out, against bl
     localparam real DISC_DELAY_NS = 1.18409;    // delay to comp at large overdrive
     localparam real DISC_AREA_MV_NS = 14.1644;  // overdrive-time area the comparator needs to fire
-    localparam real CAL_DELAY_NS = 4.26583;     // cal mode: delay to comp after the area is reached
-    localparam real CAL_AREA_MV_NS = 5.96759;   // cal mode: overdrive-time area after eq falls
+    localparam real CAL_AREA_MV_NS = 6.39237;   // cal mode: overdrive-time area after eq falls
     localparam real CAL_NOISE_UV = 131.558;     // cal-mode decision noise, whole band, input referred
     localparam real CAL_TAU_NS = 85.6721;       // correlation time of that noise
     localparam real DAC_LSB_MV = 0.534698;      // DAC step referred to fe_out

@@ -11,8 +11,7 @@ package flotac_model_params;
     localparam real DISC_OFFSET_MV = -0.142212; // trip at code 32 referred to fe_out, against bl
     localparam real DISC_DELAY_NS = 1.09184;    // delay to comp at large overdrive
     localparam real DISC_AREA_MV_NS = 16.7165;  // overdrive-time area the comparator needs to fire
-    localparam real CAL_DELAY_NS = 3.73624;     // cal mode: delay to comp after the area is reached
-    localparam real CAL_AREA_MV_NS = 6.69177;   // cal mode: overdrive-time area after eq falls
+    localparam real CAL_AREA_MV_NS = 7.05627;   // cal mode: overdrive-time area after eq falls
     localparam real CAL_NOISE_UV = 141.84;      // cal-mode decision noise, whole band, input referred
     localparam real CAL_TAU_NS = 69.2722;       // correlation time of that noise
     localparam real DAC_LSB_MV = 0.56955;       // DAC step referred to fe_out

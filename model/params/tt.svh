@@ -11,8 +11,7 @@ package flotac_model_params;
     localparam real DISC_OFFSET_MV = 0.0384521; // trip at code 32 referred to fe_out, against bl
     localparam real DISC_DELAY_NS = 0.971605;   // delay to comp at large overdrive
     localparam real DISC_AREA_MV_NS = 15.0344;  // overdrive-time area the comparator needs to fire
-    localparam real CAL_DELAY_NS = 0.0293722;   // cal mode: delay to comp after the area is reached
-    localparam real CAL_AREA_MV_NS = 2.14185;   // cal mode: overdrive-time area after eq falls
+    localparam real CAL_AREA_MV_NS = 2.02048;   // cal mode: overdrive-time area after eq falls
     localparam real CAL_NOISE_UV = 130.549;     // cal-mode decision noise, whole band, input referred
     localparam real CAL_TAU_NS = 63.2774;       // correlation time of that noise
     localparam real DAC_LSB_MV = 0.502533;      // DAC step referred to fe_out

@@ -11,7 +11,6 @@ package flotac_model_params;
     localparam real DISC_OFFSET_MV = 1.0;
     localparam real DISC_DELAY_NS = 1.5;
     localparam real DISC_AREA_MV_NS = 4.0;
-    localparam real CAL_DELAY_NS = 0.5;
     localparam real CAL_AREA_MV_NS = 1.0;
     localparam real CAL_NOISE_UV = 150.0;
     localparam real CAL_TAU_NS = 50.0;

@@ -31,6 +31,10 @@ module model_tb;
     real step_sig_mv = 0.0;
     logic cal_out;
 
+    logic late_cal = 1'b0;
+    real late_sig_mv = 0.0;
+    logic late_out;
+
     real peak = 0.0;
     real t_peak = 0.0;
     real t_hit = 0.0;
@@ -54,6 +58,8 @@ module model_tb;
     flotac_dac_model dac (.d(code), .shift_mv(shift_mv));
     flotac_disc_model #(.NOISE_ON(1'b0)) cal_disc (
         .sig_mv(step_sig_mv), .ref_mv(0.0), .cal(1'b1), .eq(step_eq), .dout(cal_out));
+    flotac_disc_model #(.NOISE_ON(1'b0)) late_disc (
+        .sig_mv(late_sig_mv), .ref_mv(0.0), .cal(late_cal), .eq(1'b0), .dout(late_out));
 
     always @(fe_mv)
         if (fe_mv > peak) begin
@@ -132,8 +138,8 @@ module model_tb;
         #2 $display("cal_noise_after_eq_mv = %.6f", quiet.noise_mv);
         #200 $display("cal_noise_later_mv = %.6f", quiet.noise_mv);
 
-        // cal mode: steps held while eq is high, decided after eq falls by the cal law
-        // (0.5 ns + 1 mV ns / overdrive, offset 1 mV)
+        // cal mode: steps held while eq is high, decided after eq falls by the cal-mode area
+        // (1.5 ns + 1 mV ns / overdrive, offset 1 mV)
         step_sig_mv = 1.5;
         #10 step_eq = 1'b0;
         t_step = $realtime;
@@ -148,6 +154,12 @@ module model_tb;
         #10 step_eq = 1'b0;
         t_step = $realtime;
         @(posedge cal_out) $display("cal_delay_quarter_mv_ns = %.6f", $realtime - t_step);
+
+        // 0.05 mV for 30 ns is 1.5 mV ns, short of the 4 mV ns without cal but past the 1 mV ns
+        // with it: raising cal must fire the comparator
+        late_sig_mv = 1.05;
+        #30 late_cal = 1'b1;
+        #0.5 $display("cal_late_decision = %0d", late_out);
         $finish;
     end
 endmodule

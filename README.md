@@ -33,7 +33,12 @@ to 60 C; the 40 MHz clock and a 20 uA bias current come from outside.
 | flotac_drv | xschem/flotac_drv.sch | NAND-gated pad driver with current-limited, slow output edges and a completion latch, on its own supply and grounds |
 | flotac_frontend | spice/flotac_frontend.spice | bias, TIA, follower, baseline, discriminator and DAC with the kit buffers for the code, cal and eq, and the wire loads between them; the trim bench uses it alone |
 | flotac_channel | spice/flotac_channel.spice | the channel: flotac_frontend, the driver, kit buffers for the enable and the comparator, damped decoupling of each domain |
-| flotac_cal | rtl/flotac_cal.sv | the calibration sequencer; rtl/flotac_cal_cosim.v wraps it for ngspice's d_cosim |
+| flotac_cal | rtl/flotac_cal.sv | the calibration sequencer; rtl/flotac_cal_cosim.v wraps it for ngspice's d_cosim; flow/ takes it through the stock OpenROAD flow |
+| model | model/*.sv | real-number SystemVerilog model of the front end, discriminator and DAC, and the channel that wires them; model/params/ holds its parameters at each corner |
+
+doc/datasheet.md is the channel's reference manual: pins, operating conditions, figures per corner
+with their source, threshold and DAC gain, power by block, area, the model's records and board
+notes.
 
 The channel and recovery benches place the channel in a package model (spice/flotac_package.spice):
 each supply and ground lead has a 1 nH, 0.2 ohm bond wire, each domain has one supply pad and two
@@ -52,8 +57,7 @@ netlists (as each run's cells.spice shows). Jitter figures are estimates: noise 
 (1 kHz to 10 GHz) at the comparator's first-stage differential output, divided by the slope there at
 its zero crossing during the 8 fC hit, with the threshold set for 2 fC (thr_2fc steps above the
 calibrated trip). Corners are the locked ones: tt 1.8 V 27 C; ss_cold ss 1.7 V -30 C; ss_hot ss
-1.7 V 60 C; ff_cold ff 1.9 V -30 C. The model, the logic bench and the flow are not built yet
-(signoff/pending).
+1.7 V 60 C; ff_cold ff 1.9 V -30 C.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
@@ -161,6 +165,19 @@ the core cells with Magic (layout/core.tcl into build/layout/) first.
 doc/channel_tt.png is a copy of the main job's plot (`make doc/channel_tt.png`); doc/core_layout.png
 is drawn from the core's GDS by layout/picture.py (`make doc/core_layout.png`).
 
+Records too long for CI are make targets whose results are committed in doc/records/ and doc/:
+
+| target | what it runs | writes |
+|---|---|---|
+| `make model-params` | the model bench at each locked corner | model/params/CORNER.svh |
+| `make doc/jitter_charge.png` | the frontend bench at tt for 2 to 30 fC | doc/records/jitter_charge.csv |
+| `make doc/pulses_fe.png` | the pulse deck at tt for 1 to 60 fC | doc/records/pulses_fe.csv |
+| `make record-power` | the power deck at tt, each block on its own supply | doc/records/power.csv |
+| `make doc/walk_tot.png` | 3,000 Landau hits through the model at tt | doc/records/walk_tot.csv |
+| `make record-calibration` | 2,000 noisy calibrations a corner through the model and flotac_cal | doc/records/calibration.csv |
+| `make doc/offset_trim.png VALUES=...` | reads a signoff run's values.csv and trim logs | doc/records/offset_trim.csv |
+| `make flow`, `make logic-bench` | the flow and logic command benches by hand, into build/ | - |
+
 The project needs **signoff**, its sign-off command, which runs the benches of signoff/flotac.toml
 at the four locked corners (with mismatch where a row asks for it) and holds each figure to the
 specification's limits; for the drawn core (signoff/core.toml) it also checks DRC (KLayout and
@@ -174,10 +191,12 @@ built yet. CI (.ci/run) runs `make test`, prints signoff/pending and fails on an
 |---|---|
 | xschem/ | leaf cells and symbols |
 | spice/ | the channel and front-end subcircuits, the package model, the logic's XSPICE wrapper |
-| rtl/, tb/ | calibration logic and its test bench |
-| benches/ | ngspice decks (frontend, tia_loop, channel, recovery, the trim bench's deck) |
-| layout/ | the Magic script that draws the core (flotac_tia, flotac_sf, flotac_disc) |
-| flotac/ | Python: the reference search rule, the trim command bench, the pulse counter, the plot |
+| rtl/, tb/ | calibration logic, its test benches, the logic bench around the model and the reset test |
+| model/ | the real-number model, its bench for the model bench, its parameters, the record benches |
+| flow/ | the OpenROAD flow's configuration, constraints and the OpenSTA script |
+| benches/ | ngspice decks (frontend, tia_loop, channel, recovery, the trim and model benches' decks, record decks) and benches/records.toml for the records |
+| layout/ | the Magic script that draws the core (flotac_tia, flotac_sf, flotac_disc), and its picture |
+| flotac/ | Python: the reference search rule, the trim, model, logic and flow command benches, the pulse counter, records and plots |
 | tests/ | pytest; tests/cases/ holds the project's own inputs, tests/faults/ the planted faults |
 | signoff/ | the locked limits and corners, flotac.toml (channel), core.toml (drawn core), pending |
-| doc/ | review table, design notes, plot |
+| doc/ | datasheet, review table, design notes, records (doc/records/) and plots |

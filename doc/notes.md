@@ -389,7 +389,7 @@ applies it both ways and keeps its decision through eq.
 **Noise in the walk record.** The model adds one Gaussian sample of FE_NOISE_UV (fe_out, 1 kHz to
 10 GHz) a hit, held through the pulse. The trailing edge falls slowly, so that sample moves the time
 over threshold by about 0.4 ns at a fixed charge while the leading edge moves 20 to 25 ps, and the
-ToT correction leaves 84 ps rms (doc/records/walk.csv). Part of that band is below bl's corner and
+ToT correction leaves 84 ps rms (doc/records/walk_tot.csv). Part of that band is below bl's corner and
 does not reach the comparator, whose inputs see 1.33 mV (frontend, noise_in_uv, tt). The record is
 kept as run; a noise sample taken at the comparator's inputs, with the trailing edge given its own,
 is not built.
