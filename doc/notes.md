@@ -381,10 +381,22 @@ half a step above code 0 set err, because the low verify at code 0 (0.25 mV of o
 undecided when it was read. The model used the area law fitted without the cal capacitor (15 mV ns,
 so 60 ns for 0.25 mV). A copy of the trim deck at tt without mismatch, in cal mode with eq released
 at 25 ns, decided 0.25 mV in 8.4 ns and 0.1 mV in 21.4 ns, about 2.1 mV ns. The model bench now
-measures a cal-mode law at code 32 (CAL_AREA_MV_NS, CAL_DELAY_NS), and the discriminator model uses it
-while cal is high. While eq is high the comparator holds a state set by its later stages (low at tt,
-high at ss_cold), so the law is measured as the time after eq falls to leave that state; the model
-applies it both ways and keeps its decision through eq.
+measures a cal-mode area at code 32 (CAL_AREA_MV_NS, with the comparator's own delay), and the
+discriminator model uses it while cal is high. While eq is high the comparator holds a state set by
+its later stages (low at tt, high at ss_cold, where 0.1 mV was still undecided 55 ns after eq and
+0.25 mV took 29 ns), so the area is fitted on the times after eq falls to leave that state, for those
+of 0.1 to 0.5 mV that hold it through eq and leave it within 95 ns; the model applies it both ways and
+keeps its decision through eq. The area is 2.0 mV ns at tt and 5.9 to 7.1 at the other corners, and
+the 1/V law fits the cal-mode times poorly there (up to 5.2 ns off at ff_cold; model bench,
+cal_fit_err_ps).
+
+**A decision found late was lost.** The first record of calibrations with the cal-mode area gave
+false err in 5.4 % of runs at tt: once a channel had calibrated one code low (thr 0, so it fires on
+its baseline after about 300 ns), every later calibration of that lane read no fire at all. Raising
+cal shrank the area after it had been passed, the decision was found only at the next input change,
+and its output change was scheduled with a negative delay that never came. The model now
+re-evaluates when cal changes and sends a late decision to the output at once (tests/test_model.py,
+cal_late_decision).
 
 **Noise in the walk record.** The model adds one Gaussian sample of FE_NOISE_UV (fe_out, 1 kHz to
 10 GHz) a hit, held through the pulse. The trailing edge falls slowly, so that sample moves the time
