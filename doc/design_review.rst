@@ -70,7 +70,7 @@ part that would carry the test does not exist yet and the case stands in signoff
      - medium
      - offset sigma budgeted at 3 mV referred to fe_out at every corner
      - trim, offset_before_mv and sat, 20 seeds, every corner
-     - covered: sigma 2.86 to 2.94 mV, no saturation in 80 seeds (CI; the netlist's new devices draw
+     - covered: sigma 2.94 to 3.02 mV, no saturation in 80 seeds (CI; the netlist's new devices draw
        other mismatch samples, and the draw before gave 1.95 to 2.06 mV)
    * - R2-1
      - The verify pair re-reads F and F + 1, which the search has already tried, so it only re-samples
@@ -137,7 +137,7 @@ part that would carry the test does not exist yet and the case stands in signoff
      - W = 16 um lvt switches, a 2 pF cal capacitor (about 3 MHz), filtered TIA bias; with R4-3's
        equalising and three reads
      - frontend, noise_cal_uv (whole band, input-referred); the model's noise-seed record
-     - covered: 123 to 143 uV single read (CI); @CALREC@
+     - covered: 123 to 143 uV single read (CI); in the model record with that noise, 2,000 calibrations a corner: residual -0.28 to +0.80 mV, no false err, 264 to 383 codes one step off the noiseless search (make record-calibration, model)
    * - R3-6
      - The comparator's tail leaves saturation at ss_hot (Vds 0.145 V against Vdsat 0.151 V)
      - medium
@@ -169,7 +169,7 @@ part that would carry the test does not exist yet and the case stands in signoff
      - medium
      - units L = 16 um (L = 20 um fails the model's parameter check at ss)
      - trim, step_mid_mv (code 31 to 32), 20 seeds, every corner
-     - open: the middle step lies within -0.22 to +0.26 LSB of its mean over 20 seeds; one seed at
+     - open: the middle step lies within -0.21 to +0.26 LSB of its mean over 20 seeds; one seed at
        ff_cold is beyond +-0.25 (CI); the unit sigma is about 1.4 %, which puts 3 sigma of the 31-to-32
        step near 0.33 LSB; signoff/pending
    * - R3-10
@@ -180,7 +180,7 @@ part that would carry the test does not exist yet and the case stands in signoff
        a 10 ns lead-in in recovery
      - channel toa_ns against a run at 10 ps through the pad edge (0.1 ps apart, tt); the model
        bench's transistor channel at 10 ps; CI wall time
-     - fixed; model against transistors @TOA@
+     - fixed; model against transistors within 1.3 to 8.9 ps at 4, 8 and 30 fC, model bench (CI)
    * - R4-1
      - A 2 fC code rounded up from the peak never fires
      - high
@@ -208,4 +208,4 @@ part that would carry the test does not exist yet and the case stands in signoff
      - verify at max(c0 - 3, 0) and min(c0 + 2, 127)
      - tests/test_search.py (no false err in 4,000 draws at 0.15 mV), tests/test_cal_rtl.py; the
        logic bench's noise cases; the model's noise-seed record
-     - fixed; @FALSEERR@
+     - fixed; no false err in 2,000 noisy calibrations a corner (model record); the logic bench's noise seeds land within one code (CI)

@@ -47,17 +47,17 @@ the 5 pF pad load return to the board's ground.
 
 ## Results
 
-All figures are from the CI run of `make test` on a clean clone (`signoff run` on
-signoff/flotac.toml and signoff/core.toml, benches named in the last column), on 2026-12-21
-(1863 s wall time on 8 cores). The
-core cells (flotac_tia, flotac_sf, flotac_disc) are drawn and extracted (capacitance) in every run;
-the other cells are schematics with estimated wire loads. signoff labels the rows of
-signoff/flotac.toml "on the schematic", although the core cells in those runs are the extracted
-netlists (as each run's cells.spice shows). Jitter figures are estimates: noise integrated by `.noise`
-(1 kHz to 10 GHz) at the comparator's first-stage differential output, divided by the slope there at
-its zero crossing during the 8 fC hit, with the threshold set for 2 fC (thr_2fc steps above the
-calibrated trip). Corners are the locked ones: tt 1.8 V 27 C; ss_cold ss 1.7 V -30 C; ss_hot ss
-1.7 V 60 C; ff_cold ff 1.9 V -30 C.
+All figures are from the CI run of `make test` on a clean clone of a244743 (`signoff run` on
+signoff/flotac.toml and signoff/core.toml, both SIGNOFF PASS, benches named in the last column), on
+2026-12-21 (1847 s wall time on 8 cores). The core cells (flotac_tia, flotac_sf, flotac_disc) are
+drawn and extracted (capacitance) in every run; the other cells are schematics with estimated wire
+loads. signoff labels the rows of signoff/flotac.toml "on the schematic", although the core cells in
+those runs are the extracted netlists (as each run's cells.spice shows). Jitter figures are estimates:
+noise integrated by `.noise` (1 kHz to 10 GHz) at the comparator's first-stage differential output,
+divided by the slope there at its zero crossing during the 8 fC hit, with the threshold set for 2 fC
+(thr_2fc steps above the calibrated trip). Model figures come from the real-number model with
+parameters from block runs at the same corner. Corners are the locked ones: tt 1.8 V 27 C; ss_cold ss
+1.7 V -30 C; ss_hot ss 1.7 V 60 C; ff_cold ff 1.9 V -30 C. doc/datasheet.md has the fuller set.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
@@ -71,14 +71,14 @@ calibrated trip). Corners are the locked ones: tt 1.8 V 27 C; ss_cold ss 1.7 V -
 | noise at the first stage's output, 6 pF (mV rms) | - | 9.03 | 8.87 | 9.53 | 8.02 | frontend |
 | slope there at the crossing, 6 pF (mV/ns) | - | 332 | 405 | 324 | 347 | frontend |
 | decision noise in cal mode, whole band, input-referred (uV rms) | plan: 150 | 131 | 132 | 143 | 123 | frontend |
-| reference against bl during the hit, largest / at the crossing (mV) | plan: 1 | 1.63 / 0.38 | 1.46 / 0.44 | 1.47 / 0.36 | 1.81 / 0.40 | frontend |
+| reference against bl during the hit, largest / at the crossing (mV) | plan: 1 | 1.63 / 0.38 | 1.46 / 0.44 | 1.47 / 0.36 | **1.81** / 0.40 | frontend |
 | gain-node headroom at the 8 fC peak, 6 pF (mV) | plan: 50 | 354 | 172 | 210 | 522 | frontend |
 | comparator tail margin over Vdsat (mV) | plan: 50 | 214 | 344 | 183 | 294 | frontend |
 | TIA loop phase margin at 6 / 3.4 pF (deg) | >= 45 | 68.7 / 63.0 | 66.4 / 58.9 | 66.4 / 58.9 | 71.7 / 68.4 | tia_loop (both configurations) |
 | offset after calibration, thr 0, 20 seeds (mV) | -1.5 to 1.5 | -0.01 to 0.47 | 0.07 to 0.47 | 0.05 to 0.55 | 0.03 to 0.41 | trim |
-| offset before calibration (code 32), 20 seeds, sigma (mV) | reported | 2.92 | 2.86 | 2.94 | 2.89 | trim |
-| DAC step at c0, 20 seeds (mV) | - | 0.44 to 0.56 | 0.46 to 0.60 | 0.52 to 0.64 | 0.38 to 0.48 | trim |
-| middle step (31 to 32) against its mean, 20 seeds (LSB) | plan: +-0.25 | -0.22 to 0.25 | -0.16 to 0.24 | -0.17 to 0.21 | **-0.21 to 0.26** | trim |
+| offset before calibration (code 32), 20 seeds, sigma (mV) | reported | 2.99 | 2.94 | 3.02 | 2.97 | trim |
+| DAC step at c0, 20 seeds, mean and range (mV) | - | 0.50, 0.44 to 0.56 | 0.53, 0.46 to 0.60 | 0.57, 0.52 to 0.64 | 0.42, 0.38 to 0.48 | trim |
+| middle step (31 to 32) against its mean, 20 seeds (LSB) | plan: +-0.25 | -0.21 to 0.22 | -0.16 to 0.24 | -0.17 to 0.24 | **-0.21 to 0.26** | trim |
 | searches saturated or flagged, of 20 | - | 0 | 0 | 0 | 0 | trim |
 | calibration, reset release to done (cycles) | <= 64 | 59 | 59 | 59 | 59 | channel |
 | calibrated code c0, no mismatch | equal to the DC search | 32 | 33 | 33 | 32 | channel |
@@ -90,14 +90,23 @@ calibrated trip). Corners are the locked ones: tt 1.8 V 27 C; ss_cold ss 1.7 V -
 | fe_out from its level 25 ns after a 60 fC peak (mV) | <= 3 | 0.49 | 0.52 | 0.50 | 0.48 | recovery |
 | output pulses for one 60 fC hit | exactly 1 | 1 | 1 | 1 | 1 | recovery |
 | fe_out movement caused by the output, 60 fC (mV) | plan: 1 | 0.25 | 0.39 | 0.11 | 0.50 | recovery |
+| model against transistors, time of arrival at comp, 4 / 8 / 30 fC, largest difference (ps) | <= 40 | 2.2 | 8.9 | 1.8 | 1.3 | model |
+| transistor time of arrival at comp, 4 / 8 / 30 fC, at the model's 2 fC code (ns) | - | 2.60 / 2.26 / 1.90 | 2.71 / 2.40 / 2.06 | 2.83 / 2.46 / 2.07 | 2.38 / 2.06 / 1.73 | model |
+| model's threshold for 2 fC (steps) | - | 20 | 18 | 16 | 25 | model |
+| logic bench failures, of 101 cases | 0 | 0 | | | | logic (no corners) |
+| unknown outputs from reset through release | 0 | 0 | | | | logic (no corners) |
+| worst setup / hold slack, ss_100C_1v60 and ff_n40C_1v95, 5 % derate (ns) | >= 0 | 14.40 / 0.111 | | | | flow (no corners) |
+| routing, antenna and DRC violations | 0 | 0 | | | | flow (no corners) |
 
 The drawn core passes DRC (KLayout and Magic) and LVS (netgen) in the same run; its areas are
 flotac_tia 3,009 um2, flotac_sf 280 um2 and flotac_disc 9,751 um2 (13,040 um2 in all). The threshold
 pins count DAC steps, whose size follows the bench current and the resistor, so 2 fC is 20 to 28
-steps over the corners; the channel and recovery benches use 18, two below the least. The offset
-samples are a new draw of 20 seeds: the drawn TIA's added devices shift the mismatch sequence, and the
-draw before (CI of 2026-12-20, same discriminator) gave a sigma of 1.95 to 2.06 mV. The bold entry
-misses the plan's budget (signoff/pending).
+steps over the corners; the channel and recovery benches use 18, two below the least. The model
+finds its own 2 fC threshold 3 to 4 steps lower than the frontend bench (doc/notes.md, "Model"); the
+model bench times both at that code. Bold entries miss the plan's budget (signoff/pending). The four
+planted faults (tests/faults/) are caught in the same run: a small Cf and a 4x wide follower-sink diode
+fail the TIA loop's phase margin, an open load resistor fails LVS, and a low verify read from the
+search's unset trip fails the logic bench.
 
 ![core layout](doc/core_layout.png)
 

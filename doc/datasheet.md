@@ -35,12 +35,12 @@ run between the analog blocks and the logic inside the macro.
 | avss | analog | ground | two pads; meets dvss only through the substrate |
 | dvdd | digital | supply | 1.7 to 1.9 V for the pad driver, kit cells and logic; one pad |
 | dvss | digital | ground | two pads |
-| in | analog | input | sensor pad; sits at 0.63 V (tt); the sensor's current is drawn out of it |
-| ibias | analog | input | 20 uA from the bench into an NMOS diode (about 0.6 V); every bias follows it |
+| in | analog | input | sensor pad; sits at 0.63 V (frontend, tt, extracted); the sensor's current is drawn out of it |
+| ibias | analog | input | 20 uA from the bench into an NMOS diode; every bias follows it |
 | clk | digital | input | 40 MHz, CMOS levels of dvdd |
 | rst_n | digital | input | asynchronous reset, active low; released at least 2 us after the supplies and ibias |
 | thr[5:0] | digital | input | threshold above the calibrated trip, in DAC steps (0 to 63) |
-| hit_out | digital | output | pad output, dvdd CMOS, high while a hit is over threshold; 5 pF load assumed |
+| hit_out | digital | output | pad output, dvdd CMOS, slow-edged; rises on a hit (time of arrival), and a short comparator pulse still gives a full-swing pad pulse; 5 pF load assumed |
 | done | digital | output | calibration finished without error; enables hit_out |
 | err | digital | output | calibration failed; held until the next reset |
 
@@ -62,7 +62,42 @@ passives high) were run once a block outside CI (doc/notes.md, "Crossings").
 
 ## Characteristics
 
-@RESULTS@
+Figures from the CI run of `make test` on a clean clone of a244743 (2026-12-21), at the locked
+corners. "Extracted" means the drawn core (flotac_tia, flotac_sf, flotac_disc) simulated from its
+extraction with the other cells as schematics; "model" means the real-number model with parameters
+from block runs at the same corner.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | source | bench |
+|---|---|---|---|---|---|---|---|
+| jitter estimate, 8 fC, 6 pF (ps) | <= 45 | 27.2 | 21.9 | 29.4 | 23.1 | extracted | frontend |
+| jitter estimate, 8 fC, 3.4 pF (ps) | stretch <= 25 | 18.8 | 15.3 | 20.1 | 16.1 | extracted | frontend |
+| rise time 10-90 %, 8 fC, 6 pF (ns) | <= 1.8 | 0.80 | 0.74 | 0.83 | 0.76 | extracted | frontend |
+| gain at fe_out, 6 pF (mV/fC) | near 10 | 11.5 | 11.4 | 11.2 | 11.3 | extracted | frontend |
+| gain at fe_out, 3.4 pF (mV/fC) | - | 12.8 | 12.3 | 12.4 | 12.6 | extracted | frontend |
+| TIA loop phase margin, 6 / 3.4 pF (deg) | >= 45 | 68.7 / 63.0 | 66.4 / 58.9 | 66.4 / 58.9 | 71.7 / 68.4 | extracted | tia_loop |
+| decision noise in cal mode, input-referred (uV rms) | - | 131 | 132 | 143 | 123 | extracted | frontend |
+| residual offset after calibration, thr 0, 20 seeds (mV) | -1.5 to 1.5 | -0.01 to 0.47 | 0.07 to 0.47 | 0.05 to 0.55 | 0.03 to 0.41 | extracted | trim |
+| offset before calibration, sigma over 20 seeds (mV) | - | 2.99 | 2.94 | 3.02 | 2.97 | extracted | trim |
+| calibration, reset release to done (cycles of 40 MHz) | <= 64 | 59 | 59 | 59 | 59 | extracted, logic in d_cosim | channel |
+| output pulses for one 8 fC hit / for a 2 fC hit | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | extracted | channel |
+| quiescent power after calibration (mW) | <= 8 at tt | 6.08 | 5.44 | 5.55 | 6.62 | extracted | channel |
+| time of arrival, hit to hit_out at the board (ns) | - | 10.84 | 13.35 | 14.62 | 8.03 | extracted | channel |
+| fe_out 25 ns after a 60 fC peak (mV) | <= 3 | 0.49 | 0.52 | 0.50 | 0.48 | extracted | recovery |
+| output pulses for one 60 fC hit | 1 | 1 | 1 | 1 | 1 | extracted | recovery |
+| time of arrival at comp, 4 / 8 / 30 fC (ns) | - | 2.60 / 2.26 / 1.90 | 2.71 / 2.40 / 2.06 | 2.83 / 2.46 / 2.07 | 2.38 / 2.06 / 1.73 | extracted | model |
+| model against transistors, largest difference (ps) | <= 40 | 2.2 | 8.9 | 1.8 | 1.3 | model | model |
+
+The channel's time of arrival at hit_out includes the pad driver's deliberately slow edges into 5 pF
+and the package; at comp it is about 2 ns after the start of the sensor current. The jitter estimate
+against charge (record jitter_charge, tt, 6 pF, extracted, threshold 24 steps):
+
+| charge (fC) | 2 | 3 | 4 | 6 | 8 | 12 | 20 | 30 |
+|---|---|---|---|---|---|---|---|---|
+| jitter estimate (ps) | 159 | 62.6 | 45.2 | 32.6 | 27.2 | 22.0 | 17.6 | 15.0 |
+
+At 2 fC, the threshold's own charge, the comparator crosses 0.47 ns after fe_out's peak, where the
+slope is small. The front end stays linear to within 5 % up to 30 fC and gives 79 % of the linear
+peak at 60 fC (549 mV; record pulses_fe).
 
 ## Threshold and DAC
 
@@ -73,7 +108,20 @@ hit of Q fC just fires: the frontend bench finds the largest step count at which
 still fires (thr_2fc), so that count includes the overdrive that the comparator needs within the
 pulse.
 
-@DAC@
+| corner | step at c0, mean over 20 seeds (mV) | spread, sigma / range (mV) | step in charge (fC) | thr_2fc (steps) | 2 fC threshold (mV) | middle step against its mean (LSB) |
+|---|---|---|---|---|---|---|
+| tt | 0.498 | 0.029 / 0.44 to 0.56 | 0.043 | 24 | 12.0 | -0.21 to 0.22 |
+| ss_cold | 0.530 | 0.038 / 0.46 to 0.60 | 0.047 | 21 | 11.1 | -0.16 to 0.24 |
+| ss_hot | 0.567 | 0.032 / 0.52 to 0.64 | 0.051 | 20 | 11.3 | -0.17 to 0.24 |
+| ff_cold | 0.421 | 0.030 / 0.38 to 0.48 | 0.037 | 28 | 11.8 | -0.21 to 0.26 |
+
+Steps and their spread are from the trim bench (20 mismatch seeds a corner, CI); the step in charge
+divides by the gain at 6 pF; the 2 fC threshold in mV is thr_2fc steps of the mean step. The
+full scale of 127 steps is 53 to 72 mV. Because a step follows the bench current and the resistor's
+corner, the same thr count is a different charge at each corner: the channel bench's 18 steps are
+1.5 fC at tt and 1.3 fC at ff_cold. The threshold must be set for the corner in use, or from a
+test-pulse scan (later work). The middle step (code 31 to 32) misses the plan's +-0.25 LSB at one
+seed of ff_cold (0.26 LSB).
 
 ## Calibration
 
@@ -100,12 +148,30 @@ CAL_TAU_NS, restarted by eq), thr at 0, 20 trip positions across 4 steps and 100
 
 The budget is a residual within +-1.5 mV and false err below 0.2 %; no err in 2,000 runs bounds the
 rate below 0.15 % (95 %). The model's cal-mode decision is an area law fitted after eq falls
-(CAL_AREA_MV_NS), which fits the transistor runs well at tt and to within a few ns at the other
+(CAL_AREA_MV_NS), which fits the transistor runs to within 0.6 ns at tt and 2.8 to 5.2 ns at the other
 corners (doc/notes.md, "Model").
 
 ## Time walk and time over threshold
 
-@WALK@
+Time over threshold carries the charge, so it can correct the leading edge's walk. The record
+(`make doc/walk_tot.png`, doc/records/walk_tot.csv) sends 3,000 hits with Landau charges (most
+probable 8 fC, scipy.stats.landau, seed 1, 5.2 to 60 fC in this draw) through the model at tt with
+its noise on, at the threshold for 2 fC (TRIP_CODE + THR_2FC). Time of arrival is taken at comp.
+
+| figure | value |
+|---|---|
+| time of arrival at large charge (asymptotic) | 1.305 ns |
+| walk, rms / full range | 120 ps / 729 ps |
+| left after a degree-5 correction in time over threshold, rms / full range | 74 ps / 556 ps |
+| left after the same correction in the true charge, rms (for comparison only) | 20 ps |
+
+The correction in time over threshold leaves 74 ps rms because the model holds one noise sample of
+fe_out (2.18 mV, 1 kHz to 10 GHz) through each pulse, and the slow trailing edge turns it into about
+0.4 ns of spread in time over threshold at one charge. Part of that band never reaches the
+comparator, which sees 1.33 mV at its inputs (frontend bench, tt), so the figure is a bound from the
+model rather than the channel's own; a noise sample at the comparator's inputs with one for each
+edge is not built. The discriminator's output is the leading edge only (the time-over-threshold
+stage is later work), so time over threshold is taken at comp, inside the macro.
 
 ## Power
 
@@ -144,7 +210,7 @@ where noted.
 | flotac_cal | 10,000 | the flow's die, 100 um square at 30 % utilisation, with 3,380 um2 of cells (flow bench) |
 | channel | about 65,000 | without pads |
 
-The decoupling is nearly half of the estimate. It can shrink where the board's decoupling is close.
+The DAC, bias, baseline and driver are schematics with estimated wire loads, not yet drawn. The decoupling is nearly half of the estimate. It can shrink where the board's decoupling is close.
 
 ## Baseline after a large hit
 
@@ -157,19 +223,25 @@ itself is back within 0.5 mV of its level 25 ns after the peak (recovery bench, 
 ## Calibration logic
 
 flotac_cal goes through the stock OpenROAD flow on sky130_fd_sc_hd at 40 MHz (flow/config.mk,
-flow/flotac_cal.sdc): @FLOWCELLS@. The SDC bounds the asynchronous comp and rst_n to one period and
+flow/flotac_cal.sdc): 446 cells and taps, 3,382 um2 of cells on a die 100 um square. The SDC bounds the asynchronous comp and rst_n to one period and
 gives the other ports 5 ns of the 25 ns cycle. OpenSTA times the routed netlist with its extracted
 parasitics at ss_100C_1v60 and at ff_n40C_1v95, one corner a session, with a 5 % derate early and
 late (flow bench, CI):
 
-@FLOWTABLE@
+| corner | setup slack (ns) | hold slack (ns) |
+|---|---|---|
+| ss_100C_1v60 | 14.40 | 0.199 |
+| ff_n40C_1v95 | 18.46 | 0.111 |
+
+The router and KLayout's DRC report no violation, and check_antennas none. The least hold slack is
+the removal check of the reset into err.
 
 The logic bench (tb/flotac_logic_tb.sv, logic bench in CI) runs flotac_cal around the model's channel
 with the tt package: every trip from code 1 to 63 with thresholds spread over 0 to 63, both
 out-of-range sides, the largest sums of trip and threshold, hits of 8 to 60 fC on one, two or three
 reads of a search trial and at the high verify, reset in a search, in a verify and after done, done
 held low after err, and the cal-mode noise on with five seeds at five trips. Each expected outcome
-comes from the reference rule in the bench. @LOGICRESULT@ The saturation of c0 + thr at 127 cannot
+comes from the reference rule in the bench. In CI all 101 cases pass, and the Icarus reset test sees no unknown output from reset through release. The saturation of c0 + thr at 127 cannot
 act, since c0 is at most 64 and thr at most 63.
 
 ## Board and system notes

@@ -433,6 +433,14 @@ operating point (eleven, each with gmin stepping) and 8 s a ramp (four); figures
 the bench current was timed as a replacement for the ramps and gained nothing: each sweep starts with
 an operating point of its own, and a point costs about 30 to 50 ms.
 
+**CI time with the model, logic and flow benches.** The whole CI took 1847 s on 8 cores on a244743,
+with the model bench (four corners, 5.3 to 8.1 minutes each in that run), the logic bench and the flow
+(about 6 minutes on two cores) added, against 1863 s before them. The three steps on its length so far
+are recorded here: the trim's trips placed from a measured step (2201 to 1863 s), the trips one step
+from a measured trip within 1 mV with the levels read at the resistance probe (about 18 s a sample
+of about 75 s alone), and the shorter 2 fC trials of the frontend bench (about 14 s a run). The
+30-minute aim is still missed by 47 s (signoff/pending).
+
 **Frontend trials.** The seven 2 fC trials of the threshold search start their hit after 1 ns and
 end at 11 ns (4 and 14 ns before); figures are unchanged at tt. Breakpoints every 5 ps only around
 the 8 fC hit, with 50 ps steps elsewhere, saved little (4,100 time points against 4,800) and missed
