@@ -1,7 +1,7 @@
 """Offset of the discriminator before and after the start-up search, on one mismatch sample.
 
-One ngspice session carries the whole sample, so every trial and every trip point sees the same
-mismatch draw.
+One ngspice session and one transient carry the whole sample, so every trial and every trip point
+sees the same mismatch draw and the sample needs a single operating point.
 """
 
 import os
@@ -25,17 +25,45 @@ DECK = ROOT / "benches" / "trim.sp"
 FRONTEND = ROOT / "spice" / "flotac_frontend.spice"
 FE_OUT = "v(xfrontend.fe_out)"
 LEVELS = [FE_OUT, "v(bl)"] + [f"v(xfrontend.{node})" for node in ("rs_top", "rs_bot", "rr_top", "rr_bot")]
+O1P = "v(xfrontend.xdisc.o1p)"
+O1N = "v(xfrontend.xdisc.o1n)"
 
-# trip point ramp: bench current from bl, up and back
-RAMP_SLOPE_MV_US = 2.0
-RAMP_HOLD_S = 0.5e-6
-# each trip is first looked for near its guess, and only then over 30 mV; a guess one step away
-# from a measured trip is good to a step's mismatch, while the untrimmed code's guess, up to 16
-# steps from c0, was up to 1.4 mV off over 80 samples
-WINDOWS_NEAR_MV = (1.0, 30.0)
-WINDOWS_FAR_MV = (3.0, 30.0)
+# one transient carries the sample and never reaches its nominal stop
+STEP_S = 10e-9
+MAX_STEP_S = 20e-9
+STOP_S = 1e-3
+EDGE_S = 10e-9
+SWEEP_FILE = "sweep.txt"
+SAVED = [FE_OUT, "v(bl)", "v(comp)", O1P, O1N] + LEVELS[2:]
+
+# search trials: comp must move less than SETTLED_FRACTION of the supply over a trial's second half
+TRIAL_S = 200e-9
+TRIAL_TRIES = 3
+SETTLED_FRACTION = 0.02
+
+# trip point ramps of the bench current drawn from bl, up and back; the up and down crossings
+# average out the comparator's delay; with gear integration at 20 ns steps a trip lay within
+# 10 uV of one ramped at 1 mV/us with 5 ns steps (tt, one sample), where trapezoidal steps of 20 ns
+# scattered it by 20 uV
+RAMP_SLOPE_MV_US = 4.0
+RAMP_HOLD_S = 0.3e-6
+RAMP_TAIL_S = 0.1e-6
+# fe_out minus bl follows the ramp about 100 ns late (the baseline's own time constant), so each
+# window is widened by that lag to be covered before the turn and before the end
+BL_LAG_S = 0.12e-6
+RESISTANCE_GUESS_OHM = 50e3
 LSB_GUESS_MV = 0.5
-PROBE_CURRENT = 1e-6
+
+# windows: the trip at c0 lies within a step above zero, its neighbour's a step above that, the
+# untrimmed code's is placed from the first stage's output at code 32 in the search (calibrated by
+# the ramp at c0) or else from the step between c0 and its neighbour, which was up to 1.4 mV off
+# over 80 samples; a missed window is followed by one of 30 mV
+C0_GUESS_MV = 0.3
+C0_WINDOW_MV = 0.75
+STEP_WINDOW_MV = 0.4
+PLACED_WINDOW_MV = 0.5
+FAR_MV = 3.0
+WIDE_MV = 30.0
 
 ERROR = re.compile(r"error|aborted|too small|singular|cannot|not found|no such", re.IGNORECASE)
 VALUE = re.compile(r"^@value (\S+) (\S+)\s*$")
@@ -154,11 +182,12 @@ class Session:
 
 
 class Trim:
+    """Noiseless DC decisions of the comparator by operating points, one per code."""
+
     def __init__(self, session, vdd, workdir):
         self.session = session
         self.vdd = vdd
         self.workdir = workdir
-        self.ramps = 0
         self.decisions = {}
 
     def set_code(self, code, cal):
@@ -179,40 +208,130 @@ class Trim:
             self.decisions[code] = self.op(["v(comp)"])["v(comp)"] > 0.5 * self.vdd
         return self.decisions[code]
 
-    def bl_resistance(self):
-        """Resistance from bl's probe current to fe_out minus bl, and the levels without it."""
-        self.session.run([f"alter @ibl[pwl] = [ 0 {PROBE_CURRENT} 1 {PROBE_CURRENT} ]"])
-        shifted = self.op([FE_OUT, "v(bl)"])
-        self.session.run(["alter @ibl[pwl] = [ 0 0 1 0 ]"])
-        quiet = self.op(LEVELS)
-        shift = (shifted[FE_OUT] - shifted["v(bl)"]) - (quiet[FE_OUT] - quiet["v(bl)"])
-        if shift <= 0:
-            raise BenchError("bench current from bl does not lower bl")
-        return shift / PROBE_CURRENT, quiet
 
-    def trip(self, code, guess_mv, resistance, windows):
-        """fe_out minus bl in mV at which the comparator switches at this code, cal low."""
-        self.set_code(code, cal=False)
-        for window in windows:
-            low = (guess_mv - window) * 1e-3 / resistance
-            high = (guess_mv + window) * 1e-3 / resistance
-            ramp = 2 * window / RAMP_SLOPE_MV_US * 1e-6
-            turn = RAMP_HOLD_S + ramp
+def settled(values, span):
+    """True when the second half of a segment's values stays within span."""
+    values = np.asarray(values, float)
+    if len(values) < 2:
+        return False
+    tail = values[len(values) // 2:]
+    return float(tail.max() - tail.min()) < span
+
+
+def fitted_slope(x, y):
+    """Least-squares slope of y against x; x must spread."""
+    x = np.asarray(x, float)
+    y = np.asarray(y, float)
+    if len(x) < 3 or np.ptp(x) <= 0:
+        raise BenchError("too few distinct points for a slope")
+    return float(np.polyfit(x, y, 1)[0])
+
+
+class Sweep:
+    """One transient for the whole sample. It pauses at the end of each segment, where the code or
+    the bench current drawn from bl changes, and resumes, so the sample needs one operating point.
+    A DC point has no cal capacitor, so the trials run with cal low, which settles well within a
+    trial; a trial's decision is comp at its end, once it has settled."""
+
+    def __init__(self, session, vdd, workdir):
+        self.session = session
+        self.vdd = vdd
+        self.workdir = workdir
+        self.started = False
+        self.now = 0.0
+        self.corners = [(0.0, 0.0), (1.0, 0.0)]
+        self.decisions = {}
+        self.first_stage_mv = {}
+        self.levels = None
+        self.resistance = RESISTANCE_GUESS_OHM
+        self.ramps = []
+
+    def current(self, t):
+        times, values = zip(*self.corners)
+        return np.interp(t, times, values)
+
+    def set_code(self, code):
+        self.session.run([f"alter vd{bit} dc = {level * self.vdd}"
+                          for bit, level in zip(reversed(range(BITS)), code_bits(code))])
+
+    def advance(self, until, corners=()):
+        """Run on to until, the bench current through new pwl corners (times after now) if any,
+        and return the segment from now on as a table."""
+        until = float(f"{until:.9e}")
+        if corners:
+            self.corners = [(self.now, float(self.current(self.now)))] + list(corners)
+            points = " ".join(f"{t:.6e} {i:.6e}" for t, i in self.corners)
+            self.session.run([f"alter @ibl[pwl] = [ {points} ]"])
+        start = f"tran {STEP_S:.3e} {STOP_S:.3e} 0 {MAX_STEP_S:.3e}"
+        self.session.run(["delete all", f"stop when time > {until:.9e}",
+                          "resume" if self.started else start,
+                          f"wrdata {SWEEP_FILE} " + " ".join(SAVED)])
+        self.started = True
+        table = read_table(self.workdir / SWEEP_FILE, ["time"] + SAVED)
+        t = table["time"]
+        if t[-1] < until:
+            raise BenchError(f"the transient ended at {t[-1]:.4e} s, before {until:.4e} s")
+        if self.levels is None:
+            self.levels = {name: table[name][0] for name in LEVELS}
+        keep = t >= self.now
+        self.now = float(t[-1])
+        return {name: values[keep] for name, values in table.items()}
+
+    def fires(self, code):
+        # a dc decision has no noise, so repeated reads of one code give the first answer
+        if code in self.decisions:
+            return self.decisions[code]
+        self.set_code(code)
+        for _ in range(TRIAL_TRIES):
+            segment = self.advance(self.now + TRIAL_S)
+            if settled(segment["v(comp)"], SETTLED_FRACTION * self.vdd):
+                break
+        else:
+            raise BenchError(f"comp does not settle at code {code}")
+        self.decisions[code] = bool(segment["v(comp)"][-1] > 0.5 * self.vdd)
+        self.first_stage_mv[code] = (segment[O1P][-1] - segment[O1N][-1]) * 1e3
+        return self.decisions[code]
+
+    def trip(self, code, tries):
+        """fe_out minus bl in mV at which the comparator switches at this code, from a ramp of the
+        bench current up and back, with the ramp's figures; tries are (guess, half window) pairs in
+        mV, and the first whose ramp holds a trip gives it."""
+        self.set_code(code)
+        for guess_mv, window_mv in tries:
+            span_mv = window_mv + RAMP_SLOPE_MV_US * 1e6 * BL_LAG_S
+            low = (guess_mv - span_mv) * 1e-3 / self.resistance
+            high = (guess_mv + span_mv) * 1e-3 / self.resistance
+            ramp = 2 * span_mv / RAMP_SLOPE_MV_US * 1e-6
+            begin = self.now + RAMP_HOLD_S
+            turn = begin + ramp
             stop = turn + ramp
-            self.ramps += 1
-            name = f"trip{self.ramps}.txt"
-            self.session.run([
-                f"alter @ibl[pwl] = [ 0 {low} {RAMP_HOLD_S} {low} {turn} {high} {stop} {low} ]",
-                f"tran 10n {stop} 0 20n",
-                f"wrdata {name} {FE_OUT} v(bl) v(comp)"])
-            table = read_table(self.workdir / name, ["time", FE_OUT, "v(bl)", "v(comp)"])
-            t = table["time"]
-            keep = t >= RAMP_HOLD_S
-            diff = (table[FE_OUT] - table["v(bl)"]) * 1e3
-            result = trip_from_ramp(t[keep], diff[keep], table["v(comp)"][keep], 0.5 * self.vdd, turn)
-            if result is not None:
-                return result
-        raise BenchError(f"no trip within {windows[-1]} mV of {guess_mv:.1f} mV at code {code}")
+            segment = self.advance(stop + RAMP_TAIL_S, [(self.now + EDGE_S, low), (begin, low),
+                                                        (turn, high), (stop, low)])
+            keep = segment["time"] >= begin
+            t = segment["time"][keep]
+            diff = (segment[FE_OUT][keep] - segment["v(bl)"][keep]) * 1e3
+            comp = segment["v(comp)"][keep]
+            found = trip_from_ramp(t, diff, comp, 0.5 * self.vdd, turn)
+            self.ramps.append((code, guess_mv, window_mv, found))
+            if found is None:
+                continue
+            first_stage = (segment[O1P][keep] - segment[O1N][keep]) * 1e3
+            rising = (t >= 0.5 * (begin + turn)) & (t <= turn)
+            ramp_figures = {
+                "resistance_ohm": fitted_slope(self.current(t[rising]), diff[rising] * 1e-3),
+                "gain": fitted_slope(diff[rising], first_stage[rising]),
+                "first_stage_mv": trip_from_ramp(t, first_stage, comp, 0.5 * self.vdd, turn),
+            }
+            return found, ramp_figures
+        raise BenchError(f"no trip at code {code} within {tries[-1][1]} mV of {tries[-1][0]:.2f} mV")
+
+
+def guess_from_first_stage(first_stage_mv, at_trip_mv, gain):
+    """Trip in mV at a code whose first stage sat at first_stage_mv with fe_out on bl, from the
+    first stage's level at a measured trip and its gain from fe_out minus bl."""
+    if not np.isfinite(gain) or abs(gain) < 1.0:
+        raise BenchError(f"first-stage gain {gain} is no amplifier's")
+    return (at_trip_mv - first_stage_mv) / gain
 
 
 def figures(calibration, trips):
@@ -233,6 +352,36 @@ def figures(calibration, trips):
     }
 
 
+def trip_points(sweep, c0):
+    """Trips in mV at c0, at its neighbour, at the untrimmed code and at the code below it, and the
+    figures of the ramp at c0."""
+    neighbour = c0 + 1 if c0 + 1 < 1 << BITS else c0 - 1
+
+    trips = {}
+    trips[c0], ramp = sweep.trip(c0, [(C0_GUESS_MV, C0_WINDOW_MV), (C0_GUESS_MV, WIDE_MV)])
+    if ramp["resistance_ohm"] <= 0:
+        raise BenchError("bench current from bl does not lower bl")
+    sweep.resistance = ramp["resistance_ohm"]
+
+    guess = trips[c0] + (neighbour - c0) * LSB_GUESS_MV
+    trips[neighbour], _ = sweep.trip(neighbour, [(guess, STEP_WINDOW_MV), (guess, WIDE_MV)])
+    step = (trips[neighbour] - trips[c0]) / (neighbour - c0)
+
+    if CODE_UNTRIMMED not in trips:
+        stepped = trips[c0] + (CODE_UNTRIMMED - c0) * step
+        tries = [(stepped, FAR_MV), (stepped, WIDE_MV)]
+        if CODE_UNTRIMMED in sweep.first_stage_mv:
+            placed = guess_from_first_stage(sweep.first_stage_mv[CODE_UNTRIMMED], ramp["first_stage_mv"],
+                                            ramp["gain"])
+            tries.insert(0, (placed, PLACED_WINDOW_MV))
+        trips[CODE_UNTRIMMED], _ = sweep.trip(CODE_UNTRIMMED, tries)
+
+    if CODE_BELOW_MIDDLE not in trips:
+        guess = trips[CODE_UNTRIMMED] - step
+        trips[CODE_BELOW_MIDDLE], _ = sweep.trip(CODE_BELOW_MIDDLE, [(guess, STEP_WINDOW_MV), (guess, WIDE_MV)])
+    return trips, ramp
+
+
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -251,29 +400,18 @@ def main():
     with open(workdir / "trim.log", "w") as log:
         session = Session(deck, workdir, log)
         try:
-            trim = Trim(session, vdd, workdir)
-            calibration = rule.search(trim.fires)
+            sweep = Sweep(session, vdd, workdir)
+            calibration = rule.search(sweep.fires)
             c0 = min(calibration.trip, (1 << BITS) - 1)
-            resistance, levels = trim.bl_resistance()
-            neighbour = c0 + 1 if c0 + 1 < 1 << BITS else c0 - 1
-            # the trip at c0 lies within a step above zero; the step measured between c0 and its
-            # neighbour then places the trip at the untrimmed code, and that trip the one below it
-            trips = {c0: trim.trip(c0, 0.5 * LSB_GUESS_MV, resistance, WINDOWS_NEAR_MV)}
-            trips[neighbour] = trim.trip(neighbour, trips[c0] + (neighbour - c0) * LSB_GUESS_MV,
-                                         resistance, WINDOWS_NEAR_MV)
-            step = (trips[neighbour] - trips[c0]) / (neighbour - c0)
-            if CODE_UNTRIMMED not in trips:
-                trips[CODE_UNTRIMMED] = trim.trip(CODE_UNTRIMMED, trips[c0] + (CODE_UNTRIMMED - c0) * step,
-                                                  resistance, WINDOWS_FAR_MV)
-            if CODE_BELOW_MIDDLE not in trips:
-                trips[CODE_BELOW_MIDDLE] = trim.trip(CODE_BELOW_MIDDLE, trips[CODE_UNTRIMMED] - step,
-                                                     resistance, WINDOWS_NEAR_MV)
+            trips, ramp = trip_points(sweep, c0)
         finally:
             session.close()
 
     print("trials " + " ".join(f"{code}:{int(result)}" for code, result in calibration.trials))
-    print("dc levels " + " ".join(f"{n} {v:.4f}" for n, v in levels.items()))
-    print(f"r_bl {resistance / 1e3:.1f} kohm")
+    print("levels at code 32 " + " ".join(f"{n} {v:.4f}" for n, v in sweep.levels.items()))
+    print(f"ramp at c0: bl resistance {ramp['resistance_ohm'] / 1e3:.1f} kohm, first-stage gain {ramp['gain']:.2f}")
+    print("ramps " + " ".join(f"{code}:{guess:.3f}+-{window:g}:{'none' if found is None else f'{found:.4f}'}"
+                              for code, guess, window, found in sweep.ramps))
     for name, value in figures(calibration, trips).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
