@@ -82,7 +82,7 @@ $(MODEL_RUNS): model-params-%: netlists layout
 RECORDS := benches/records.toml
 CHARGES := 2e-15,3e-15,4e-15,6e-15,8e-15,12e-15,20e-15,30e-15
 PULSE_CHARGES := 1e-15,2e-15,4e-15,8e-15,15e-15,30e-15,60e-15
-VALUES ?= build/signoff/flotac/spec/values.csv
+TRIM ?= build/signoff/flotac/spec/trim
 
 records: doc/jitter_charge.png doc/pulses_fe.png record-power doc/walk_tot.png record-calibration
 
@@ -140,9 +140,10 @@ build/records/calibration/%.txt: build/records/calibration/%.vvp
 record-calibration: $(MODEL_CORNERS:%=build/records/calibration/%.txt)
 	python3 -m flotac.calibration_record $^ --record doc/records/calibration.csv --expected $$(($(CALIBRATION_OFFSETS) * $(CALIBRATION_RUNS))) --made-by "make record-calibration: model/records/flotac_calibration_record.sv with rtl/flotac_cal.sv in Icarus, model at each corner (model/params/CORNER.svh), cal-mode noise on, thr 0, $(CALIBRATION_OFFSETS) trip positions over 4 steps, $(CALIBRATION_RUNS) calibrations each"
 
-# VALUES is a values.csv from a signoff run of signoff/flotac.toml; its trim logs are read beside it
-doc/offset_trim.png: $(VALUES) flotac/offset_trim.py
-	python3 -m flotac.offset_trim $(VALUES) doc/records/offset_trim.csv $@
+# TRIM is the trim bench's folder of a signoff run of signoff/flotac.toml; each run in it leaves
+# its own trim_result.txt
+doc/offset_trim.png: flotac/offset_trim.py
+	python3 -m flotac.offset_trim $(TRIM) doc/records/offset_trim.csv $@
 
 clean:
 	rm -rf build

@@ -1,73 +1,63 @@
-"""Offset before and after calibration per corner, from a signoff spec values.csv, and the DAC step
-from the trim runs' logs beside it when they are there."""
+"""Offset before and after calibration and the DAC step per corner, from the result files that the
+trim bench writes in each of its run folders."""
 
 import argparse
-import csv
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from flotac.records import CORNERS, RecordError, extracted_cells, number, read_figures, write_record
+from flotac.records import CORNERS, RecordError, read_figures, write_record
 
-BEFORE = "offset_before_trim"
-AFTER = "offset_after_trim"
-BUDGET_MV = 1.5
-WHERE = re.compile(r"^(\S+) sample (\d+)$")
-STEP_FIGURES = ("lsb_mv", "step_mid_mv", "code")
+RESULT_FILE = "trim_result.txt"
+FIGURES = ("offset_before_mv", "offset_after_mv", "lsb_mv", "step_mid_mv", "code")
+HEADING = re.compile(r"^(corner|sample|netlist) (.+)$")
+# the specification's limit, drawn on the plot for reference
+LIMIT_MV = 1.5
 
 
-def read_offsets(path):
-    """{corner: {sample: (before, after)}} in mV, and the netlist words of those rows."""
+def read_result(path):
+    """(corner, sample, netlist, figures) from one trim result file."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise RecordError(f"cannot read {path}: {error}") from None
-    reader = csv.DictReader(text.splitlines())
-    needed = ("row", "where", "value", "unit", "netlist")
-    if reader.fieldnames is None or any(name not in reader.fieldnames for name in needed):
-        raise RecordError(f"{path}: not a values.csv (columns {', '.join(needed)})")
-    values = {BEFORE: {}, AFTER: {}}
+    headings = {}
+    for line in text.splitlines():
+        match = HEADING.match(line.strip())
+        if match:
+            if match.group(1) in headings:
+                raise RecordError(f"{path}: {match.group(1)} given twice")
+            headings[match.group(1)] = match.group(2).strip()
+    missing = [name for name in ("corner", "sample", "netlist") if name not in headings]
+    if missing:
+        raise RecordError(f"{path}: no {', '.join(missing)}")
+    if headings["corner"] not in CORNERS:
+        raise RecordError(f"{path}: corner {headings['corner']!r} is not a locked corner")
+    if not headings["sample"].isdigit():
+        raise RecordError(f"{path}: sample {headings['sample']!r} is not a seed")
+    try:
+        figures = read_figures(text, FIGURES)
+    except RecordError as error:
+        raise RecordError(f"{path}: {error}") from None
+    return headings["corner"], int(headings["sample"]), headings["netlist"], figures
+
+
+def read_results(folder):
+    """{corner: {sample: figures}} and the netlists named, from every result file under folder."""
+    paths = sorted(Path(folder).glob(f"*/{RESULT_FILE}"))
+    if not paths:
+        raise RecordError(f"no {RESULT_FILE} under {folder}")
+    results = {}
     netlists = set()
-    for line, row in enumerate(reader, start=2):
-        if row["row"] not in values:
-            continue
-        if None in row.values() or row["value"] is None:
-            raise RecordError(f"{path} line {line}: too few fields")
-        match = WHERE.match(row["where"].strip())
-        if not match or match.group(1) not in CORNERS:
-            raise RecordError(f"{path} line {line}: cannot read where {row['where']!r}")
-        if row["unit"] != "mV":
-            raise RecordError(f"{path} line {line}: unit {row['unit']!r}, not mV")
-        key = (match.group(1), int(match.group(2)))
-        if key in values[row["row"]]:
-            raise RecordError(f"{path} line {line}: {row['row']} at {row['where']} twice")
-        values[row["row"]][key] = number(row["value"], f"{row['row']} on line {line}")
-        netlists.add(row["netlist"])
-    if not values[BEFORE] or not values[AFTER]:
-        raise RecordError(f"{path}: no {BEFORE} or no {AFTER} rows")
-    if set(values[BEFORE]) != set(values[AFTER]):
-        odd = sorted(set(values[BEFORE]) ^ set(values[AFTER]))
-        raise RecordError(f"{path}: before and after rows differ at {odd[:3]}")
-    offsets = {}
-    for (corner, sample), before in values[BEFORE].items():
-        offsets.setdefault(corner, {})[sample] = (before, values[AFTER][(corner, sample)])
-    return offsets, sorted(netlists)
-
-
-def read_steps(trim_folder, offsets):
-    """{corner: {sample: figures}} from each sample's trim log; every sample must have one."""
-    steps = {}
-    for corner, samples in offsets.items():
-        for sample in samples:
-            log = Path(trim_folder) / f"{corner}_sample_{sample}" / "command.log"
-            try:
-                text = log.read_text()
-            except OSError as error:
-                raise RecordError(f"cannot read {log}: {error}") from None
-            steps.setdefault(corner, {})[sample] = read_figures(text, STEP_FIGURES)
-    return steps
+    for path in paths:
+        corner, sample, netlist, figures = read_result(path)
+        if sample in results.get(corner, {}):
+            raise RecordError(f"{path}: {corner} sample {sample} twice")
+        results.setdefault(corner, {})[sample] = figures
+        netlists.add(netlist)
+    return results, sorted(netlists)
 
 
 def worst(values):
@@ -78,13 +68,17 @@ def worst(values):
     return max(values, key=abs)
 
 
-def summary(offsets, steps=None):
+def summary(results):
     rows = []
-    for corner in sorted(offsets, key=CORNERS.index):
-        samples = sorted(offsets[corner])
-        before = np.array([offsets[corner][s][0] for s in samples])
-        after = np.array([offsets[corner][s][1] for s in samples])
-        row = {
+    for corner in sorted(results, key=CORNERS.index):
+        samples = sorted(results[corner])
+
+        def column(name):
+            return np.array([results[corner][sample][name] for sample in samples])
+
+        before, after = column("offset_before_mv"), column("offset_after_mv")
+        lsb, middle = column("lsb_mv"), column("step_mid_mv")
+        rows.append({
             "corner": corner,
             "samples": len(samples),
             "before_mean_mv": before.mean(),
@@ -94,63 +88,54 @@ def summary(offsets, steps=None):
             "after_min_mv": after.min(),
             "after_max_mv": after.max(),
             "after_worst_mv": worst(after),
-            "after_within_budget": int(np.count_nonzero(np.abs(after) <= BUDGET_MV)),
-        }
-        if steps is not None:
-            lsb = np.array([steps[corner][s]["lsb_mv"] for s in samples])
-            middle = np.array([steps[corner][s]["step_mid_mv"] for s in samples])
-            row.update({
-                "lsb_mean_mv": lsb.mean(),
-                "lsb_sigma_mv": lsb.std(ddof=1) if len(lsb) > 1 else 0.0,
-                "lsb_min_mv": lsb.min(),
-                "lsb_max_mv": lsb.max(),
-                "step_mid_min_mv": middle.min(),
-                "step_mid_max_mv": middle.max(),
-            })
-        rows.append(row)
+            "lsb_mean_mv": lsb.mean(),
+            "lsb_sigma_mv": lsb.std(ddof=1) if len(lsb) > 1 else 0.0,
+            "lsb_min_mv": lsb.min(),
+            "lsb_max_mv": lsb.max(),
+            "step_mid_min_mv": middle.min(),
+            "step_mid_max_mv": middle.max(),
+        })
     return rows
 
 
-def plot(offsets, steps, target, title):
+def plot(results, target, title):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    corners = sorted(offsets, key=CORNERS.index)
-    panels = 2 if steps is not None else 1
-    figure, axes = plt.subplots(1, panels, figsize=(4.2 * panels, 3.6), squeeze=False)
+    corners = sorted(results, key=CORNERS.index)
+    figure, (offset_axis, step_axis) = plt.subplots(1, 2, figsize=(8.4, 3.6))
     spread = np.random.default_rng(1)
-    offset_axis = axes[0][0]
+
+    # offsets
     for position, corner in enumerate(corners):
-        samples = sorted(offsets[corner])
-        before = [offsets[corner][s][0] for s in samples]
-        after = [offsets[corner][s][1] for s in samples]
+        samples = sorted(results[corner])
         shift = spread.uniform(-0.12, 0.12, len(samples))
-        offset_axis.plot(position - 0.18 + shift, before, "o", mfc="none", color="tab:blue", ms=4,
-                         label="before (code 32)" if position == 0 else None)
-        offset_axis.plot(position + 0.18 + shift, after, "o", color="tab:red", ms=4,
-                         label="after calibration" if position == 0 else None)
-    for level in (-BUDGET_MV, BUDGET_MV):
+        offset_axis.plot(position - 0.18 + shift, [results[corner][s]["offset_before_mv"] for s in samples],
+                         "o", mfc="none", color="tab:blue", ms=4, label="before (code 32)" if position == 0 else None)
+        offset_axis.plot(position + 0.18 + shift, [results[corner][s]["offset_after_mv"] for s in samples],
+                         "o", color="tab:red", ms=4, label="after calibration" if position == 0 else None)
+    for level in (-LIMIT_MV, LIMIT_MV):
         offset_axis.axhline(level, color="grey", ls="--", lw=0.8)
     offset_axis.set_xticks(range(len(corners)), corners)
     offset_axis.set_ylabel("offset at fe_out (mV)")
     offset_axis.legend(loc="upper right", fontsize=8)
     offset_axis.set_title("trip against bl, per seed", fontsize=9)
-    if steps is not None:
-        step_axis = axes[0][1]
-        for position, corner in enumerate(corners):
-            samples = sorted(steps[corner])
-            shift = spread.uniform(-0.12, 0.12, len(samples))
-            step_axis.plot(position - 0.18 + shift, [steps[corner][s]["lsb_mv"] for s in samples], "o",
-                           color="tab:green", ms=4, label="at c0" if position == 0 else None)
-            step_axis.plot(position + 0.18 + shift, [steps[corner][s]["step_mid_mv"] for s in samples],
-                           "s", mfc="none", color="tab:purple", ms=4,
-                           label="code 31 to 32" if position == 0 else None)
-        step_axis.set_xticks(range(len(corners)), corners)
-        step_axis.set_ylabel("DAC step at fe_out (mV)")
-        step_axis.legend(loc="best", fontsize=8)
-        step_axis.set_title("DAC step, per seed", fontsize=9)
+
+    # dac steps
+    for position, corner in enumerate(corners):
+        samples = sorted(results[corner])
+        shift = spread.uniform(-0.12, 0.12, len(samples))
+        step_axis.plot(position - 0.18 + shift, [results[corner][s]["lsb_mv"] for s in samples], "o",
+                       color="tab:green", ms=4, label="at c0" if position == 0 else None)
+        step_axis.plot(position + 0.18 + shift, [results[corner][s]["step_mid_mv"] for s in samples],
+                       "s", mfc="none", color="tab:purple", ms=4, label="code 31 to 32" if position == 0 else None)
+    step_axis.set_xticks(range(len(corners)), corners)
+    step_axis.set_ylabel("DAC step at fe_out (mV)")
+    step_axis.legend(loc="best", fontsize=8)
+    step_axis.set_title("DAC step, per seed", fontsize=9)
+
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
@@ -168,30 +153,20 @@ def shown(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("values", help="a signoff spec values.csv")
+    parser.add_argument("runs", help="the trim bench's folder of a signoff run, holding one folder a run")
     parser.add_argument("record", help="CSV to write")
     parser.add_argument("picture", help="PNG to write")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
 
-    offsets, netlists = read_offsets(args.values)
-    trim_folder = Path(args.values).parent / "trim"
-    steps = read_steps(trim_folder, offsets) if trim_folder.is_dir() else None
-    samples = sum(len(s) for s in offsets.values())
-    netlist = f"netlist {', '.join(netlists)}"
-    if steps is not None:
-        folders = [trim_folder / f"{c}_sample_{s}" for c in offsets for s in offsets[c]]
-        cells = extracted_cells(folders)
-        netlist = f"extracted core ({', '.join(cells)})" if cells else "schematic"
-        source = f"trim bench, {samples} runs; DAC step from the trim logs; {netlist}"
-    else:
-        source = f"trim bench, {samples} runs; no trim logs beside it, so no DAC step"
-    first = (f"make doc/offset_trim.png VALUES={shown(args.values)} (a signoff run of signoff/flotac.toml): rows {BEFORE} and {AFTER} "
-             f"(values.csv netlist column: {', '.join(netlists)}); {source}")
-    rows = summary(offsets, steps)
+    results, netlists = read_results(args.runs)
+    samples = sum(len(s) for s in results.values())
+    first = (f"make doc/offset_trim.png TRIM={shown(args.runs)}: {samples} trim runs, each from its own "
+             f"{RESULT_FILE}; netlist {'; '.join(netlists)}")
+    rows = summary(results)
     write_record(args.record, first, list(rows[0]), rows)
-    counts = sorted({len(s) for s in offsets.values()})
+    counts = sorted({len(s) for s in results.values()})
     seeds = f"{counts[0]} seeds a corner" if len(counts) == 1 else f"{counts[0]} to {counts[-1]} seeds a corner"
-    plot(offsets, steps, args.picture, f"trim bench, {seeds}, {netlist}")
+    plot(results, args.picture, f"trim bench, {seeds}, netlist {'; '.join(netlists)}")
     return 0
 
 

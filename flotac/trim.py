@@ -34,6 +34,8 @@ MAX_STEP_S = 20e-9
 STOP_S = 1e-3
 EDGE_S = 10e-9
 SWEEP_FILE = "sweep.txt"
+RESULT_FILE = "trim_result.txt"
+EXTRACTED = re.compile(r"^\*\s*(\S+), extracted by Magic\s*$", re.MULTILINE)
 SAVED = [FE_OUT, "v(bl)", "v(comp)", O1P, O1N] + LEVELS[2:]
 
 # search trials: comp must move less than SETTLED_FRACTION of the supply over a trial's second half
@@ -407,13 +409,20 @@ def main():
         finally:
             session.close()
 
-    print("trials " + " ".join(f"{code}:{int(result)}" for code, result in calibration.trials))
-    print("levels at code 32 " + " ".join(f"{n} {v:.4f}" for n, v in sweep.levels.items()))
-    print(f"ramp at c0: bl resistance {ramp['resistance_ohm'] / 1e3:.1f} kohm, first-stage gain {ramp['gain']:.2f}")
-    print("ramps " + " ".join(f"{code}:{guess:.3f}+-{window:g}:{'none' if found is None else f'{found:.4f}'}"
-                              for code, guess, window, found in sweep.ramps))
-    for name, value in figures(calibration, trips).items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    results = figures(calibration, trips)
+    extracted = sorted(set(EXTRACTED.findall(Path(netlist).read_text())))
+    lines = [f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}",
+             f"sample {os.environ.get('SIGNOFF_SEED', 'none')}",
+             "netlist " + (f"extracted {' '.join(extracted)}" if extracted else "schematic"),
+             "trials " + " ".join(f"{code}:{int(result)}" for code, result in calibration.trials),
+             "levels at code 32 " + " ".join(f"{n} {v:.4f}" for n, v in sweep.levels.items()),
+             f"ramp at c0: bl resistance {ramp['resistance_ohm'] / 1e3:.1f} kohm, first-stage gain {ramp['gain']:.2f}",
+             "ramps " + " ".join(f"{code}:{guess:.3f}+-{window:g}:{'none' if found is None else f'{found:.4f}'}"
+                                 for code, guess, window, found in sweep.ramps)]
+    lines += [f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}"
+              for name, value in results.items()]
+    (workdir / RESULT_FILE).write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":

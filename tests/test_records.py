@@ -218,35 +218,44 @@ def test_record_round_trip_and_garbled(tmp_path):
 
 # offset before and after calibration
 
-def values_file(path, rows, header="row,where,value,unit,netlist"):
-    lines = [header] + [f"{row},{where},{value},mV,schematic" for row, where, value in rows]
-    lines.insert(1, "jitter_8fc_6pf,tt cdet=6e-12,27.2,ps,schematic")
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def offset_rows(corner, befores, afters):
-    rows = []
-    for sample, (before, after) in enumerate(zip(befores, afters), start=1):
-        rows.append(("offset_before_trim", f"{corner} sample {sample}", before))
-        rows.append(("offset_after_trim", f"{corner} sample {sample}", after))
-    return rows
+def trim_results(folder, corner, runs, netlist="extracted flotac_disc flotac_sf flotac_tia"):
+    # runs: (before, after, lsb, middle) a sample, seeds from 1
+    for sample, (before, after, lsb, middle) in enumerate(runs, start=1):
+        run = folder / f"{corner}_sample_{sample}"
+        run.mkdir(parents=True)
+        (run / "trim_result.txt").write_text(
+            f"corner {corner}\nsample {sample}\nnetlist {netlist}\ntrials 32:0\n"
+            f"offset_before_mv = {before}\noffset_after_mv = {after}\ncode = 29\nlsb_mv = {lsb}\n"
+            f"step_mid_mv = {middle}\nsat = 0\n")
 
 
 def test_offsets_known_answer(tmp_path):
-    path = values_file(tmp_path / "values.csv", offset_rows("tt", [1.0, -3.0, 5.0], [0.2, -0.4, 1.6])
-                       + offset_rows("ff_cold", [2.0, 4.0], [0.1, 0.3]))
-    offsets, netlists = offset_trim.read_offsets(path)
-    assert netlists == ["schematic"]
-    assert offsets["tt"][2] == (-3.0, -0.4)
-    rows = offset_trim.summary(offsets)
+    trim_results(tmp_path, "tt", [(1.0, 0.2, 0.50, 0.48), (-3.0, -0.4, 0.52, 0.55), (5.0, 1.6, 0.48, 0.40)])
+    trim_results(tmp_path, "ff_cold", [(2.0, 0.1, 0.41, 0.40), (4.0, 0.3, 0.43, 0.45)])
+    results, netlists = offset_trim.read_results(tmp_path)
+    assert netlists == ["extracted flotac_disc flotac_sf flotac_tia"]
+    assert results["tt"][2]["offset_before_mv"] == -3.0
+    rows = offset_trim.summary(results)
     assert [row["corner"] for row in rows] == ["tt", "ff_cold"]
     tt = rows[0]
     assert tt["before_mean_mv"] == pytest.approx(1.0)
     assert tt["before_sigma_mv"] == pytest.approx(4.0)
     assert (tt["after_min_mv"], tt["after_max_mv"]) == (-0.4, 1.6)
     assert tt["after_worst_mv"] == 1.6
-    assert tt["after_within_budget"] == 2
+    assert tt["lsb_mean_mv"] == pytest.approx(0.50)
+    assert (tt["lsb_min_mv"], tt["lsb_max_mv"]) == (0.48, 0.52)
+    assert (tt["step_mid_min_mv"], tt["step_mid_max_mv"]) == (0.40, 0.55)
+    assert "after_within_budget" not in tt
+
+
+def test_offset_record_and_plot(tmp_path):
+    runs = tmp_path / "trim"
+    trim_results(runs, "ss_hot", [(1.0, 0.1, 0.55, 0.50), (2.0, 0.2, 0.60, 0.70)])
+    assert offset_trim.main([str(runs), str(tmp_path / "offset.csv"), str(tmp_path / "offset.png")]) == 0
+    header, *rows = (tmp_path / "offset.csv").read_text().splitlines()[1:]
+    assert header.startswith("corner,samples,before_mean_mv")
+    assert rows[0].startswith("ss_hot,2,1.5")
+    assert (tmp_path / "offset.png").stat().st_size > 1000
 
 
 def test_worst_offset_either_order_and_sign():
@@ -259,40 +268,32 @@ def test_worst_offset_either_order_and_sign():
 
 
 def test_offsets_missing_or_garbled_fail(tmp_path):
-    rows = offset_rows("tt", [1.0, 2.0], [0.1, 0.2])
-    with pytest.raises(records.RecordError, match="differ"):
-        offset_trim.read_offsets(values_file(tmp_path / "a.csv", rows[:-1]))
-    with pytest.raises(records.RecordError, match="not a number"):
-        offset_trim.read_offsets(values_file(tmp_path / "b.csv", rows[:-1] + [(rows[-1][0], rows[-1][1], "x")]))
-    with pytest.raises(records.RecordError, match="where"):
-        offset_trim.read_offsets(values_file(tmp_path / "c.csv", [("offset_after_trim", "nokit sample 1", 0.1)]))
-    with pytest.raises(records.RecordError, match="not a values.csv"):
-        offset_trim.read_offsets(values_file(tmp_path / "d.csv", rows, header="name,value"))
-    with pytest.raises(records.RecordError, match="no offset_before_trim"):
-        offset_trim.read_offsets(values_file(tmp_path / "e.csv", []))
-    with pytest.raises(records.RecordError, match="twice"):
-        offset_trim.read_offsets(values_file(tmp_path / "f.csv", rows + rows[:1]))
-    with pytest.raises(records.RecordError, match="cannot read"):
-        offset_trim.read_offsets(tmp_path / "none.csv")
-
-
-def test_steps_from_trim_logs(tmp_path):
-    path = values_file(tmp_path / "values.csv", offset_rows("ss_hot", [1.0, 2.0], [0.1, 0.2]))
-    offsets, _ = offset_trim.read_offsets(path)
-    trim = tmp_path / "trim"
-    for sample, (lsb, middle) in enumerate([(0.52, 0.50), (0.60, 0.70)], start=1):
-        folder = trim / f"ss_hot_sample_{sample}"
-        folder.mkdir(parents=True)
-        (folder / "command.log").write_text(
-            f"trials 32:0\noffset_after_mv = 0.1\ncode = 29\nlsb_mv = {lsb}\nstep_mid_mv = {middle}\nsat = 0\n")
-    steps = offset_trim.read_steps(trim, offsets)
-    row = offset_trim.summary(offsets, steps)[0]
-    assert row["lsb_mean_mv"] == pytest.approx(0.56)
-    assert (row["lsb_min_mv"], row["lsb_max_mv"]) == (0.52, 0.60)
-    assert (row["step_mid_min_mv"], row["step_mid_max_mv"]) == (0.50, 0.70)
-    (trim / "ss_hot_sample_2" / "command.log").write_text("trim failed: ngspice ended early\n")
+    with pytest.raises(records.RecordError, match="no trim_result.txt"):
+        offset_trim.read_results(tmp_path)
+    trim_results(tmp_path / "a", "tt", [(1.0, 0.1, 0.5, 0.5)])
+    result = tmp_path / "a" / "tt_sample_1" / "trim_result.txt"
+    good = result.read_text()
+    result.write_text(good.replace("lsb_mv = 0.5", "lsb_mv = x"))
     with pytest.raises(records.RecordError, match="lsb_mv"):
-        offset_trim.read_steps(trim, offsets)
+        offset_trim.read_results(tmp_path / "a")
+    result.write_text(good.replace("offset_after_mv = 0.1\n", ""))
+    with pytest.raises(records.RecordError, match="offset_after_mv"):
+        offset_trim.read_results(tmp_path / "a")
+    result.write_text(good.replace("corner tt", "corner nokit"))
+    with pytest.raises(records.RecordError, match="corner"):
+        offset_trim.read_results(tmp_path / "a")
+    result.write_text(good.replace("sample 1", "sample none"))
+    with pytest.raises(records.RecordError, match="seed"):
+        offset_trim.read_results(tmp_path / "a")
+    result.write_text(good.replace("netlist extracted flotac_disc flotac_sf flotac_tia\n", ""))
+    with pytest.raises(records.RecordError, match="netlist"):
+        offset_trim.read_results(tmp_path / "a")
+    result.write_text(good)
+    twin = tmp_path / "a" / "tt_again"
+    twin.mkdir()
+    (twin / "trim_result.txt").write_text(good)
+    with pytest.raises(records.RecordError, match="twice"):
+        offset_trim.read_results(tmp_path / "a")
 
 
 # walk against time over threshold
@@ -442,5 +443,5 @@ def test_calibration_file_missing_or_garbled_fails(tmp_path):
 
 
 def test_values_path_shown_from_its_build_folder():
-    assert offset_trim.shown("/tmp/run/build/signoff/flotac/spec/values.csv") == "build/signoff/flotac/spec/values.csv"
-    assert offset_trim.shown("values.csv") == "values.csv"
+    assert offset_trim.shown("/tmp/run/build/signoff/flotac/spec/trim") == "build/signoff/flotac/spec/trim"
+    assert offset_trim.shown("trim") == "trim"
