@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from flotac.records import CORNERS, RecordError, read_figures, write_record
+from flotac.records import CORNERS, RecordError, format_value, read_figures, write_record
 
 RESULT_FILE = "trim_result.txt"
 FIGURES = ("offset_before_mv", "offset_after_mv", "lsb_mv", "step_mid_mv", "code")
@@ -66,6 +66,11 @@ def worst(values):
     if not values:
         raise RecordError("no values to pick the worst of")
     return max(values, key=abs)
+
+
+def seed_rows(results):
+    return [{"corner": corner, "sample": sample, **results[corner][sample]}
+            for corner in sorted(results, key=CORNERS.index) for sample in sorted(results[corner])]
 
 
 def summary(results):
@@ -161,9 +166,12 @@ def main(argv=None):
     results, netlists = read_results(args.runs)
     samples = sum(len(s) for s in results.values())
     first = (f"make doc/offset_trim.png TRIM={shown(args.runs)}: {samples} trim runs, each from its own "
-             f"{RESULT_FILE}; netlist {'; '.join(netlists)}")
+             f"{RESULT_FILE}, one row a run; netlist {'; '.join(netlists)}")
+    write_record(args.record, first, ["corner", "sample"] + list(FIGURES), seed_rows(results))
     rows = summary(results)
-    write_record(args.record, first, list(rows[0]), rows)
+    print(",".join(rows[0]))
+    for row in rows:
+        print(",".join(format_value(row[name]) for name in row))
     counts = sorted({len(s) for s in results.values()})
     seeds = f"{counts[0]} seeds a corner" if len(counts) == 1 else f"{counts[0]} to {counts[-1]} seeds a corner"
     plot(results, args.picture, f"trim bench, {seeds}, netlist {'; '.join(netlists)}")

@@ -253,8 +253,8 @@ def test_offset_record_and_plot(tmp_path):
     trim_results(runs, "ss_hot", [(1.0, 0.1, 0.55, 0.50), (2.0, 0.2, 0.60, 0.70)])
     assert offset_trim.main([str(runs), str(tmp_path / "offset.csv"), str(tmp_path / "offset.png")]) == 0
     header, *rows = (tmp_path / "offset.csv").read_text().splitlines()[1:]
-    assert header.startswith("corner,samples,before_mean_mv")
-    assert rows[0].startswith("ss_hot,2,1.5")
+    assert header == "corner,sample,offset_before_mv,offset_after_mv,lsb_mv,step_mid_mv,code"
+    assert rows == ["ss_hot,1,1,0.1,0.55,0.5,29", "ss_hot,2,2,0.2,0.6,0.7,29"]
     assert (tmp_path / "offset.png").stat().st_size > 1000
 
 
