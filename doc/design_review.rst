@@ -4,7 +4,11 @@ Design review
 The plan was reviewed before any circuit existed, by reading and hand calculation (DR rows). The
 first cut was then reviewed as it landed, from its netlists, its benches rerun at tt and ss_hot, a
 .noise breakdown by device and robustness cases on copies of its benches (R3 rows), and the revised
-plan once more by hand (R4 rows). R2 rows are faults that the project found in its own first cut.
+plan once more by hand (R4 rows). The built channel, with every binding row met and the core drawn
+and extracted, was reviewed from its netlists, layout and extraction, with the frontend, channel and
+recovery benches rerun on copies at tt and ss_hot and the model run on charges and shapes it was not
+fitted on (R5 rows); the plan's revision 3 that answers them was reviewed by hand (R6 rows). R2 rows
+are faults that the project found in its own first cut.
 Each row names the failing case, its severity, the fix taken and the test or run that covers it.
 
 The state column gives the covering figure and the run that made it. CI means the whole run of
@@ -209,3 +213,139 @@ part that would carry the test does not exist yet and the case stands in signoff
      - tests/test_search.py (no false err in 4,000 draws at 0.15 mV), tests/test_cal_rtl.py; the
        logic bench's noise cases; the model's noise-seed record
      - fixed; no false err in 2,000 noisy calibrations a corner (model record); the logic bench's noise seeds land within one code (CI)
+   * - R5-1
+     - The channel draws 6.08 mW at tt with 2.55 mA in the input branch, against the specification's
+       budget of about 4 mW with 1.5 mA; the cascode carries 0.137 mA, so about half of the input
+       device's signal current reaches the gain node
+     - high
+     - the channel at rest within 4.2 mW at tt: cascode near 0.3 mA, the input drain's source
+       degenerated, follower near 0.17 mA, a cheaper discriminator input network
+     - a power row of the project's own configuration; the jitter rows at every corner
+     - not built; signoff/pending (power_budget)
+   * - R5-2
+     - The input device's fingers (L 0.18 um) are contacted at one end, about 14 ohm of gate
+       resistance that no run sees (extraction is capacitance only, the models have no gate
+       resistance); 27.2 ps becomes 30.0 ps with it
+     - high
+     - below 2 ohm by drawing, with the hand calculation in doc/notes.md
+     - the calculation and one frontend run with the computed resistance in series
+     - not built; signoff/pending (gate_resistance)
+   * - R5-3
+     - The sensor returns on the board, so the discriminator's switching current through avss moves
+       fe_out by +6.3 / -3.8 mV at the comparator's return and -6.9 / +8.4 mV after the decision
+     - high
+     - the input device and the sensor's return on a ground pad of their own; the discriminator's
+       switching stages on their own supply and ground; the logic on the die's supplies with its
+       clock gated after done
+     - fe_out moved by the discriminator's switching and by a clock edge, at most 1 mV
+     - not built; signoff/pending (quiet_grounds)
+   * - R5-4
+     - The three core cells are extracted apart: no coupling between them is measured, no moat
+       separates the switching stages from the TIA's input, estimated loads remain on extracted nets,
+       the input pair's drains are not mirrored
+     - medium
+     - one drawn core cell with a moat, mirrored pair routing, two dummies at each end, extracted as
+       one, the estimates on its nets dropped
+     - signoff/core.toml on the one cell: DRC, LVS, the locked row
+     - not built; signoff/pending (one_drawn_core)
+   * - R5-5
+     - An 8 fC hit at the reads of the first search trial is held by the cal capacitor across all
+       three reads: c0 = 33 against 32, the verify passes and done rises
+     - high
+     - superseded by R6-2: a detector that is never equalised watches the whole calibration and any
+       hit raises err
+     - the logic bench with a hit at every cycle; one channel case at tt
+     - not built; signoff/pending (hits_during_calibration)
+   * - R5-6
+     - hit_out is 16.7 ns wide at every charge, so two 8 fC hits 25 ns apart give one pad pulse, and
+       the pad carries no time over threshold
+     - high
+     - an output that carries the time of arrival and the time over threshold of each hit (R6-4)
+     - double_pulses, tot_width_err_ns, tot_pad_err_ns
+     - not built; signoff/pending (tot_output)
+   * - R5-7
+     - bl lifts 16.7 mV after a 60 fC hit; an 8 fC hit 50 ns later arrives 322 ps late
+     - medium
+     - baseline hold while a hit passes (R6-1)
+     - late_hit_ps
+     - not built; signoff/pending (baseline_hold)
+   * - R5-8
+     - fe_out follows the bench current (0.352, 0.280, 0.206 V at 16, 20, 24 uA, tt); at ss_hot with
+       24 uA the follower's sink is 19 mV from triode
+     - medium
+     - the shift current from a voltage across a poly replica of Rf
+     - the frontend's margins at ss_hot with the bench current 20 % high, once outside CI
+     - not built; signoff/pending (shift_replica)
+   * - R5-9
+     - The third stage's M8 sits in triode at rest (-87 mV at tt, -189 mV at ss_hot), and the first
+       stage is left 4.3 mV of overdrive for 1.7 ns at the 2 fC threshold
+     - medium
+     - a faster comparator with every device in saturation
+     - frontend slope_mv_ns and thr_2fc
+     - not built; signoff/pending (comparator_speed)
+   * - R5-10
+     - The comparator's law is fitted on the 4, 8 and 30 fC pulses that the model row scores; off
+       those charges 2 fC arrives 367 ps late, a threshold change moves the model 2 to 5 times less
+       than the transistors, and its ToT is 16 to 74 % long
+     - high
+     - the law fitted apart from the scored charges; the input network, a falling-edge law, the pulse
+       shape as parameters and noise per edge in the model
+     - the model row with printed agreement at 2, 16 and 60 fC and at two codes either side; ToT rows
+     - not built; signoff/pending (model_fit_apart)
+   * - R5-11
+     - flotac/offset_trim.py read signoff's values.csv and judged the locked offset limit again; the
+       channel's 18 threshold steps rely on thr_2fc staying at 20 or more, which no row checks; the
+       DAC's middle step could not be recomputed from its record; DR-6 read covered at sigma 3.02 mV
+       against 3 mV; the datasheet's linearity claim and the flow's area had no run behind them
+     - medium
+     - the offset record reads each trim run's own result file, judges nothing and keeps one row a
+       run; the rest as listed
+     - tests/test_records.py (offset record from result files, missing and garbled inputs)
+     - partly fixed: the offset record (this state); rows for thr_2fc and pulses_2fc and the document
+       figures not built; signoff/pending (records_review)
+   * - R5-12
+     - Every schematic is a grid of devices joined by labels
+     - low
+     - the signal path drawn with wires, labels on supplies, biases and ports only
+     - reading the schematics
+     - not built; signoff/pending (schematic_drawing)
+   * - R6-1
+     - Held only from the timing decision, the front of a 60 fC pulse still lifts bl by about 3.9 mV
+       and the late hit moves about 75 ps; a hold in calibration freezes bl below fe_out and fails
+       every search
+     - high
+     - the filter sees fe_out later than the hold's detector acts; the hold enabled only after done
+     - late_hit_ps; the channel's calibration unchanged
+     - not built; signoff/pending (baseline_hold)
+   * - R6-2
+     - 59 cycles and one repeated trial exceed 64; a hit while comp is already high, during eq or
+       between trials is never seen, yet its lift of bl moves the next trial
+     - high
+     - a detector that is never equalised watches the whole calibration, and any hit raises err
+     - the logic bench with a hit at every cycle
+     - not built; signoff/pending (hits_during_calibration)
+   * - R6-3
+     - 0.5 V of degeneration on the gain node's load takes the headroom at the 8 fC peak from 172 to
+       about -160 mV at ss_cold
+     - high
+     - the 0.5 V only on the input drain's source; the gain node's load keeps about 0.17 V and is
+       widened
+     - headroom_mv at every corner and crossing
+     - not built; signoff/pending (power_budget)
+   * - R6-4
+     - Complementary CMOS pad outputs still move 9 pC through each rail at every edge; 25 ns pairs
+       need 5 ns edges, which ring fe_out by about 1.9 mV at ff_cold
+     - medium
+     - the time of arrival and ToT on an on-chip output for a TDC; at the pad both edges where the
+       ToT exceeds twice the pad's edge, on split grounds or a differential current-steering output
+     - tot_width_err_ns, tot_pad_err_ns, double_pulses, ring_mv
+     - not built; signoff/pending (tot_output)
+   * - R6-5
+     - CI took 1847 s on 8 cores and about 230 job-minutes before revision 3 added anything: the trim's
+       80 samples about 76 CPU-minutes, the model bench at least 21, the flow 6
+     - high
+     - the trim carries each sample in one transient (one operating point, settled search trials,
+       gear-integrated ramps); the frontend, channel, recovery and model benches take fewer time
+       points; .ci/run prints its wall and CPU time
+     - .ci/run, wall time and CPU time
+     - @CI_STATE@
