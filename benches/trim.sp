@@ -30,7 +30,7 @@ veq eq 0 0
 * bench current drawn from bl, ramped up and back for a trip point
 ibl bl avss pwl(0 0 1u 0)
 
-* gear: trapezoidal steps of 20 ns on the slow ramps scatter a trip by about 20 uV; klu is about a
+* gear: trapezoidal steps of 20 ns on the slow ramps scatter a trip by about 30 uV; klu is about a
 * fifth faster here (the deck has no .noise, which klu breaks)
 .option method=gear klu
 

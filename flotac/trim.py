@@ -45,8 +45,8 @@ SETTLED_FRACTION = 0.02
 
 # trip point ramps of the bench current drawn from bl, up and back; the up and down crossings
 # average out the comparator's delay; with gear integration at 20 ns steps a trip lay within
-# 10 uV of one ramped at 1 mV/us with 5 ns steps (tt, one sample), where trapezoidal steps of 20 ns
-# scattered it by 20 uV
+# 10 uV of one ramped at 1 mV/us with 5 ns steps over several step placements (tt, one sample),
+# where trapezoidal steps of 20 ns scattered it by 30 uV
 RAMP_SLOPE_MV_US = 4.0
 RAMP_HOLD_S = 0.3e-6
 RAMP_TAIL_S = 0.1e-6
