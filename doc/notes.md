@@ -446,3 +446,36 @@ end at 11 ns (4 and 14 ns before); figures are unchanged at tt. Breakpoints ever
 the 8 fC hit, with 50 ps steps elsewhere, saved little (4,100 time points against 4,800) and missed
 a 27 mV dip of the gain node's headroom after 6.2 ns when the fine window was shortened, so the timed
 hit keeps its 5 ps steps.
+
+**Operating points need gmin stepping.** Every `op` of the decks that hold the discriminator takes
+300 to 600 Newton iterations (1.5 to 3 s with the whole front end), because Newton from ngspice's
+first guess does not converge on the comparator's first stage: the followers alone converge in 11
+iterations, the followers with the input pair and its tail transistor fail, the same pair with an
+ideal tail converges, and a `.nodeset` on the tail node alone made it converge in 23 iterations while
+nodesets on the later tails as well broke it again. Raising itl1 to 500 did not help; gminfactor 30
+to 100 saved about a third. A `.dc` sweep repeats the gmin stepping at every point (100 points took
+374 s), so a sweep is no cheaper than separate operating points.
+
+**Trim: one transient a sample.** A trim sample took about 45 s at tt on an idle machine (57 s in CI):
+2 s to load the netlist, ten operating points of about 1.7 s (the search's eight decisions and the
+resistance probe) and four ramps of about 5 s, each with its own operating point. The sample now
+runs as one transient that ngspice pauses at the end of each segment (`stop when time > T`), where the
+code or the bench current's pwl is altered, and resumes: one operating point in all. The search's
+decisions are settled segments of 200 ns with cal low (a DC point has no cal capacitor, and with it
+out the comparator settles in well under a segment); a segment counts only when comp moves less than
+2 % of the supply over its second half. The trips are ramps of the bench current at 4 mV/us, each
+window widened by the baseline's lag (about 0.5 mV at that rate) so that the crossing up falls before
+the turn and the crossing down before the end. With trapezoidal integration at 20 ns steps the same
+trip scattered by about 30 uV from one step placement to the next; with gear it stays within 10 uV of
+a ramp at 1 mV/us with 5 ns steps (the trip at c0 of sample 1 at tt: 9.1 uV there, 0.7 to 15.5 uV
+with gear at 20 ns over several step placements), so the deck uses gear, and KLU, which saved a
+fifth. The untrimmed code's trip is placed from the first stage's output at code 32 in the search,
+calibrated by the ramp at c0 (its gain and its level at the trip): over eight samples at tt, ss_hot and
+ff_cold the placement was within 30 uV of the trip found, up to 6 mV from c0's, so its window is
+0.5 mV. A sample takes about 22 s at tt on a shared machine.
+
+**The trim bench by hand.** Run outside signoff, ngspice finds no start-up file, loads the trim deck
+in 14 s instead of 2 s (without `set ngbehavior=hsa` the parameter expansion is quadratic in the
+number of kit devices: one DAC 2.5 s, two 6 s, three 15 s) and draws another mismatch sample from the
+same seed. Set SPICE_USERINIT_DIR to the spice folder of a signoff run to reproduce its samples.
+
