@@ -31,4 +31,10 @@ xchannel avdd 0 dvdd 0 in ibias d6 d5 d4 d3 d2 d1 d0 cal eq en comp hit_out flot
 cpad hit_out 0 5p
 ccomp comp 0 5f
 
+* no noise analysis here, so the faster KLU solver
+.option klu
+
+* the comparator's node voltages from a first operating point, as Newton's starting guess
+@NODESET@
+
 .end

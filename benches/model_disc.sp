@@ -63,4 +63,10 @@ cw_d0 d0_buf dvss 20f
 cw_vbias_disc vbp_disc avss 30f
 cw_vbias_dac vbn_dac avss 30f
 
+* no noise analysis here, so the faster KLU solver
+.option klu
+
+* the comparator's node voltages from a first operating point, as Newton's starting guess
+@NODESET@
+
 .end

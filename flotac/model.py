@@ -69,10 +69,16 @@ LAW_PASSES = 3
 # is high it holds a state of its own (set by the stages after the shorted first stage), so the
 # law is the time after eq falls to leave that state for these overdrives the other way; an
 # overdrive that already flips the state during eq (0.5 mV at tt) or is not decided by the end of
-# the run (0.1 mV at ss_cold) is left out, and two must remain
+# the run (0.1 mV at ss_cold) is left out, and two must remain; a run starts from its operating
+# point with eq high, so the state held in eq is the operating point's and eq need not stay high long
 CAL_OVERDRIVES_MV = (0.1, 0.15, 0.25, 0.5)
-CAL_EQ_NS = 25.0
-CAL_STOP_NS = 120.0
+CAL_EQ_NS = 1.0
+CAL_STOP_NS = CAL_EQ_NS + 95.0
+
+# Newton fails from ngspice's own first guess on the comparator's first stage, so every operating
+# point needs gmin stepping; one such point of the front end gives the comparator's node voltages
+# as .nodeset guesses to every deck, from which Newton converges in a few tens of iterations
+DISC_NODES = "xfrontend.xdisc."
 
 # a starting law near the circuit's, used only to find the code of the first fit
 LAW_START = {"delay_ns": 1.0, "area_mv_ns": 15.0}
@@ -249,6 +255,35 @@ def fit_front_end(t_ns, fe_mv, charge_fc, start_ns):
     return {"gain_mv_fc": gain, "delay_ns": delay, "tau1_ns": tau1, "tau2_ns": tau2, "zeta": zeta,
             "rise_err_ps": np.abs(best.fun[:len(FIT_LEVELS)]).max(),
             "fall_err_ps": abs(best.fun[len(FIT_LEVELS)]) / FALL_WEIGHT}
+
+
+def node_levels(path):
+    """Node voltages of an operating point written by wrdata (wr_vecnames), by node name; branch
+    currents and nodes inside devices (names with #) are left out."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise BenchError(f"data file {path}: {error}") from None
+    if not names or len(rows) != 1 or len(rows[0]) != len(names):
+        raise BenchError(f"data file {path} is not one operating point")
+    try:
+        values = np.array(rows[0], dtype=float)
+    except ValueError:
+        raise BenchError(f"data file {path} is garbled") from None
+    if not np.all(np.isfinite(values)):
+        raise BenchError(f"data file {path} holds a value that is not finite")
+    return {name: float(value) for name, value in zip(names, values) if "#" not in name and "(" not in name}
+
+
+def nodeset_lines(levels, prefix, into):
+    """.nodeset lines for the nodes named under prefix, named under into instead."""
+    lines = [f".nodeset v({into}{name[len(prefix):]})={value:.9g}"
+             for name, value in sorted(levels.items()) if name.startswith(prefix)]
+    if not lines:
+        raise BenchError(f"the operating point holds no node under {prefix}")
+    return "\n".join(lines)
 
 
 def pole_time_constant(frequency, magnitude):
@@ -466,17 +501,37 @@ class Bench:
         self.netlist = netlist
         self.vdd = vdd
         self.cdet = cdet
+        self.levels = None
 
     def frontend(self):
         deck = self.workdir / "model_frontend.sp"
-        write_deck(FRONTEND_DECK, deck, {"HEADER": self.header, "NETLIST": self.netlist,
-                                         "FRONTEND": FRONTEND, "CDET": self.cdet})
+        replacements = {"HEADER": self.header, "NETLIST": self.netlist, "FRONTEND": FRONTEND,
+                        "CDET": self.cdet, "NODESET": ""}
+        write_deck(FRONTEND_DECK, deck, replacements)
+        self.levels = self.first_levels(deck)
+        write_deck(FRONTEND_DECK, deck, dict(replacements, NODESET=self.nodesets(DISC_NODES)))
         with open(self.workdir / "model_frontend.log", "w") as log:
             session = Session(deck, self.workdir, log)
             try:
                 return self.frontend_runs(session)
             finally:
                 session.close()
+
+    def first_levels(self, deck):
+        """Node voltages of the front end at the quiet code, by gmin stepping from the start."""
+        with open(self.workdir / "model_nodeset.log", "w") as log:
+            session = Session(deck, self.workdir, log)
+            try:
+                session.run(code_commands(CODE_QUIET, self.vdd)
+                            + ["option noopiter", "op", "wrdata first_op.txt all", "destroy all"])
+            finally:
+                session.close()
+        return node_levels(self.workdir / "first_op.txt")
+
+    def nodesets(self, into):
+        if self.levels is None:
+            raise BenchError("no operating point of the front end to start from")
+        return nodeset_lines(self.levels, DISC_NODES, into)
 
     def frontend_runs(self, session):
         trim = Trim(session, self.vdd, self.workdir)
@@ -535,14 +590,16 @@ class Bench:
     def disc(self, level_v):
         deck = self.workdir / "model_disc.sp"
         write_deck(DISC_DECK, deck, {"HEADER": self.header, "NETLIST": self.netlist,
-                                     "LEVEL": f"{level_v:.6f}", "RSOURCE": SOURCE_OHM})
+                                     "LEVEL": f"{level_v:.6f}", "RSOURCE": SOURCE_OHM,
+                                     "NODESET": self.nodesets("xdisc.")})
         return Discriminator(Session(deck, self.workdir, open(self.workdir / "model_disc.log", "w")),
                              self.workdir, self.vdd, level_v)
 
     def channel(self, code, stops_ns):
         deck = self.workdir / "model_channel.sp"
         write_deck(CHANNEL_DECK, deck, {"HEADER": self.header, "NETLIST": self.netlist,
-                                        "CHANNEL": CHANNEL, "CDET": self.cdet})
+                                        "CHANNEL": CHANNEL, "CDET": self.cdet,
+                                        "NODESET": self.nodesets("xchannel." + DISC_NODES)})
         half = 0.5 * self.vdd
         arrivals = {}
         with open(self.workdir / "model_channel.log", "w") as log:
@@ -613,15 +670,17 @@ class Discriminator:
         """Cal-mode law at code 32: the comparator's state while eq is high at the trip itself,
         then the time after eq falls to leave that state for CAL_OVERDRIVES_MV the other way."""
         self.session.run(code_commands(CODE_UNTRIMMED, self.vdd)
-                         + [f"alter vcal dc = {self.vdd}",
+                         + [f"alter vcal dc = {self.vdd}", f"alter veq dc = {self.vdd}",
                             f"alter @veq[pwl] = [ 0 {self.vdd} {CAL_EQ_NS * 1e-9:.4e} {self.vdd} "
                             f"{(CAL_EQ_NS + 0.2) * 1e-9:.4e} 0 ]"])
-        t, comp = self.cal_run(offset_mv)
-        held = bool(comp[t <= CAL_EQ_NS][-1] > 0.5 * self.vdd)
+        held = self.cal_state(offset_mv)
         sense = -1.0 if held else 1.0
         overdrives, times = [], []
         for overdrive in CAL_OVERDRIVES_MV:
-            t, comp = self.cal_run(offset_mv + sense * overdrive)
+            # a state other than the held one at the operating point is a flip during eq
+            if self.cal_state(offset_mv + sense * overdrive) != held:
+                continue
+            t, comp = self.cal_run(offset_mv + sense * overdrive, held)
             during = comp[t <= CAL_EQ_NS] > 0.5 * self.vdd
             leave = first_crossing(t, comp, 0.5 * self.vdd, rising=not held, after=CAL_EQ_NS)
             if np.all(during == held) and leave is not None:
@@ -630,18 +689,30 @@ class Discriminator:
         if len(times) < 2:
             raise BenchError(f"cal mode: fewer than two of {CAL_OVERDRIVES_MV} mV leave the state held "
                              f"in eq ({int(held)}) after eq falls")
-        self.session.run(["alter vcal dc = 0", "alter @veq[pwl] = [ 0 0 1 0 ]",
+        self.session.run(["alter vcal dc = 0", "alter veq dc = 0", "alter @veq[pwl] = [ 0 0 1 0 ]",
                           f"alter vsig dc = {self.level_v:.9f}",
                           f"alter @vsig[pwl] = [ 0 {self.level_v:.9f} 1 {self.level_v:.9f} ]"])
         return {"overdrives_mv": overdrives, "times_ns": times, "held": int(held)}
 
-    def cal_run(self, difference_mv):
-        """comp in cal mode with sig held difference_mv above bl, eq high until CAL_EQ_NS."""
+    def cal_volts(self, difference_mv):
+        return self.level_v + difference_mv * 1e-3 - (self.level_v - self.bl_v)
+
+    def cal_state(self, difference_mv):
+        """Whether comp is high at the operating point in cal mode, eq high, sig difference_mv above bl."""
+        text = self.session.run([f"alter vsig dc = {self.cal_volts(difference_mv):.9f}", "op",
+                                 'echo "@value comp $&v(comp)"'])
+        return parse_value(text, "comp") > 0.5 * self.vdd
+
+    def cal_run(self, difference_mv, held):
+        """comp in cal mode with sig held difference_mv above bl, eq high until CAL_EQ_NS; the run
+        stops at the first point past the threshold away from the held state, or at CAL_STOP_NS."""
         self.runs += 1
         name = f"cal{self.runs}.txt"
-        volts = self.level_v + difference_mv * 1e-3 - (self.level_v - self.bl_v)
+        volts = self.cal_volts(difference_mv)
+        leaving = f"v(comp) {'lt' if held else 'gt'} {0.5 * self.vdd}"
         self.session.run([f"alter vsig dc = {volts:.9f}", f"alter @vsig[pwl] = [ 0 {volts:.9f} 1 {volts:.9f} ]",
-                          f"tran 0.1n {CAL_STOP_NS}n", f"wrdata {name} v(comp)", "destroy all"])
+                          f"stop when {leaving}", f"tran 0.1n {CAL_STOP_NS}n", f"wrdata {name} v(comp)",
+                          "destroy all", "delete all"])
         table = read_table(self.workdir / name, ["time", "v(comp)"])
         return table["time"] * 1e9, table["v(comp)"]
 

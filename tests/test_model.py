@@ -387,3 +387,87 @@ def test_agreeing_code_falls_back_to_the_following_code():
 
     assert model.agreeing_code(Jump(), {"TRIP_CODE": 32, "DISC_AREA_MV_NS": 12.0}, {"area_mv_ns": 12.0},
                                50, 52, None) == 52
+
+
+def test_node_levels_keeps_node_voltages(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(" avdd  xdisc.o1n  vsig#branch  m.xdisc.xm1.m1#body\n 1.8  1.208  -2.5e-06  0.3\n")
+    assert model.node_levels(path) == {"avdd": 1.8, "xdisc.o1n": 1.208}
+
+
+@pytest.mark.parametrize("text", ["", " avdd xdisc.o1n\n", " avdd xdisc.o1n\n 1.8\n",
+                                  " avdd xdisc.o1n\n 1.8 1.2\n 1.8 1.2\n", " avdd xdisc.o1n\n 1.8 1.2x\n",
+                                  " avdd xdisc.o1n\n 1.8 nan\n"])
+def test_node_levels_refuses_garbled(tmp_path, text):
+    path = tmp_path / "op.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        model.node_levels(path)
+    with pytest.raises(BenchError):
+        model.node_levels(tmp_path / "none.txt")
+
+
+def test_nodeset_lines_rename_the_comparator():
+    levels = {"xfrontend.xdisc.o1n": 1.2081054, "xfrontend.xdisc.x1": 0.874, "xfrontend.fe_out": 0.28}
+    assert model.nodeset_lines(levels, "xfrontend.xdisc.", "xdisc.").splitlines() == [
+        ".nodeset v(xdisc.o1n)=1.2081054", ".nodeset v(xdisc.x1)=0.874"]
+    with pytest.raises(BenchError):
+        model.nodeset_lines(levels, "xfrontend.xdac.", "xdac.")
+
+
+class FakeCalSession:
+    """Cal mode with a held state (comp high if held) that an overdrive of od mV the other way leaves
+    2 mV ns / od after eq falls; from 0.4 mV on, the operating point has left it already. A run
+    stops as ngspice does, at the first point that meets its stop condition."""
+
+    def __init__(self, workdir, vdd, bl_v, offset_mv, held):
+        self.workdir, self.vdd, self.bl_v, self.offset_mv, self.held = workdir, vdd, bl_v, offset_mv, held
+        self.volts, self.stop, self.commands = bl_v, None, []
+
+    def overdrive_mv(self):
+        sense = -1.0 if self.held else 1.0
+        return sense * ((self.volts - self.bl_v) * 1e3 - self.offset_mv)
+
+    def run(self, commands):
+        text = ""
+        for command in commands:
+            self.commands.append(command)
+            words = command.split()
+            if command.startswith("alter vsig dc = "):
+                self.volts = float(words[-1])
+            elif command.startswith("stop when v(comp) "):
+                self.stop = (words[3], float(words[4]))
+            elif command == "delete all":
+                self.stop = None
+            elif command == "op":
+                state = self.held != (self.overdrive_mv() >= 0.4)
+                text += f"@value comp {self.vdd if state else 0.0}\n"
+            elif command.startswith("tran"):
+                t = np.arange(0.0, model.CAL_STOP_NS + 1e-9, 0.1)
+                leave = model.CAL_EQ_NS + 0.1 + 2.0 / self.overdrive_mv()
+                high = (t >= leave) != self.held
+                comp = np.where(high, self.vdd, 0.0)
+                if self.stop is not None:
+                    meets = comp > self.stop[1] if self.stop[0] == "gt" else comp < self.stop[1]
+                    if np.any(meets):
+                        t, comp = t[:np.argmax(meets) + 1], comp[:np.argmax(meets) + 1]
+            elif command.startswith("wrdata"):
+                rows = "".join(f" {a * 1e-9:.12e} {b}\n" for a, b in zip(t, comp))
+                (self.workdir / words[1]).write_text(" time v(comp)\n" + rows)
+        return text
+
+    def close(self):
+        pass
+
+
+@pytest.mark.parametrize("held", [False, True])
+def test_cal_steps_leave_the_held_state(tmp_path, held):
+    session = FakeCalSession(tmp_path, 1.8, 0.28, 0.04, held)
+    disc = model.Discriminator(session, tmp_path, 1.8, 0.28)
+    steps = disc.cal_steps(0.04)
+    # 0.5 mV has left the held state at the operating point and is not run
+    assert steps["held"] == int(held)
+    assert steps["overdrives_mv"] == [0.1, 0.15, 0.25]
+    assert steps["times_ns"] == pytest.approx([20.0, 2.0 / 0.15, 8.0], abs=0.1)
+    assert sum(command.startswith("tran") for command in session.commands) == 3
+    assert f"stop when v(comp) {'lt' if held else 'gt'} 0.9" in session.commands
