@@ -34,7 +34,8 @@ ccomp comp 0 5f
 * no noise analysis here, so the faster KLU solver
 .option klu
 
-* the comparator's node voltages from a first operating point, as Newton's starting guess
+* node voltages of the comparator and transimpedance from a first operating point,
+* as Newton's starting guess
 @NODESET@
 
 .end

@@ -35,7 +35,11 @@ veq eq 0 0
 * test current into bl for the discriminator's small-signal gain
 ibl bl avss dc 0 ac 0 pwl(0 0 1u 0)
 
-* the comparator's node voltages from a first operating point, as Newton's starting guess
+* KLU but for the noise analyses, which switch to the sparse solver
+.option klu
+
+* node voltages of the comparator and transimpedance from a first operating point,
+* as Newton's starting guess
 @NODESET@
 
 .end

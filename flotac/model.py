@@ -30,11 +30,11 @@ CELLS = ("flotac_bias", "flotac_tia", "flotac_sf", "flotac_baseline", "flotac_di
 FE_OUT = "v(xfrontend.fe_out)"
 O1 = "v(xfrontend.xdisc.o1p, xfrontend.xdisc.o1n)"
 
-# sensor pulse, and when it starts in every transient
+# sensor pulse, and when it starts in every transient (each starts settled, from its operating point)
 SENSOR_NS = 1.2
-HIT_NS = 1.0
+HIT_NS = 0.1
 FIT_CHARGE_FC = 4.0
-FIT_STOP_NS = 6.0
+FIT_STOP_NS = HIT_NS + 5.0
 THRESHOLD_CHARGE_FC = 2.0
 CHARGES_FC = (4.0, 8.0, 30.0)
 CODE_QUIET = 127
@@ -76,9 +76,11 @@ CAL_EQ_NS = 1.0
 CAL_STOP_NS = CAL_EQ_NS + 95.0
 
 # Newton fails from ngspice's own first guess on the comparator's first stage, so every operating
-# point needs gmin stepping; one such point of the front end gives the comparator's node voltages
-# as .nodeset guesses to every deck, from which Newton converges in a few tens of iterations
-DISC_NODES = "xfrontend.xdisc."
+# point needs gmin stepping; one such point of the front end gives the node voltages of the
+# comparator and of the transimpedance (which no code moves) as .nodeset guesses to every deck,
+# from which Newton converges in a few tens of iterations
+FRONT_END = "xfrontend."
+GUESSED_CELLS = ("xdisc.", "xtia.")
 
 # a starting law near the circuit's, used only to find the code of the first fit
 LAW_START = {"delay_ns": 1.0, "area_mv_ns": 15.0}
@@ -277,12 +279,12 @@ def node_levels(path):
     return {name: float(value) for name, value in zip(names, values) if "#" not in name and "(" not in name}
 
 
-def nodeset_lines(levels, prefix, into):
-    """.nodeset lines for the nodes named under prefix, named under into instead."""
-    lines = [f".nodeset v({into}{name[len(prefix):]})={value:.9g}"
-             for name, value in sorted(levels.items()) if name.startswith(prefix)]
+def nodeset_lines(levels, prefix, cells, into):
+    """.nodeset lines for the inner nodes of these cells under prefix, named under into instead."""
+    lines = [f".nodeset v({into}{name[len(prefix):]})={levels[name]:.9g}"
+             for cell in cells for name in sorted(levels) if name.startswith(prefix + cell)]
     if not lines:
-        raise BenchError(f"the operating point holds no node under {prefix}")
+        raise BenchError(f"the operating point holds no inner node of {', '.join(cells)} under {prefix}")
     return "\n".join(lines)
 
 
@@ -509,7 +511,7 @@ class Bench:
                         "CDET": self.cdet, "NODESET": ""}
         write_deck(FRONTEND_DECK, deck, replacements)
         self.levels = self.first_levels(deck)
-        write_deck(FRONTEND_DECK, deck, dict(replacements, NODESET=self.nodesets(DISC_NODES)))
+        write_deck(FRONTEND_DECK, deck, dict(replacements, NODESET=self.nodesets(GUESSED_CELLS, FRONT_END)))
         with open(self.workdir / "model_frontend.log", "w") as log:
             session = Session(deck, self.workdir, log)
             try:
@@ -528,10 +530,10 @@ class Bench:
                 session.close()
         return node_levels(self.workdir / "first_op.txt")
 
-    def nodesets(self, into):
+    def nodesets(self, cells, into):
         if self.levels is None:
             raise BenchError("no operating point of the front end to start from")
-        return nodeset_lines(self.levels, DISC_NODES, into)
+        return nodeset_lines(self.levels, FRONT_END, cells, into)
 
     def frontend_runs(self, session):
         trim = Trim(session, self.vdd, self.workdir)
@@ -581,17 +583,18 @@ class Bench:
         return found
 
     def noise(self, session, output, name):
-        """Output noise, 1 kHz to 10 GHz, in V rms; its spectral density goes to NAME.txt."""
-        text = session.run([f"noise {output} isens dec 20 1k 10g",
+        """Output noise, 1 kHz to 10 GHz, in V rms; its spectral density goes to NAME.txt. KLU
+        breaks .noise, so this one runs on the sparse solver."""
+        text = session.run(["option sparse", f"noise {output} isens dec 20 1k 10g",
                             'echo "@value onoise_total $&onoise_total"', "setplot noise1",
-                            f"wrdata {name}.txt onoise_spectrum", "destroy all"])
+                            f"wrdata {name}.txt onoise_spectrum", "destroy all", "option klu"])
         return parse_value(text, "onoise_total")
 
     def disc(self, level_v):
         deck = self.workdir / "model_disc.sp"
         write_deck(DISC_DECK, deck, {"HEADER": self.header, "NETLIST": self.netlist,
                                      "LEVEL": f"{level_v:.6f}", "RSOURCE": SOURCE_OHM,
-                                     "NODESET": self.nodesets("xdisc.")})
+                                     "NODESET": self.nodesets(("xdisc.",), "")})
         return Discriminator(Session(deck, self.workdir, open(self.workdir / "model_disc.log", "w")),
                              self.workdir, self.vdd, level_v)
 
@@ -599,7 +602,7 @@ class Bench:
         deck = self.workdir / "model_channel.sp"
         write_deck(CHANNEL_DECK, deck, {"HEADER": self.header, "NETLIST": self.netlist,
                                         "CHANNEL": CHANNEL, "CDET": self.cdet,
-                                        "NODESET": self.nodesets("xchannel." + DISC_NODES)})
+                                        "NODESET": self.nodesets(GUESSED_CELLS, "xchannel." + FRONT_END)})
         half = 0.5 * self.vdd
         arrivals = {}
         with open(self.workdir / "model_channel.log", "w") as log:
@@ -608,9 +611,10 @@ class Bench:
                 session.run(code_commands(code, self.vdd))
                 for charge, stop in zip(CHARGES_FC, stops_ns):
                     name = f"channel_{charge:g}fc.txt"
-                    text = session.run([triangle_pwl(charge, HIT_NS), f"tran 10p {stop:.3f}n 0 10p",
+                    text = session.run([triangle_pwl(charge, HIT_NS), f"stop when v(comp) gt {half}",
+                                        f"tran 10p {stop:.3f}n 0 10p",
                                         f"wrdata {name} v(comp) v(xchannel.xfrontend.fe_out)",
-                                        "destroy all"])
+                                        "destroy all", "delete all"])
                     if "transient op" in text.lower():
                         raise BenchError("the channel's operating point failed")
                     table = read_table(self.workdir / name, ["time", "v(comp)"])
@@ -737,8 +741,9 @@ class Discriminator:
             keep = t_pulse <= stop - HIT_NS
             points = self.level_v + height * 1e-3 * shape[keep]
             pwl = pwl_command("vsig", [0.0] + list(HIT_NS + t_pulse[keep]), [self.level_v] + list(points))
-            self.session.run([f"alter vsig dc = {self.level_v:.9f}", pwl, f"tran 10p {stop:.3f}n 0 10p",
-                              f"wrdata {name} v(sig) v(bl) v(comp)", "destroy all"])
+            self.session.run([f"alter vsig dc = {self.level_v:.9f}", pwl, f"stop when v(comp) gt {half}",
+                              f"tran 10p {stop:.3f}n 0 10p", f"wrdata {name} v(sig) v(bl) v(comp)",
+                              "destroy all", "delete all"])
             table = read_table(self.workdir / name, ["time", "v(sig)", "v(bl)", "v(comp)"])
             t = table["time"] * 1e9
             overdrive_mv = (table["v(sig)"] - table["v(bl)"][0]) * 1e3 - threshold_mv

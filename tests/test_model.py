@@ -408,11 +408,15 @@ def test_node_levels_refuses_garbled(tmp_path, text):
 
 
 def test_nodeset_lines_rename_the_comparator():
-    levels = {"xfrontend.xdisc.o1n": 1.2081054, "xfrontend.xdisc.x1": 0.874, "xfrontend.fe_out": 0.28}
-    assert model.nodeset_lines(levels, "xfrontend.xdisc.", "xdisc.").splitlines() == [
+    levels = {"xfrontend.xdisc.o1n": 1.2081054, "xfrontend.xdisc.x1": 0.874, "xfrontend.fe_out": 0.28,
+              "xfrontend.xtia.gain": 0.6}
+    assert model.nodeset_lines(levels, "xfrontend.", ("xdisc.",), "").splitlines() == [
         ".nodeset v(xdisc.o1n)=1.2081054", ".nodeset v(xdisc.x1)=0.874"]
+    assert model.nodeset_lines(levels, "xfrontend.", ("xtia.", "xdisc."), "xchannel.xfrontend.").splitlines() == [
+        ".nodeset v(xchannel.xfrontend.xtia.gain)=0.6", ".nodeset v(xchannel.xfrontend.xdisc.o1n)=1.2081054",
+        ".nodeset v(xchannel.xfrontend.xdisc.x1)=0.874"]
     with pytest.raises(BenchError):
-        model.nodeset_lines(levels, "xfrontend.xdac.", "xdac.")
+        model.nodeset_lines(levels, "xfrontend.", ("xdac.", "xsf."), "")
 
 
 class FakeCalSession:
