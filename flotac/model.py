@@ -75,12 +75,14 @@ CAL_OVERDRIVES_MV = (0.1, 0.15, 0.25, 0.5)
 CAL_EQ_NS = 1.0
 CAL_STOP_NS = CAL_EQ_NS + 95.0
 
-# Newton fails from ngspice's own first guess on the comparator's first stage, so every operating
-# point needs gmin stepping; one such point of the front end gives the node voltages of the
-# comparator and of the transimpedance (which no code moves) as .nodeset guesses to every deck,
-# from which Newton converges in a few tens of iterations
+# Newton fails from ngspice's own first guess on the comparator, so every operating point needs
+# gmin stepping; one such point of the front end gives .nodeset guesses to every deck, from which
+# Newton converges in a few tens of iterations: the inner nodes of the comparator (but those that
+# cal and eq switch: the cal capacitor's plates, the inverted cal and eq) and of the
+# transimpedance, the comparator's ports to the dac and its output
 FRONT_END = "xfrontend."
-GUESSED_CELLS = ("xdisc.", "xtia.")
+SWITCHED = ("capn", "capp", "cal_b", "eq_b")
+DISC_PORTS = ("rs_top", "rs_bot", "rr_top", "rr_bot")
 
 # a starting law near the circuit's, used only to find the code of the first fit
 LAW_START = {"delay_ns": 1.0, "area_mv_ns": 15.0}
@@ -279,12 +281,21 @@ def node_levels(path):
     return {name: float(value) for name, value in zip(names, values) if "#" not in name and "(" not in name}
 
 
-def nodeset_lines(levels, prefix, cells, into):
-    """.nodeset lines for the inner nodes of these cells under prefix, named under into instead."""
-    lines = [f".nodeset v({into}{name[len(prefix):]})={levels[name]:.9g}"
-             for cell in cells for name in sorted(levels) if name.startswith(prefix + cell)]
-    if not lines:
-        raise BenchError(f"the operating point holds no inner node of {', '.join(cells)} under {prefix}")
+def nodeset_lines(levels, front_end, dout, cells):
+    """.nodeset lines from the front-end deck's node voltages for a deck that names the front end's
+    instance front_end (with its dot, or empty) and the comparator's output dout: the inner nodes of
+    these cells but SWITCHED, the comparator's DISC_PORTS and its output."""
+    lines = []
+    for cell in cells:
+        found = [name for name in sorted(levels)
+                 if name.startswith(FRONT_END + cell) and name.rsplit(".", 1)[-1] not in SWITCHED]
+        if not found:
+            raise BenchError(f"the operating point holds no node under {FRONT_END + cell}")
+        lines += [f".nodeset v({front_end}{name[len(FRONT_END):]})={levels[name]:.9g}" for name in found]
+    for name, into in [(FRONT_END + port, front_end + port) for port in DISC_PORTS] + [("dout", dout)]:
+        if name not in levels:
+            raise BenchError(f"the operating point holds no node {name}")
+        lines.append(f".nodeset v({into})={levels[name]:.9g}")
     return "\n".join(lines)
 
 
@@ -511,7 +522,8 @@ class Bench:
                         "CDET": self.cdet, "NODESET": ""}
         write_deck(FRONTEND_DECK, deck, replacements)
         self.levels = self.first_levels(deck)
-        write_deck(FRONTEND_DECK, deck, dict(replacements, NODESET=self.nodesets(GUESSED_CELLS, FRONT_END)))
+        guesses = self.nodesets(FRONT_END, "dout", ("xdisc.", "xtia."))
+        write_deck(FRONTEND_DECK, deck, dict(replacements, NODESET=guesses))
         with open(self.workdir / "model_frontend.log", "w") as log:
             session = Session(deck, self.workdir, log)
             try:
@@ -530,10 +542,10 @@ class Bench:
                 session.close()
         return node_levels(self.workdir / "first_op.txt")
 
-    def nodesets(self, cells, into):
+    def nodesets(self, front_end, dout, cells):
         if self.levels is None:
             raise BenchError("no operating point of the front end to start from")
-        return nodeset_lines(self.levels, FRONT_END, cells, into)
+        return nodeset_lines(self.levels, front_end, dout, cells)
 
     def frontend_runs(self, session):
         trim = Trim(session, self.vdd, self.workdir)
@@ -594,7 +606,7 @@ class Bench:
         deck = self.workdir / "model_disc.sp"
         write_deck(DISC_DECK, deck, {"HEADER": self.header, "NETLIST": self.netlist,
                                      "LEVEL": f"{level_v:.6f}", "RSOURCE": SOURCE_OHM,
-                                     "NODESET": self.nodesets(("xdisc.",), "")})
+                                     "NODESET": self.nodesets("", "dout", ("xdisc.",))})
         return Discriminator(Session(deck, self.workdir, open(self.workdir / "model_disc.log", "w")),
                              self.workdir, self.vdd, level_v)
 
@@ -602,7 +614,8 @@ class Bench:
         deck = self.workdir / "model_channel.sp"
         write_deck(CHANNEL_DECK, deck, {"HEADER": self.header, "NETLIST": self.netlist,
                                         "CHANNEL": CHANNEL, "CDET": self.cdet,
-                                        "NODESET": self.nodesets(GUESSED_CELLS, "xchannel." + FRONT_END)})
+                                        "NODESET": self.nodesets("xchannel." + FRONT_END, "xchannel.dout",
+                                                                 ("xdisc.", "xtia."))})
         half = 0.5 * self.vdd
         arrivals = {}
         with open(self.workdir / "model_channel.log", "w") as log:
@@ -724,7 +737,8 @@ class Discriminator:
         """The front end's pulses of LAW_CHARGES_FC at this code, whose threshold is threshold_mv
         above the quiet level, as (t_ns, overdrive_mv, comp_rise_ns). The overdrive is taken at
         sig against bl's level before the pulse, because the model's baseline does not carry the
-        discriminator's kick."""
+        discriminator's kick. A run stops at comp's rise, which the law's decisions precede by its
+        delay."""
         half = 0.5 * self.vdd
         t_pulse, shape = pulse_shape(fit)
         self.session.run(code_commands(code, self.vdd))

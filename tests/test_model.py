@@ -408,15 +408,23 @@ def test_node_levels_refuses_garbled(tmp_path, text):
 
 
 def test_nodeset_lines_rename_the_comparator():
-    levels = {"xfrontend.xdisc.o1n": 1.2081054, "xfrontend.xdisc.x1": 0.874, "xfrontend.fe_out": 0.28,
-              "xfrontend.xtia.gain": 0.6}
-    assert model.nodeset_lines(levels, "xfrontend.", ("xdisc.",), "").splitlines() == [
-        ".nodeset v(xdisc.o1n)=1.2081054", ".nodeset v(xdisc.x1)=0.874"]
-    assert model.nodeset_lines(levels, "xfrontend.", ("xtia.", "xdisc."), "xchannel.xfrontend.").splitlines() == [
-        ".nodeset v(xchannel.xfrontend.xtia.gain)=0.6", ".nodeset v(xchannel.xfrontend.xdisc.o1n)=1.2081054",
-        ".nodeset v(xchannel.xfrontend.xdisc.x1)=0.874"]
+    levels = {"xfrontend.xdisc.o1n": 1.2081054, "xfrontend.xdisc.x1": 0.874, "xfrontend.xdisc.capn": 1.5,
+              "xfrontend.xdisc.cal_b": 1.8, "xfrontend.fe_out": 0.28, "xfrontend.xtia.gain": 0.6, "dout": 1.8,
+              "dout_b": 0.0}
+    levels.update({f"xfrontend.{port}": 0.9 for port in model.DISC_PORTS})
+    ports = [f".nodeset v({port})=0.9" for port in model.DISC_PORTS]
+    # the nodes that cal and eq switch are left to Newton
+    assert model.nodeset_lines(levels, "", "dout", ("xdisc.",)).splitlines() == [
+        ".nodeset v(xdisc.o1n)=1.2081054", ".nodeset v(xdisc.x1)=0.874"] + ports + [".nodeset v(dout)=1.8"]
+    lines = model.nodeset_lines(levels, "xchannel.xfrontend.", "xchannel.dout", ("xdisc.", "xtia."))
+    assert ".nodeset v(xchannel.xfrontend.xtia.gain)=0.6" in lines.splitlines()
+    assert ".nodeset v(xchannel.xfrontend.rs_bot)=0.9" in lines.splitlines()
+    assert lines.splitlines()[-1] == ".nodeset v(xchannel.dout)=1.8"
+    for missing in ("xfrontend.rr_top", "dout"):
+        with pytest.raises(BenchError):
+            model.nodeset_lines({k: v for k, v in levels.items() if k != missing}, "", "dout", ("xdisc.",))
     with pytest.raises(BenchError):
-        model.nodeset_lines(levels, "xfrontend.", ("xdac.", "xsf."), "")
+        model.nodeset_lines(levels, "", "dout", ("xdac.",))
 
 
 class FakeCalSession:
