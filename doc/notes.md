@@ -479,3 +479,18 @@ in 14 s instead of 2 s (without `set ngbehavior=hsa` the parameter expansion is 
 number of kit devices: one DAC 2.5 s, two 6 s, three 15 s) and draws another mismatch sample from the
 same seed. Set SPICE_USERINIT_DIR to the spice folder of a signoff run to reproduce its samples.
 
+**Model bench: node guesses from one operating point.** The model bench's decks spent most of their
+time in gmin-stepped operating points. One gmin-stepped point of the front end at the quiet code, in
+a short session of its own, now gives `.nodeset` guesses to all three decks: the comparator's inner
+nodes but the four that cal and eq switch (capn, capp, cal_b, eq_b), its ports to the DAC and dout,
+and the transimpedance's inner nodes. From there Newton converges in 15 to 50 iterations to the same
+point (node voltages within about 1 uV near the trip). Guesses on the comparator's inner nodes alone
+held at tt and ss_hot but fell back to gmin stepping at ss_cold and ff_cold, where even the exact
+solution failed as a guess until dout and the DAC ports were added; guesses on the DAC's own nodes,
+which move with the code, failed everywhere. With KLU on the decks without noise (the front end's
+deck switches back to the sparse solver for its noise analyses), cal-mode and pulse runs stopped at
+the decision they are read for, and hits at 0.1 ns, the bench took 88 to 102 s of CPU a corner
+against 299 to 468 s on the same shared machine, with every fitted parameter within 0.002 % and the
+times of arrival within 0.1 ps. `option bypass=1` moved a pulse's rise from 2.867 to 3.130 ns and was
+not kept.
+
