@@ -43,11 +43,15 @@ etail_gate tail_gate 0 xchannel.xfrontend.vbn_disc 0 1
 etail_drain tail_drain 0 xchannel.xfrontend.xdisc.tail1 0 1
 xprobe_tail tail_drain tail_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=96 nf=16
 
+* breakpoints for the time step of the timed hit, set by the control section
+vfine fine 0 pulse(0 1 1 40p 40p 40p 160p 1)
+rfine fine 0 1k
+
 .control
 set num_threads=1
 setplot const
-let vsupply = 0
-let half = 0
+let vsupply = @vavdd[dc]
+let half = 0.5 * vsupply
 let highest = 0
 let bit = 32
 let code = 0
@@ -58,6 +62,8 @@ let trip_code = 0
 let thr = 0
 let fires_low = -1
 let fails_high = 64
+let trial = 0
+let guess = -1
 let thr_2fc = 0
 let vdsat_load = 0
 let vdsat_tail = 0
@@ -65,16 +71,9 @@ let gain_first = 0
 let noise_o1 = 0
 let noise_in = 0
 let noise_cal = 0
-let start = 4e-9
+let start = 1e-9
 let peak_2fc = 2 * 2e-15 / 1.2e-9
-let peak_hit = 0
-
-op
-let const.vsupply = v(avdd)
-let const.half = 0.5 * v(avdd)
-let const.peak_hit = 2 * v(charge) / 1.2e-9
-destroy all
-setplot const
+let peak_hit = 2 * @vcharge[dc] / 1.2e-9
 
 * noiseless search on dc points in cal mode, by the calibration rule
 alter vcal dc = $&vsupply
@@ -101,9 +100,14 @@ alter vcal dc = 0
 
 * threshold for 2 fC: the largest step count above the trip at which a 2 fC hit still fires
 * the trials start the hit after 1 ns, since each starts from its own operating point
+* the first trial halves the range; its peak at the comparator input, less the 4 mV or so that
+* the comparator needs, places the second, then single steps from there, and halving after three
 alter @isens[pwl] = [ 0 0 1e-9 0 1.6e-9 $&peak_2fc 2.2e-9 0 ]
 while fails_high - fires_low gt 1
   let thr = floor((fires_low + fails_high) / 2)
+  if guess gt fires_low & guess lt fails_high
+    let thr = guess
+  end
   let rest = trip_code + thr
   let weight = 64
   foreach pin vd6 vd5 vd4 vd3 vd2 vd1 vd0
@@ -112,12 +116,26 @@ while fails_high - fires_low gt 1
     let rest = rest - weight * floor(rest / weight)
     let weight = weight / 2
   end
-  tran 20p 11n
-  if vecmax(v(comp)) gt half
+  * steps of at most 100 ps; the trial ends once comp fires (logged as an interrupted run)
+  stop when v(comp) > $&half
+  tran 20p 11n 0 100p
+  delete all
+  let fired = vecmax(v(comp)) gt half
+  if fired
     let const.fires_low = const.thr
   else
     let const.fails_high = const.thr
   end
+  let const.guess = -1
+  if trial eq 0
+    * the comparator input is near zero at the trip, so its level here gives the step size
+    let diff = v(xchannel.xfrontend.rs_bot) - v(xchannel.xfrontend.rr_bot)
+    let const.guess = ceil(thr + (vecmax(diff) - 4e-3) * thr / (0 - diff[0])) - 1
+  end
+  if trial gt 0 & trial lt 4
+    let const.guess = thr + 2 * fired - 1
+  end
+  let const.trial = trial + 1
   destroy all
   setplot const
 end
@@ -137,16 +155,12 @@ foreach pin vd6 vd5 vd4 vd3 vd2 vd1 vd0
   let weight = weight / 2
 end
 alter @isens[pwl] = [ 0 0 1 0 ]
-op
-let const.vdsat_load = abs(@m.xprobe_load.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let const.vdsat_tail = @m.xprobe_tail.msky130_fd_pr__nfet_01v8[vdsat]
-echo "dc: in $&v(in) gain $&v(xchannel.xfrontend.gain) fe_out $&v(xchannel.xfrontend.fe_out) bl $&v(xchannel.bl)"
-echo "dc: rs_bot $&v(xchannel.xfrontend.rs_bot) rr_bot $&v(xchannel.xfrontend.rr_bot) tail1 $&v(xchannel.xfrontend.xdisc.tail1) o1p $&v(xchannel.xfrontend.xdisc.o1p)"
-destroy all
 
-* first-stage gain in its flat band
+* first-stage gain in its flat band; vdsat of the probes at the operating point of the ac run
 ac lin 1 1meg 1meg
 let const.gain_first = abs(v(xchannel.xfrontend.xdisc.o1p) - v(xchannel.xfrontend.xdisc.o1n)) / abs(v(xchannel.xfrontend.rs_bot) - v(xchannel.xfrontend.rr_bot))
+let const.vdsat_load = abs(@m.xprobe_load.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let const.vdsat_tail = @m.xprobe_tail.msky130_fd_pr__nfet_01v8[vdsat]
 destroy all
 
 * noise at the first stage's output and at the comparator input
@@ -183,35 +197,48 @@ foreach pin vd6 vd5 vd4 vd3 vd2 vd1 vd0
   let rest = rest - weight * floor(rest / weight)
   let weight = weight / 2
 end
-alter @isens[pwl] = [ 0 0 $&start 0 4.6e-9 $&peak_hit 5.2e-9 0 ]
-tran 5p 24n
+alter @isens[pwl] = [ 0 0 $&start 0 1.6e-9 $&peak_hit 2.2e-9 0 ]
+* step: breakpoints every 40 ps from 0.1 ns before the hit for 3 ns, at most 100 ps elsewhere
+alter @vfine[pulse] = [ 0 1 0.9e-9 40e-12 40e-12 40e-12 160e-12 19 ]
+tran 5p 17n 0 100p
+* operating point, from the first time point
+let dc_in = v(in)[0]
+let dc_gain = v(xchannel.xfrontend.gain)[0]
+let dc_fe_out = v(xchannel.xfrontend.fe_out)[0]
+let dc_bl = v(xchannel.bl)[0]
+let dc_rs_bot = v(xchannel.xfrontend.rs_bot)[0]
+let dc_rr_bot = v(xchannel.xfrontend.rr_bot)[0]
+let dc_tail1 = v(xchannel.xfrontend.xdisc.tail1)[0]
+let dc_o1p = v(xchannel.xfrontend.xdisc.o1p)[0]
+echo "dc: in $&dc_in gain $&dc_gain fe_out $&dc_fe_out bl $&dc_bl"
+echo "dc: rs_bot $&dc_rs_bot rr_bot $&dc_rr_bot tail1 $&dc_tail1 o1p $&dc_o1p"
 let fe = v(xchannel.xfrontend.fe_out)
 let o1 = v(xchannel.xfrontend.xdisc.o1p) - v(xchannel.xfrontend.xdisc.o1n)
 let diff = v(xchannel.xfrontend.rs_bot) - v(xchannel.xfrontend.rr_bot)
 * the reference against its own baseline, so that the baseline's response to the hit is not counted
 let ref = v(xchannel.xfrontend.rr_bot) - v(xchannel.bl)
-meas tran hit_charge integ i(vsens) from=3n to=8n
-meas tran base find fe at=3.9n
-meas tran ref_base find ref at=3.9n
-meas tran peak max fe from=4n to=20n
-meas tran t_peak max_at fe from=4n to=20n
+meas tran hit_charge integ i(vsens) from=0 to=5n
+meas tran base find fe at=0.9n
+meas tran ref_base find ref at=0.9n
+meas tran peak max fe from=1n to=17n
+meas tran t_peak max_at fe from=1n to=17n
 let amp = peak - base
 let l10 = base + 0.1 * amp
 let l90 = base + 0.9 * amp
-meas tran t10 when fe=l10 rise=1 from=4n
-meas tran t90 when fe=l90 rise=1 from=4n
-meas tran t_cross when o1=0 rise=1 from=4n
-meas tran t_cross_in when diff=0 rise=1 from=4n
+meas tran t10 when fe=l10 rise=1 from=1n
+meas tran t90 when fe=l90 rise=1 from=1n
+meas tran t_cross when o1=0 rise=1 from=1n
+meas tran t_cross_in when diff=0 rise=1 from=1n
 let slope_o1 = deriv(o1)
 let slope_diff = deriv(diff)
 meas tran slope find slope_o1 at=t_cross
 meas tran slope_in find slope_diff at=t_cross_in
 meas tran ref_cross find ref at=t_cross
-meas tran ref_high max ref from=4n to=20n
-meas tran ref_low min ref from=4n to=20n
+meas tran ref_high max ref from=1n to=17n
+meas tran ref_low min ref from=1n to=17n
 let vds_load = v(xchannel.xfrontend.xtia.s4) - v(xchannel.xfrontend.gain)
-meas tran load_vds_min min vds_load from=4n to=20n
-meas tran tail_vds_min min v(xchannel.xfrontend.xdisc.tail1) from=4n to=20n
+meas tran load_vds_min min vds_load from=1n to=17n
+meas tran tail_vds_min min v(xchannel.xfrontend.xdisc.tail1) from=1n to=17n
 
 * figures
 let code = const.trip_code
