@@ -445,7 +445,7 @@ of about 75 s alone), and the shorter 2 fC trials of the frontend bench (about 1
 end at 11 ns (4 and 14 ns before); figures are unchanged at tt. Breakpoints every 5 ps only around
 the 8 fC hit, with 50 ps steps elsewhere, saved little (4,100 time points against 4,800) and missed
 a 27 mV dip of the gain node's headroom after 6.2 ns when the fine window was shortened, so the timed
-hit keeps its 5 ps steps.
+hit kept its 5 ps steps until the deck was cut as below.
 
 **Operating points need gmin stepping.** Every `op` of the decks that hold the discriminator takes
 300 to 600 Newton iterations (1.5 to 3 s with the whole front end), because Newton from ngspice's
@@ -493,4 +493,29 @@ the decision they are read for, and hits at 0.1 ns, the bench took 88 to 102 s o
 against 299 to 468 s on the same shared machine, with every fitted parameter within 0.002 % and the
 times of arrival within 0.1 ps. `option bypass=1` moved a pulse's rise from 2.867 to 3.130 ns and was
 not kept.
+
+**Frontend: steps where figures are taken.** The frontend run took about 190 s at tt, 6 pF: 81 s in
+six 2 fC bisection trials at 20 ps, 79 s in the timed hit at 5 ps from t = 0 (the hit at 4 ns), and
+most of the rest in gmin-stepped operating points. The timed hit now starts at 1 ns and runs 16 ns
+past it, with breakpoints every 40 ps (a pulse source that drives only a resistor) over 3 ns from
+0.1 ns before the hit, which keeps steps under about 21 ps over t10, t90, both crossings and the
+peak at every corner, and 100 ps elsewhere. The headroom's minimum sits at the peak at all five
+points run (tt at 6 and 3.4 pF, ss_cold, ss_hot, ff_cold), so the dip noted above is not missed. The
+2 fC trials take steps of at most 100 ps and stop once comp has fired; at thr_2fc and thr_2fc + 1, at
+all five points, 20 ps and 100 ps steps gave the same decision, o3's minimum moved by at most
+1.2 mV against 107 to 160 mV between the two codes, and dout stayed below 0.3 mV at thr_2fc + 1. The
+second trial is placed from the first trial's peak at the comparator's input less about 4 mV, then
+single steps and halving after three: 3 or 4 trials instead of 6, ending like the bisection on a code
+that fires with the one above it failing. Newton iterations at tt, 6 pF fell from 29,403 to 9,785,
+with code and thr_2fc unchanged, jitter within 0.03 ps, slope within 0.12 % and lead within 0.008 ns
+at the five points. Not kept: the timed hit on ngspice's own step control up to 50 ps (lead +0.023 ns,
+slope -0.60 %); trial steps up to 200 ps (o3's minimum moved 3 mV); `option noopiter` (about 1 % net,
+since 10 of 19 operating points converge directly at ss_cold); `option gminfactor=30` (17 to 23 %
+fewer iterations at tt and ss_hot, 23 to 27 % more at ff_cold).
+
+**ngspice facts met cutting the benches.** A run ended by `stop when` logs "doAnalyses: Too many
+iterations without convergence" and "tran simulation interrupted"; neither is an error there.
+`echo $&vec[i]` prints nothing, so an element goes through `let` first. A deck rebuilt by hand from
+signoff's run.sp must keep the `.param` lines that signoff places after `.endc`, or the deck's own
+defaults (cdet = 6 pF) win without a word.
 
