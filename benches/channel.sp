@@ -31,10 +31,11 @@ Vmark mark 0 pwl(0 0 {thit} 0 {thit+10p} 1 {tlate} 1 {tlate+10p} 2)
 Vreference reference 0 pwl(0 0 {thit+trepeat} 0 {thit+trepeat+10p} 1 {tlate+trepeat} 1
 + {tlate+trepeat+10p} 2)
 
-* clock and reset through 50 ohm with 200 ps edges; the clock runs from shortly before reset
-* release until calibration has had 66 cycles, because the logic draws no supply current here and
-* an idle clock would only add time steps
-Vclk clk_src 0 pulse(0 {vdd} {trelease-87.5n} 200p 200p {tclk/2-200p} {tclk} 70)
+* clock and reset through 50 ohm; the clock rises in 200 ps, stays high 1 ns and falls over the
+* rest of the cycle, because the logic takes only rising edges and each corner of a pulse costs
+* time steps; it runs from shortly before reset release until calibration has had 66 cycles,
+* because the logic draws no supply current here and an idle clock would only add time steps
+Vclk clk_src 0 pulse(0 {vdd} {trelease-12.5n} 200p {tclk-1.2n} 1n {tclk} 67)
 Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+200p} {vdd})
 Rrst rst_src rst_n 50
@@ -61,25 +62,42 @@ Xchannel avdd avss dvdd dvss in ibias d6 d5 d4 d3 d2 d1 d0 cal eq en comp hit_ou
 Xpackage 0 avdd_board dvdd_board avdd avss dvdd dvss hit_out hit_board flotac_package
 Cpad hit_board 0 5p
 
-* time step: breakpoints every 18 ps keep it under 10 ps over each hit and the comparator's
-* decision, then every 500 ps through the output pulse; the repeats get the same pattern
-Vfine fine 0 pulse(0 1 {thit-0.1n} 18p 18p 18p 72p 57)
+* time step, from breakpoint-only sources, the same for a hit and its repeat: every 72 ps from
+* 0.1 ns before a hit to 4 ns after it, and every 18 ps from 2 to 4 ns after a 2 fC hit, over its
+* decision, which sets the ring; every 500 ps to 30 ns, through the rising output edge, then every
+* 2 ns to 80 ns; the 8 fC hits keep 500 ps to 60 ns, through the whole output pulse, because the
+* 2 fC hit starts from what the first one leaves
+Vfine fine 0 pulse(0 1 {thit-0.1n} 72p 72p 72p 288p 15)
 Rfine fine 0 1k
-Vpulse pulse 0 pulse(0 1 {thit+4n} 500p 500p 500p 2n 38)
+Vpulse pulse 0 pulse(0 1 {thit+4n} 500p 500p 500p 2n 28)
 Rpulse pulse 0 1k
-Vfine_late fine_late 0 pulse(0 1 {tlate-0.1n} 18p 18p 18p 72p 57)
+Vtail tail 0 pulse(0 1 {thit+60n} 2n 2n 2n 8n 3)
+Rtail tail 0 1k
+Vfine_late fine_late 0 pulse(0 1 {tlate-0.1n} 72p 72p 72p 288p 7)
 Rfine_late fine_late 0 1k
-Vpulse_late pulse_late 0 pulse(0 1 {tlate+4n} 500p 500p 500p 2n 38)
+Vdecision_late decision_late 0 pulse(0 1 {tlate+1.988n} 18p 18p 18p 72p 28)
+Rdecision_late decision_late 0 1k
+Vpulse_late pulse_late 0 pulse(0 1 {tlate+4n} 500p 500p 500p 2n 13)
 Rpulse_late pulse_late 0 1k
-Vfine_repeat fine_repeat 0 pulse(0 1 {thit+trepeat-0.1n} 18p 18p 18p 72p 57)
+Vtail_late tail_late 0 pulse(0 1 {tlate+30n} 2n 2n 2n 8n 7)
+Rtail_late tail_late 0 1k
+Vfine_repeat fine_repeat 0 pulse(0 1 {thit+trepeat-0.1n} 72p 72p 72p 288p 15)
 Rfine_repeat fine_repeat 0 1k
-Vpulse_repeat pulse_repeat 0 pulse(0 1 {thit+trepeat+4n} 500p 500p 500p 2n 38)
+Vpulse_repeat pulse_repeat 0 pulse(0 1 {thit+trepeat+4n} 500p 500p 500p 2n 28)
 Rpulse_repeat pulse_repeat 0 1k
-Vfine_late_repeat fine_late_repeat 0 pulse(0 1 {tlate+trepeat-0.1n} 18p 18p 18p 72p 57)
+Vtail_repeat tail_repeat 0 pulse(0 1 {thit+trepeat+60n} 2n 2n 2n 8n 3)
+Rtail_repeat tail_repeat 0 1k
+Vfine_late_repeat fine_late_repeat 0 pulse(0 1 {tlate+trepeat-0.1n} 72p 72p 72p 288p 7)
 Rfine_late_repeat fine_late_repeat 0 1k
-Vpulse_late_repeat pulse_late_repeat 0 pulse(0 1 {tlate+trepeat+4n} 500p 500p 500p 2n 38)
+Vdecision_late_repeat decision_late_repeat 0 pulse(0 1 {tlate+trepeat+1.988n} 18p 18p 18p 72p 28)
+Rdecision_late_repeat decision_late_repeat 0 1k
+Vpulse_late_repeat pulse_late_repeat 0 pulse(0 1 {tlate+trepeat+4n} 500p 500p 500p 2n 13)
 Rpulse_late_repeat pulse_late_repeat 0 1k
+Vtail_late_repeat tail_late_repeat 0 pulse(0 1 {tlate+trepeat+30n} 2n 2n 2n 8n 7)
+Rtail_late_repeat tail_late_repeat 0 1k
 
+* klu gives the default solver's figures in about 70 % of its time
+.options klu
 .tran 1n 5.42u 0 5n
 .save v(dvdd_board) v(rst_n) v(done) v(err) v(hit_board) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(thr5) v(thr4) v(thr3) v(thr2) v(thr1) v(thr0) i(Vavdd) i(Vdvdd) v(mark) v(reference) v(xchannel.xfrontend.fe_out) v(xchannel.bl)

@@ -48,16 +48,23 @@ Xpackage 0 avdd_board dvdd_board avdd avss dvdd dvss hit_out hit_board flotac_pa
 Cpad hit_board 0 5p
 Ccomp comp 0 5f
 
-* time step: breakpoints every 18 ps keep it under 10 ps over the hit and the comparator's
-* decision, then every 500 ps through the output pulse; the repeat gets the same pattern
+* time step, from breakpoint-only sources, the same for the hit and its repeat: every 18 ps from
+* 0.1 ns before the hit to 4 ns after it, every 500 ps to 30 ns, through the rising output edge and
+* the latch that completes it, then every 2 ns to 80 ns; the steps before 30 ns and the default
+* solver stay as they were, because at ss_cold the ring is set 15 ns after the hit by an event that
+* round-off alone moves by 0.2 mV
 Vfine fine 0 pulse(0 1 {thit-0.1n} 18p 18p 18p 72p 57)
 Rfine fine 0 1k
-Vpulse pulse 0 pulse(0 1 {thit+4n} 500p 500p 500p 2n 38)
+Vpulse pulse 0 pulse(0 1 {thit+4n} 500p 500p 500p 2n 13)
 Rpulse pulse 0 1k
+Vtail tail 0 pulse(0 1 {thit+30n} 2n 2n 2n 8n 6)
+Rtail tail 0 1k
 Vfine_repeat fine_repeat 0 pulse(0 1 {trepeat-0.1n} 18p 18p 18p 72p 57)
 Rfine_repeat fine_repeat 0 1k
-Vpulse_repeat pulse_repeat 0 pulse(0 1 {trepeat+4n} 500p 500p 500p 2n 38)
+Vpulse_repeat pulse_repeat 0 pulse(0 1 {trepeat+4n} 500p 500p 500p 2n 13)
 Rpulse_repeat pulse_repeat 0 1k
+Vtail_repeat tail_repeat 0 pulse(0 1 {trepeat+30n} 2n 2n 2n 8n 6)
+Rtail_repeat tail_repeat 0 1k
 
 .tran 1n 895n 0 5n
 .save v(mark) v(reference) v(hit_board) v(xchannel.xfrontend.fe_out)
