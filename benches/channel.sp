@@ -31,11 +31,10 @@ Vmark mark 0 pwl(0 0 {thit} 0 {thit+10p} 1 {tlate} 1 {tlate+10p} 2)
 Vreference reference 0 pwl(0 0 {thit+trepeat} 0 {thit+trepeat+10p} 1 {tlate+trepeat} 1
 + {tlate+trepeat+10p} 2)
 
-* clock and reset through 50 ohm; the clock rises in 200 ps, stays high 1 ns and falls over the
-* rest of the cycle, because the logic takes only rising edges and each corner of a pulse costs
-* time steps; it runs from shortly before reset release until calibration has had 66 cycles,
-* because the logic draws no supply current here and an idle clock would only add time steps
-Vclk clk_src 0 pulse(0 {vdd} {trelease-12.5n} 200p {tclk-1.2n} 1n {tclk} 67)
+* clock and reset through 50 ohm with 200 ps edges; the clock runs from half a cycle before reset
+* release until calibration has had 66 cycles, because the logic draws no supply current here and
+* an idle clock would only add time steps
+Vclk clk_src 0 pulse(0 {vdd} {trelease-12.5n} 200p 200p {tclk/2-200p} {tclk} 67)
 Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+200p} {vdd})
 Rrst rst_src rst_n 50
