@@ -180,10 +180,13 @@ part that would carry the test does not exist yet and the case stands in signoff
      - A 200 ps maximum step moved the time of arrival by 15.5 ps, and the recovery bench ran 600 ns
        at 20 ps
      - medium
-     - steps under 10 ps from 0.1 ns before each hit to 4 ns after it, 500 ps through the output pulse,
-       a 10 ns lead-in in recovery
-     - channel toa_ns against a run at 10 ps through the pad edge (0.1 ps apart, tt); the model
-       bench's transistor channel at 10 ps; CI wall time
+     - breakpoints every 72 ps from 0.1 ns before each hit to 4 ns after it (every 18 ps over the
+       2 fC hit's decision in the channel and over the driver's turn-on in recovery), 500 ps through
+       the output pulse, 2 ns after it; a 10 ns lead-in in recovery; the model bench's transistor
+       channel at 10 ps
+     - channel toa_ns against a run at 10 ps through the pad edge (0.1 ps apart, tt, with the first
+       cut's 18 ps grid; the 72 ps grid moved it 1.6 to 2.1 ps); the model bench's transistor
+       channel; CI wall time
      - fixed; model against transistors within 1.3 to 8.9 ps at 4, 8 and 30 fC, model bench (CI)
    * - R4-1
      - A 2 fC code rounded up from the peak never fires

@@ -519,3 +519,25 @@ iterations without convergence" and "tran simulation interrupted"; neither is an
 signoff's run.sp must keep the `.param` lines that signoff places after `.endc`, or the deck's own
 defaults (cdet = 6 pF) win without a word.
 
+**Channel and recovery: where the steps matter.** The channel run spent most of its points in the
+four hit windows (about 1,770 each at 18 ps breakpoints over 5 ns) and about 30 % of its time
+factoring the matrix. With KLU the figures were identical to four digits. A grid of 72 ps over each
+hit holds every figure, except over the 2 fC hit's decision, 2 to 4 ns after it, where the ring
+figure, which peaks just after (4.4 ns at tt), stays put only with the first cut's 18 ps pattern at
+the same times. The 8 fC hit keeps 500 ps steps through its whole output pulse (to 60 ns), because
+coarsening its tail moved the 2 fC ring that follows (0.3288 against 0.3390 mV at tt, 0.2626
+against 0.2277 at ss_hot with the 500 ps zone ending at 16 ns). With no breakpoints at all the ring
+read 2.88 mV and the time of arrival moved 14.6 ps. The clock now starts half a cycle before reset
+release. A paired run at tt took 470 s before and 220 s after, figures unchanged but toa_ns (10.8388
+to 10.8372 ns) and ring_mv at ss_hot (0.2277 to 0.2355 mV). In both decks 17 of the 70 clock edges
+get no time point at the end of their ramp, so the logic sees them up to 500 ps late; this is the
+same in every run and moves no figure.
+
+**Recovery's ring at ss_cold is numerically fragile.** KLU alone aborted the recovery run at ss_hot
+("Timestep too small" at 1.25 ps); with `pivrel=0.1` it ran in about 40 % less time and held tt,
+ss_hot and ff_cold, but the ring at ss_cold went from 0.39 to 0.17 mV, and a coarser grid gave 0.15
+there. The cause is an event 15 ns after the 60 fC hit at ss_cold, where a rounding-level difference
+moves fe_out by 0.5 mV. The recovery deck keeps the default solver and its steps to 30 ns after the
+hit, with 2 ns steps after that (a paired run at tt: 137 s before, 112 s after), and the ring figure
+at ss_cold is uncertain by about 0.2 mV against the plan's 1 mV.
+
