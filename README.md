@@ -184,7 +184,7 @@ Records too long for CI are make targets whose results are committed in doc/reco
 | `make record-power` | the power deck at tt, each block on its own supply | doc/records/power.csv |
 | `make doc/walk_tot.png` | 3,000 Landau hits through the model at tt | doc/records/walk_tot.csv |
 | `make record-calibration` | 2,000 noisy calibrations a corner through the model and flotac_cal | doc/records/calibration.csv |
-| `make doc/offset_trim.png VALUES=...` | reads a signoff run's values.csv and trim logs | doc/records/offset_trim.csv |
+| `make doc/offset_trim.png TRIM=...` | reads the result file of every trim run of a signoff run (TRIM is its trim folder) | doc/records/offset_trim.csv, one row a run |
 | `make flow`, `make logic-bench` | the flow and logic command benches by hand, into build/ | - |
 
 The project needs **signoff**, its sign-off command, which runs the benches of signoff/flotac.toml

@@ -267,5 +267,5 @@ act, since c0 is at most 64 and thr at most 63.
 | ![pulses](pulses_fe.png) | fe_out and bl for 1 to 60 fC, and peak against charge (tt, 6 pF, core extracted) | `make doc/pulses_fe.png` |
 | ![jitter](jitter_charge.png) | jitter estimate against charge, 2 to 30 fC (frontend bench, tt, 6 pF, core extracted) | `make doc/jitter_charge.png` |
 | ![walk](walk_tot.png) | time walk against time over threshold, Landau charges, with the fitted correction (model, tt) | `make doc/walk_tot.png` |
-| ![offset](offset_trim.png) | offset before and after calibration and the DAC step, 20 seeds a corner (trim bench, core extracted) | `make doc/offset_trim.png VALUES=...` |
+| ![offset](offset_trim.png) | offset before and after calibration and the DAC step, 20 seeds a corner (trim bench, core extracted) | `make doc/offset_trim.png TRIM=...` |
 | ![layout](core_layout.png) | the drawn core: flotac_tia, flotac_sf, flotac_disc | `make doc/core_layout.png` |
