@@ -43,7 +43,7 @@ part that would carry the test does not exist yet and the case stands in signoff
      - unit sinks steered between the two ends of each shift resistor, so every follower carries all
        127 units at every code
      - trim, lsb_mv (measured step at c0), 20 seeds, every corner
-     - covered: 0.38 to 0.64 mV over 80 seeds and four corners (CI)
+     - covered: 0.38 to 0.63 mV over 80 seeds and four corners (CI)
    * - DR-3
      - The search ends on F, the highest code that fires, so with thr = 0 the channel fires on its own
        baseline, and done rising with the code update passes a spurious pulse
@@ -74,8 +74,9 @@ part that would carry the test does not exist yet and the case stands in signoff
      - medium
      - offset sigma budgeted at 3 mV referred to fe_out at every corner
      - trim, offset_before_mv and sat, 20 seeds, every corner
-     - covered: sigma 2.94 to 3.02 mV, no saturation in 80 seeds (CI; the netlist's new devices draw
-       other mismatch samples, and the draw before gave 1.95 to 2.06 mV)
+     - open: sigma 2.94 to 3.02 mV, 3.02 mV at ss_hot against the plan's 3 mV; no saturation in 80
+       seeds (CI; the netlist's new devices draw other mismatch samples, and the draw before gave 1.95
+       to 2.06 mV); signoff/pending
    * - R2-1
      - The verify pair re-reads F and F + 1, which the search has already tried, so it only re-samples
        decision noise: about a third of good calibrations raise err
@@ -107,7 +108,7 @@ part that would carry the test does not exist yet and the case stands in signoff
      - jitter estimate at the first stage's differential output o1p - o1n; the input figure printed
        beside it
      - frontend, jitter_ps and jitter_in_ps, every corner, both detector capacitances
-     - covered: 27.2 ps at tt and 29.4 ps at ss_hot, 6 pF, limit 45; 15.3 to 20.1 ps at 3.4 pF; both
+     - covered: 27.2 ps at tt and 29.4 ps at ss_hot, 6 pF, limit 45; 15.4 to 20.1 ps at 3.4 pF; both
        stretch rows met (CI, after the input branch was raised to 2.55 mA, doc/notes.md)
    * - R3-2
      - The 2 kohm shift resistor against the pair's input, the PMOS follower and the first stage make
@@ -116,7 +117,7 @@ part that would carry the test does not exist yet and the case stands in signoff
      - 1 pF MIM across each shift resistor; followers at 118 uA; a faster first stage (80 uA, 15 kohm)
        and a resistor-loaded second stage that recovers at once
      - frontend, slope_mv_ns, lead_ns (o1 crossing before the fe_out peak), thr_2fc
-     - covered: o1 crosses 0.39 to 0.47 ns before fe_out peaks at every corner; 324 to 405 mV/ns at o1 (CI)
+     - covered: o1 crosses 0.39 to 0.47 ns before fe_out peaks at every corner; 324 to 404 mV/ns at o1 (CI)
    * - R3-3
      - 40 steps are not 2 fC: only 65 % of the pulse reached the comparator and a 3 fC hit gave no pulse
      - high
@@ -158,7 +159,7 @@ part that would carry the test does not exist yet and the case stands in signoff
        the sensor returns on the board side of the avss wire
      - channel and recovery with the package model: pulses, ring_mv (fe_out against a driver-off
        repeat, 30 ns after each output edge)
-     - covered: one pulse for each hit; 0.23 to 0.60 mV (channel) and 0.11 to 0.50 mV (recovery) at the
+     - covered: one pulse for each hit; 0.24 to 0.60 mV (channel) and 0.11 to 0.50 mV (recovery) at the
        locked corners (CI); 0.21 to 0.58 mV at the three crossings (doc/notes.md)
    * - R3-8
      - A failed calibration still enables the driver: reset released 200 ns after the supply ramp
@@ -173,9 +174,10 @@ part that would carry the test does not exist yet and the case stands in signoff
      - medium
      - units L = 16 um (L = 20 um fails the model's parameter check at ss)
      - trim, step_mid_mv (code 31 to 32), 20 seeds, every corner
-     - open: the middle step lies within -0.21 to +0.26 LSB of its mean over 20 seeds; one seed at
-       ff_cold is beyond +-0.25 (CI); the unit sigma is about 1.4 %, which puts 3 sigma of the 31-to-32
-       step near 0.33 LSB; signoff/pending
+     - open: the middle step lies within -0.18 to +0.26 LSB of its mean over 20 seeds; one seed at
+       ss_cold (+0.258) and one at ff_cold (+0.261) are beyond +-0.25 (CI, doc/records/offset_trim.csv);
+       the unit sigma is about 1.4 %, which puts 3 sigma of the 31-to-32 step near 0.33 LSB;
+       signoff/pending
    * - R3-10
      - A 200 ps maximum step moved the time of arrival by 15.5 ps, and the recovery bench ran 600 ns
        at 20 ps
@@ -351,4 +353,7 @@ part that would carry the test does not exist yet and the case stands in signoff
        gear-integrated ramps); the frontend, channel, recovery and model benches take fewer time
        points; .ci/run prints its wall and CPU time
      - .ci/run, wall time and CPU time
-     - @CI_STATE@
+     - covered: 1062 s of wall time on 8 cores and 99.4 CPU-minutes in all (CI of c56d73a, .ci/run),
+       against 30 minutes and 120 CPU-minutes; paired runs at tt put each bench's CPU at 0.26 (model),
+       0.30 (frontend), 0.35 (trim), 0.47 (channel) and 0.82 to 0.86 (recovery) of what it was
+       (doc/notes.md)

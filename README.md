@@ -47,9 +47,10 @@ the 5 pF pad load return to the board's ground.
 
 ## Results
 
-All figures are from the CI run of `make test` on a clean clone of a244743 (`signoff run` on
-signoff/flotac.toml and signoff/core.toml, both SIGNOFF PASS, benches named in the last column), on
-2026-12-21 (1847 s wall time on 8 cores). The core cells (flotac_tia, flotac_sf, flotac_disc) are
+All figures are from the CI run of `.ci/run` on a clean clone of c56d73a (`make test`: pytest, then
+`signoff run` on signoff/core.toml and signoff/flotac.toml, both SIGNOFF PASS; benches named in the
+last column), on 2026-12-21: 1062 s of wall time on 8 cores and 99.4 CPU-minutes in all, against the
+aim of 30 minutes and 120 CPU-minutes (doc/notes.md, "CI time"). The core cells (flotac_tia, flotac_sf, flotac_disc) are
 drawn and extracted (capacitance) in every run; the other cells are schematics with estimated wire
 loads. signoff labels the rows of signoff/flotac.toml "on the schematic", although the core cells in
 those runs are the extracted netlists (as each run's cells.spice shows). Jitter figures are estimates:
@@ -61,24 +62,24 @@ parameters from block runs at the same corner. Corners are the locked ones: tt 1
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| jitter estimate, 8 fC, 6 pF (ps) | <= 45; stretch <= 30 at tt | 27.2 | 21.9 | 29.4 | 23.1 | frontend |
-| jitter estimate, 8 fC, 3.4 pF (ps) | stretch <= 25 | 18.8 | 15.3 | 20.1 | 16.1 | frontend |
+| jitter estimate, 8 fC, 6 pF (ps) | <= 45; stretch <= 30 at tt | 27.2 | 21.9 | 29.4 | 23.2 | frontend |
+| jitter estimate, 8 fC, 3.4 pF (ps) | stretch <= 25 | 18.8 | 15.4 | 20.1 | 16.1 | frontend |
 | jitter estimate at the comparator inputs, 6 pF (ps) | - | 27.5 | 23.2 | 30.0 | 23.1 | frontend |
 | rise time 10-90 %, 8 fC, 6 pF (ns) | <= 1.8 | 0.80 | 0.74 | 0.83 | 0.76 | frontend |
 | gain at fe_out, 6 pF (mV/fC) | near 10 | 11.5 | 11.4 | 11.2 | 11.3 | frontend |
 | threshold for 2 fC above the trip, 6 pF (steps) | - | 24 | 21 | 20 | 28 | frontend |
 | calibrated trip, noiseless DC search (code) | - | 32 | 33 | 33 | 32 | frontend |
 | noise at the first stage's output, 6 pF (mV rms) | - | 9.03 | 8.87 | 9.53 | 8.02 | frontend |
-| slope there at the crossing, 6 pF (mV/ns) | - | 332 | 405 | 324 | 347 | frontend |
+| slope there at the crossing, 6 pF (mV/ns) | - | 332 | 404 | 324 | 346 | frontend |
 | decision noise in cal mode, whole band, input-referred (uV rms) | plan: 150 | 131 | 132 | 143 | 123 | frontend |
 | reference against bl during the hit, largest / at the crossing (mV) | plan: 1 | 1.63 / 0.38 | 1.46 / 0.44 | 1.47 / 0.36 | **1.81** / 0.40 | frontend |
 | gain-node headroom at the 8 fC peak, 6 pF (mV) | plan: 50 | 354 | 172 | 210 | 522 | frontend |
 | comparator tail margin over Vdsat (mV) | plan: 50 | 214 | 344 | 183 | 294 | frontend |
 | TIA loop phase margin at 6 / 3.4 pF (deg) | >= 45 | 68.7 / 63.0 | 66.4 / 58.9 | 66.4 / 58.9 | 71.7 / 68.4 | tia_loop (both configurations) |
-| offset after calibration, thr 0, 20 seeds (mV) | -1.5 to 1.5 | -0.01 to 0.47 | 0.07 to 0.47 | 0.05 to 0.55 | 0.03 to 0.41 | trim |
-| offset before calibration (code 32), 20 seeds, sigma (mV) | reported | 2.99 | 2.94 | 3.02 | 2.97 | trim |
-| DAC step at c0, 20 seeds, mean and range (mV) | - | 0.50, 0.44 to 0.56 | 0.53, 0.46 to 0.60 | 0.57, 0.52 to 0.64 | 0.42, 0.38 to 0.48 | trim |
-| middle step (31 to 32) against its mean, 20 seeds (LSB) | plan: +-0.25 | -0.21 to 0.22 | -0.16 to 0.24 | -0.17 to 0.24 | **-0.21 to 0.26** | trim |
+| offset after calibration, thr 0, 20 seeds (mV) | -1.5 to 1.5 | 0.02 to 0.47 | 0.05 to 0.48 | 0.05 to 0.55 | 0.04 to 0.41 | trim |
+| offset before calibration (code 32), 20 seeds, sigma (mV) | reported; plan: 3 | 3.00 | 2.94 | **3.02** | 2.97 | trim |
+| DAC step at c0, 20 seeds, mean and range (mV) | - | 0.50, 0.44 to 0.54 | 0.53, 0.47 to 0.62 | 0.57, 0.52 to 0.63 | 0.42, 0.38 to 0.47 | trim |
+| middle step (31 to 32) against its mean, 20 seeds (LSB) | plan: +-0.25 | -0.16 to 0.23 | **-0.16 to 0.26** | -0.14 to 0.18 | **-0.18 to 0.26** | trim |
 | searches saturated or flagged, of 20 | - | 0 | 0 | 0 | 0 | trim |
 | calibration, reset release to done (cycles) | <= 64 | 59 | 59 | 59 | 59 | channel |
 | calibrated code c0, no mismatch | equal to the DC search | 32 | 33 | 33 | 32 | channel |
@@ -86,11 +87,11 @@ parameters from block runs at the same corner. Corners are the locked ones: tt 1
 | output pulses for a 2 fC hit at 18 steps | one | 1 | 1 | 1 | 1 | channel |
 | quiescent power after calibration (mW) | <= 8 at tt | 6.08 | 5.44 | 5.55 | 6.62 | channel |
 | time of arrival, hit to hit_out at the board, half supply (ns) | - | 10.84 | 13.35 | 14.62 | 8.03 | channel |
-| fe_out movement caused by the output, 8 and 2 fC hits (mV) | plan: 1 | 0.34 | 0.44 | 0.23 | 0.60 | channel |
+| fe_out movement caused by the output, 8 and 2 fC hits (mV) | plan: 1 | 0.34 | 0.44 | 0.24 | 0.60 | channel |
 | fe_out from its level 25 ns after a 60 fC peak (mV) | <= 3 | 0.49 | 0.52 | 0.50 | 0.48 | recovery |
 | output pulses for one 60 fC hit | exactly 1 | 1 | 1 | 1 | 1 | recovery |
 | fe_out movement caused by the output, 60 fC (mV) | plan: 1 | 0.25 | 0.39 | 0.11 | 0.50 | recovery |
-| model against transistors, time of arrival at comp, 4 / 8 / 30 fC, largest difference (ps) | <= 40 | 2.2 | 8.9 | 1.8 | 1.3 | model |
+| model against transistors, time of arrival at comp, 4 / 8 / 30 fC, largest difference (ps) | <= 40 | 2.2 | 8.9 | 1.9 | 1.3 | model |
 | transistor time of arrival at comp, 4 / 8 / 30 fC, at the model's 2 fC code (ns) | - | 2.60 / 2.26 / 1.90 | 2.71 / 2.40 / 2.06 | 2.83 / 2.46 / 2.07 | 2.38 / 2.06 / 1.73 | model |
 | model's threshold for 2 fC (steps) | - | 20 | 18 | 16 | 25 | model |
 | logic bench failures, of 101 cases | 0 | 0 | | | | logic (no corners) |

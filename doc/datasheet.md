@@ -62,22 +62,22 @@ passives high) were run once a block outside CI (doc/notes.md, "Crossings").
 
 ## Characteristics
 
-Figures from the CI run of `make test` on a clean clone of a244743 (2026-12-21), at the locked
+Figures from the CI run of `.ci/run` on a clean clone of c56d73a (2026-12-21), at the locked
 corners. "Extracted" means the drawn core (flotac_tia, flotac_sf, flotac_disc) simulated from its
 extraction with the other cells as schematics; "model" means the real-number model with parameters
 from block runs at the same corner.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | source | bench |
 |---|---|---|---|---|---|---|---|
-| jitter estimate, 8 fC, 6 pF (ps) | <= 45 | 27.2 | 21.9 | 29.4 | 23.1 | extracted | frontend |
-| jitter estimate, 8 fC, 3.4 pF (ps) | stretch <= 25 | 18.8 | 15.3 | 20.1 | 16.1 | extracted | frontend |
+| jitter estimate, 8 fC, 6 pF (ps) | <= 45 | 27.2 | 21.9 | 29.4 | 23.2 | extracted | frontend |
+| jitter estimate, 8 fC, 3.4 pF (ps) | stretch <= 25 | 18.8 | 15.4 | 20.1 | 16.1 | extracted | frontend |
 | rise time 10-90 %, 8 fC, 6 pF (ns) | <= 1.8 | 0.80 | 0.74 | 0.83 | 0.76 | extracted | frontend |
 | gain at fe_out, 6 pF (mV/fC) | near 10 | 11.5 | 11.4 | 11.2 | 11.3 | extracted | frontend |
 | gain at fe_out, 3.4 pF (mV/fC) | - | 12.8 | 12.3 | 12.4 | 12.6 | extracted | frontend |
 | TIA loop phase margin, 6 / 3.4 pF (deg) | >= 45 | 68.7 / 63.0 | 66.4 / 58.9 | 66.4 / 58.9 | 71.7 / 68.4 | extracted | tia_loop |
 | decision noise in cal mode, input-referred (uV rms) | - | 131 | 132 | 143 | 123 | extracted | frontend |
-| residual offset after calibration, thr 0, 20 seeds (mV) | -1.5 to 1.5 | -0.01 to 0.47 | 0.07 to 0.47 | 0.05 to 0.55 | 0.03 to 0.41 | extracted | trim |
-| offset before calibration, sigma over 20 seeds (mV) | - | 2.99 | 2.94 | 3.02 | 2.97 | extracted | trim |
+| residual offset after calibration, thr 0, 20 seeds (mV) | -1.5 to 1.5 | 0.02 to 0.47 | 0.05 to 0.48 | 0.05 to 0.55 | 0.04 to 0.41 | extracted | trim |
+| offset before calibration, sigma over 20 seeds (mV) | - | 3.00 | 2.94 | 3.02 | 2.97 | extracted | trim |
 | calibration, reset release to done (cycles of 40 MHz) | <= 64 | 59 | 59 | 59 | 59 | extracted, logic in d_cosim | channel |
 | output pulses for one 8 fC hit / for a 2 fC hit | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | extracted | channel |
 | quiescent power after calibration (mW) | <= 8 at tt | 6.08 | 5.44 | 5.55 | 6.62 | extracted | channel |
@@ -85,7 +85,7 @@ from block runs at the same corner.
 | fe_out 25 ns after a 60 fC peak (mV) | <= 3 | 0.49 | 0.52 | 0.50 | 0.48 | extracted | recovery |
 | output pulses for one 60 fC hit | 1 | 1 | 1 | 1 | 1 | extracted | recovery |
 | time of arrival at comp, 4 / 8 / 30 fC (ns) | - | 2.60 / 2.26 / 1.90 | 2.71 / 2.40 / 2.06 | 2.83 / 2.46 / 2.07 | 2.38 / 2.06 / 1.73 | extracted | model |
-| model against transistors, largest difference (ps) | <= 40 | 2.2 | 8.9 | 1.8 | 1.3 | model | model |
+| model against transistors, largest difference (ps) | <= 40 | 2.2 | 8.9 | 1.9 | 1.3 | model | model |
 
 The channel's time of arrival at hit_out includes the pad driver's deliberately slow edges into 5 pF
 and the package; at comp it is about 2 ns after the start of the sensor current. The jitter estimate
@@ -110,18 +110,19 @@ pulse.
 
 | corner | step at c0, mean over 20 seeds (mV) | spread, sigma / range (mV) | step in charge (fC) | thr_2fc (steps) | 2 fC threshold (mV) | middle step against its mean (LSB) |
 |---|---|---|---|---|---|---|
-| tt | 0.498 | 0.029 / 0.44 to 0.56 | 0.043 | 24 | 12.0 | -0.21 to 0.22 |
-| ss_cold | 0.530 | 0.038 / 0.46 to 0.60 | 0.047 | 21 | 11.1 | -0.16 to 0.24 |
-| ss_hot | 0.567 | 0.032 / 0.52 to 0.64 | 0.051 | 20 | 11.3 | -0.17 to 0.24 |
-| ff_cold | 0.421 | 0.030 / 0.38 to 0.48 | 0.037 | 28 | 11.8 | -0.21 to 0.26 |
+| tt | 0.499 | 0.026 / 0.44 to 0.54 | 0.043 | 24 | 12.0 | -0.16 to 0.23 |
+| ss_cold | 0.532 | 0.037 / 0.47 to 0.62 | 0.047 | 21 | 11.2 | -0.16 to 0.26 |
+| ss_hot | 0.569 | 0.031 / 0.52 to 0.63 | 0.051 | 20 | 11.4 | -0.14 to 0.18 |
+| ff_cold | 0.420 | 0.028 / 0.38 to 0.47 | 0.037 | 28 | 11.8 | -0.18 to 0.26 |
 
-Steps and their spread are from the trim bench (20 mismatch seeds a corner, CI); the step in charge
+Steps and their spread are from the trim bench (20 mismatch seeds a corner, CI; one row a seed in
+doc/records/offset_trim.csv, where the middle step's spread is taken against its own mean); the step in charge
 divides by the gain at 6 pF; the 2 fC threshold in mV is thr_2fc steps of the mean step. The
 full scale of 127 steps is 53 to 72 mV. Because a step follows the bench current and the resistor's
 corner, the same thr count is a different charge at each corner: the channel bench's 18 steps are
 1.5 fC at tt and 1.3 fC at ff_cold. The threshold must be set for the corner in use, or from a
 test-pulse scan (later work). The middle step (code 31 to 32) misses the plan's +-0.25 LSB at one
-seed of ff_cold (0.26 LSB).
+seed of ss_cold (0.258 LSB) and one of ff_cold (0.261 LSB).
 
 ## Calibration
 

@@ -439,7 +439,7 @@ with the model bench (four corners, 5.3 to 8.1 minutes each in that run), the lo
 are recorded here: the trim's trips placed from a measured step (2201 to 1863 s), the trips one step
 from a measured trip within 1 mV with the levels read at the resistance probe (about 18 s a sample
 of about 75 s alone), and the shorter 2 fC trials of the frontend bench (about 14 s a run). The
-30-minute aim is still missed by 47 s (signoff/pending).
+30-minute aim was still missed by 47 s, and CI used about 230 job-minutes.
 
 **Frontend trials.** The seven 2 fC trials of the threshold search start their hit after 1 ns and
 end at 11 ns (4 and 14 ns before); figures are unchanged at tt. Breakpoints every 5 ps only around
@@ -540,4 +540,15 @@ there. The cause is an event 15 ns after the 60 fC hit at ss_cold, where a round
 moves fe_out by 0.5 mV. The recovery deck keeps the default solver and its steps to 30 ns after the
 hit, with 2 ns steps after that (a paired run at tt: 137 s before, 112 s after), and the ring figure
 at ss_cold is uncertain by about 0.2 mV against the plan's 1 mV.
+
+**CI within its aim.** After the cuts above, the CI run of `.ci/run` on a clean clone of c56d73a took
+1062 s of wall time on 8 cores and 99.4 CPU-minutes in all (the script prints both). This machine's
+speed moved during the day: the unchanged tia_loop bench took 19 s of CPU in the morning and 35 s in
+the afternoon of that run, and the first cut's channel deck 265 s and 470 s. The cuts are therefore
+stated as paired runs at tt, old and new side by side: the model bench 0.26 of its CPU, the frontend
+0.30, the trim 0.35 (29 s a sample against 82 s), the channel 0.47 and the recovery 0.82 to 0.86. The
+trim's 80 samples remain the largest part, about 40 of the 99 CPU-minutes, then the frontend's eight
+runs, the channel, the model and the flow. Every figure of the run is within a few tenths of a
+percent of the run before, except the trim's, which now resolve a trip to about 10 uV against about
+30 uV (the residual offset moves by up to 0.04 mV a seed).
 
