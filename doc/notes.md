@@ -550,5 +550,5 @@ stated as paired runs at tt, old and new side by side: the model bench 0.26 of i
 trim's 80 samples remain the largest part, about 40 of the 99 CPU-minutes, then the frontend's eight
 runs, the channel, the model and the flow. Every figure of the run is within a few tenths of a
 percent of the run before, except the trim's, which now resolve a trip to about 10 uV against about
-30 uV (the residual offset moves by up to 0.04 mV a seed).
+30 uV (the residual offset's range at each corner moved by at most 0.03 mV).
 
