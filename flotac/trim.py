@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from flotac import search as rule
+from flotac.records import EXTRACTED
 from flotac.wrdata import read_wrdata
 
 BITS = 7
@@ -35,7 +36,6 @@ STOP_S = 1e-3
 EDGE_S = 10e-9
 SWEEP_FILE = "sweep.txt"
 RESULT_FILE = "trim_result.txt"
-EXTRACTED = re.compile(r"^\*\s*(\S+), extracted by Magic\s*$", re.MULTILINE)
 SAVED = [FE_OUT, "v(bl)", "v(comp)", O1P, O1N] + LEVELS[2:]
 
 # search trials: comp must move less than SETTLED_FRACTION of the supply over a trial's second half
@@ -336,10 +336,14 @@ def guess_from_first_stage(first_stage_mv, at_trip_mv, gain):
     return (at_trip_mv - first_stage_mv) / gain
 
 
+def neighbour_of(c0):
+    return c0 + 1 if c0 + 1 < 1 << BITS else c0 - 1
+
+
 def figures(calibration, trips):
     """Printed figures from the search result and the trip points (mV) keyed by code."""
     c0 = min(calibration.trip, (1 << BITS) - 1)
-    neighbour = c0 + 1 if c0 + 1 < 1 << BITS else c0 - 1
+    neighbour = neighbour_of(c0)
     for code in (CODE_UNTRIMMED, CODE_BELOW_MIDDLE, c0, neighbour):
         if code not in trips:
             raise BenchError(f"no trip point at code {code}")
@@ -357,7 +361,7 @@ def figures(calibration, trips):
 def trip_points(sweep, c0):
     """Trips in mV at c0, at its neighbour, at the untrimmed code and at the code below it, and the
     figures of the ramp at c0."""
-    neighbour = c0 + 1 if c0 + 1 < 1 << BITS else c0 - 1
+    neighbour = neighbour_of(c0)
 
     trips = {}
     trips[c0], ramp = sweep.trip(c0, [(C0_GUESS_MV, C0_WINDOW_MV), (C0_GUESS_MV, WIDE_MV)])
@@ -416,7 +420,8 @@ def main():
              "netlist " + (f"extracted {' '.join(extracted)}" if extracted else "schematic"),
              "trials " + " ".join(f"{code}:{int(result)}" for code, result in calibration.trials),
              "levels at code 32 " + " ".join(f"{n} {v:.4f}" for n, v in sweep.levels.items()),
-             f"ramp at c0: bl resistance {ramp['resistance_ohm'] / 1e3:.1f} kohm, first-stage gain {ramp['gain']:.2f}",
+             f"ramp at c0: bl resistance {ramp['resistance_ohm'] / 1e3:.1f} kohm (for the windows; the lag makes it low), "
+             f"first-stage gain {ramp['gain']:.2f}",
              "ramps " + " ".join(f"{code}:{guess:.3f}+-{window:g}:{'none' if found is None else f'{found:.4f}'}"
                                  for code, guess, window, found in sweep.ramps)]
     lines += [f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}"
