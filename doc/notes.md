@@ -542,7 +542,9 @@ hit, with 2 ns steps after that (a paired run at tt: 137 s before, 112 s after),
 at ss_cold is uncertain by about 0.2 mV against the plan's 1 mV.
 
 **CI within its aim.** After the cuts above, the CI run of `.ci/run` on a clean clone of c56d73a took
-1062 s of wall time on 8 cores and 99.4 CPU-minutes in all (the script prints both). This machine's
+1062 s of wall time on 8 cores and 99.4 CPU-minutes in all (the script prints both). A second run on a clean
+clone of b9cb946 (a tidy-up of the trim script; the clone had nothing beside it, so the lock check
+read N/A) gave every row's figure identical in 1078 s and 102.8 CPU-minutes. This machine's
 speed moved during the day: the unchanged tia_loop bench took 19 s of CPU in the morning and 35 s in
 the afternoon of that run, and the first cut's channel deck 265 s and 470 s. The cuts are therefore
 stated as paired runs at tt, old and new side by side: the model bench 0.26 of its CPU, the frontend
